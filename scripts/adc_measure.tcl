@@ -1,0 +1,228 @@
+# adc_measure.tcl - Saltiq's own measurements on a converter's output record.
+#
+# Product code (the project's measurement, not a sign-off check): codes from the
+# output bits at the read instants, the code histogram of a slow ramp, DNL by code
+# from it, missing codes, steps down, and the function error count of the ramp row.
+# Every procedure throws an error on a missing, short or garbled input: a record
+# that can't be measured is never a pass or a zero.
+#
+# Histogram DNL: on a linear ramp with S samples per LSB, code k collects
+# H(k) samples, and  DNL(k) = H(k) / S - 1.
+
+namespace eval adc {}
+
+# Is s a finite real number?
+proc adc::is_number {s} {
+    return [expr {[string is double -strict $s] && ![string match -nocase *nan* $s]
+                  && ![string match -nocase *inf* $s]}]
+}
+
+# Read an ngspice `wrdata` table of `nvec` vectors on one scale: each row holds
+# nvec pairs "x y", and every pair must carry the same x. Returns a list of rows
+# {x y1 .. yn}, in rising x.
+proc adc::read_wrdata {path nvec} {
+    if {![file readable $path]} { error "adc: no data file $path" }
+    set fh [open $path r]
+    set rows {}
+    set lineno 0
+    set lastx {}
+    while {[gets $fh line] >= 0} {
+        incr lineno
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set f [regexp -all -inline {\S+} $line]
+        if {[llength $f] != 2 * $nvec} {
+            close $fh
+            error "adc: $path line $lineno: [llength $f] fields, expected [expr {2 * $nvec}]"
+        }
+        foreach v $f {
+            if {![adc::is_number $v]} {
+                close $fh
+                error "adc: $path line $lineno: '$v' is not a number"
+            }
+        }
+        set x [lindex $f 0]
+        set row [list $x]
+        foreach {xi yi} $f {
+            if {abs($xi - $x) > 1e-15 + 1e-9 * abs($x)} {
+                close $fh
+                error "adc: $path line $lineno: vectors on different scales"
+            }
+            lappend row $yi
+        }
+        if {$lastx ne "" && $x <= $lastx} {
+            close $fh
+            error "adc: $path line $lineno: scale does not rise"
+        }
+        set lastx $x
+        lappend rows $row
+    }
+    close $fh
+    if {[llength $rows] < 2} { error "adc: $path holds fewer than two rows" }
+    return $rows
+}
+
+# The row index i with x(i) <= t < x(i+1), by bisection; t must lie inside the table.
+proc adc::find_row {rows t} {
+    set lo 0
+    set hi [expr {[llength $rows] - 1}]
+    if {$t < [lindex $rows $lo 0] || $t > [lindex $rows $hi 0]} {
+        error "adc: read instant $t lies outside the record"
+    }
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $rows $mid 0] <= $t} { set lo $mid } else { set hi $mid }
+    }
+    return $lo
+}
+
+# Value of column col (1 = first vector) at instant t, linearly interpolated.
+proc adc::value_at {rows col t} {
+    set i [adc::find_row $rows $t]
+    set r0 [lindex $rows $i]
+    set r1 [lindex $rows [expr {min($i + 1, [llength $rows] - 1)}]]
+    set x0 [lindex $r0 0]
+    set x1 [lindex $r1 0]
+    set y0 [lindex $r0 $col]
+    set y1 [lindex $r1 $col]
+    if {$x1 == $x0} { return $y0 }
+    return [expr {$y0 + ($y1 - $y0) * ($t - $x0) / ($x1 - $x0)}]
+}
+
+# Output codes at the read instants: bit b is column b+1 (D0 first), 1 above vth.
+proc adc::codes_at {rows nbits times vth} {
+    set codes {}
+    foreach t $times {
+        set code 0
+        for {set b 0} {$b < $nbits} {incr b} {
+            if {[adc::value_at $rows [expr {$b + 1}] $t] > $vth} {
+                incr code [expr {1 << $b}]
+            }
+        }
+        lappend codes $code
+    }
+    return $codes
+}
+
+# Read a plain code record: one integer code a line, '#' comments allowed.
+proc adc::read_codes {path ncodes} {
+    if {![file readable $path]} { error "adc: no code record $path" }
+    set fh [open $path r]
+    set codes {}
+    set lineno 0
+    while {[gets $fh line] >= 0} {
+        incr lineno
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![string is integer -strict $line] || $line < 0 || $line >= $ncodes} {
+            close $fh
+            error "adc: $path line $lineno: '$line' is no code of 0..[expr {$ncodes - 1}]"
+        }
+        lappend codes $line
+    }
+    close $fh
+    if {[llength $codes] == 0} { error "adc: $path holds no code" }
+    return $codes
+}
+
+# Histogram: count of each code 0..ncodes-1.
+proc adc::histogram {codes ncodes} {
+    set h [lrepeat $ncodes 0]
+    foreach c $codes {
+        if {![string is integer -strict $c] || $c < 0 || $c >= $ncodes} {
+            error "adc: '$c' is no code of 0..[expr {$ncodes - 1}]"
+        }
+        lset h $c [expr {[lindex $h $c] + 1}]
+    }
+    return $h
+}
+
+# DNL of codes first..last (inclusive) from a ramp histogram with spl samples per LSB.
+# Returns the signed list, in code order.
+proc adc::dnl {hist spl first last} {
+    if {$spl <= 0} { error "adc: samples per LSB must be positive" }
+    if {$first < 0 || $last >= [llength $hist] || $first > $last} {
+        error "adc: code span $first..$last outside the histogram"
+    }
+    set d {}
+    for {set k $first} {$k <= $last} {incr k} {
+        lappend d [expr {double([lindex $hist $k]) / $spl - 1.0}]
+    }
+    return $d
+}
+
+# Largest magnitude in a list, and the index where it stands (first of equals).
+proc adc::worst_abs {values} {
+    if {[llength $values] == 0} { error "adc: no value to pick a worst from" }
+    set best -1.0
+    set at -1
+    set i 0
+    foreach v $values {
+        if {abs($v) > $best} {
+            set best [expr {abs($v)}]
+            set at $i
+        }
+        incr i
+    }
+    return [list $best $at]
+}
+
+# Codes of 0..ncodes-1 that never appear.
+proc adc::missing {hist} {
+    set m {}
+    set k 0
+    foreach n $hist {
+        if {$n == 0} { lappend m $k }
+        incr k
+    }
+    return $m
+}
+
+# Places where the code falls on what should be a rising record.
+proc adc::step_downs {codes} {
+    set n 0
+    set prev {}
+    foreach c $codes {
+        if {$prev ne "" && $c < $prev} { incr n }
+        set prev $c
+    }
+    return $n
+}
+
+# Function errors of the ramp row: search not done, search failed, each missing
+# code, each step down.
+proc adc::function_errors {done fail hist codes} {
+    set e 0
+    if {!$done} { incr e }
+    if {$fail} { incr e }
+    incr e [llength [adc::missing $hist]]
+    incr e [adc::step_downs $codes]
+    return $e
+}
+
+# Read .param NAME=VALUE lines of a deck (first definition wins); returns a dict.
+# SPICE scale suffixes f p n u m k are understood.
+proc adc::deck_params {path names} {
+    if {![file readable $path]} { error "adc: no deck $path" }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set out {}
+    foreach name $names {
+        if {![regexp -nocase -line "^\\s*\\.param\\s+(?:.*\\s)?${name}\\s*=\\s*(\\S+)" $text -> v]} {
+            error "adc: deck $path has no .param $name"
+        }
+        dict set out $name [adc::spice_number $v]
+    }
+    return $out
+}
+
+proc adc::spice_number {s} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnumk]?)[a-z]*$} $s -> num suf]} {
+        error "adc: '$s' is not a SPICE number"
+    }
+    set suf [string tolower $suf]
+    if {$suf eq ""} { return [expr {double($num)}] }
+    return [expr {$num * [dict get $scale $suf]}]
+}
