@@ -1,0 +1,31 @@
+# Saltiq - 4-bit 250 MS/s TIQ flash ADC on IHP SG13G2.
+#   make sim     the main job: the ramp bench (whole circuit) at typical, with its results
+#   make check   builds from source, runs the tests and `signoff run` on signoff/*.toml,
+#                and ends on 'check: N passed, N failed'
+#   make rtl     the controller for ngspice's d_cosim (Icarus)
+#   make rtl-test  the controller's self-checking Icarus bench
+#   make top     regenerates cells/saltiq.sp from scripts/gen_saltiq.tcl
+#   make corners the ramp bench at every corner, one run each (a longer sweep, outside CI)
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+TCLSH ?= tclsh
+
+.PHONY: all sim check top corners clean
+all: rtl
+
+include rtl/Makefile.inc
+
+sim: rtl
+	signoff sim signoff/saltiq.toml ramp --corner tt
+
+check:
+	$(TCLSH) scripts/check.tcl
+
+top:
+	$(TCLSH) scripts/gen_saltiq.tcl
+
+corners: rtl
+	for c in tt ss ff sf fs; do signoff sim signoff/saltiq.toml ramp --corner $$c || exit 1; done
+
+clean:
+	rm -rf build

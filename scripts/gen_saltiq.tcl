@@ -1,0 +1,103 @@
+# gen_saltiq.tcl - writes cells/saltiq.sp, the Saltiq top level, from the block list below.
+#
+# The top is 15-fold repetitive (one unit's trim lines: C1, C2, F0..F5 buffers each), so it is
+# generated; the comments it writes carry the reasons for the sizes. Run from the project root:
+#   tclsh scripts/gen_saltiq.tcl            (rewrites cells/saltiq.sp)
+# The generated file is committed beside this script and says so in its first lines.
+set out [expr {[llength $argv] ? [lindex $argv 0] : "cells/saltiq.sp"}]
+set units 15
+set bits 6
+
+proc range {a b} { set l {}; for {set i $a} {$i <= $b} {incr i} { lappend l $i }; return $l }
+set U [range 1 $units]
+
+set t {}
+proc w {args} { global t; append t [join $args " "] "\n" }
+
+w "* saltiq - top level of the Saltiq 4-bit 250 MS/s TIQ flash ADC (IHP SG13G2, 1.2 V)."
+w "* GENERATED FILE: written by scripts/gen_saltiq.tcl; edit the generator, not this file."
+w "*"
+w "* Blocks: th_boot (bootstrapped T/H) -> VH -> tiq_bank (15 TIQ comparators, their taps from"
+w "* the rppd ladder) -> encoder (15 DFF, bubble correction, thermometer to binary) -> outdrv."
+w "* The start-up search is trim_ctrl (rtl/trim_ctrl.sv) through d_cosim (trim_ctrl_cosim, a deck"
+w "* includes cells/trim_ctrl_cosim.inc): its outputs reach the bank only through kit buffers."
+w "* Supplies: VDDA feeds th_boot, the bank, the trim-line buffers and the decap; VDDD feeds the"
+w "* clock tree, encoder, outdrv and the controller's glue. One VSS."
+w "* Trim-line buffers (TRIM, TRIMB, C1, C2, F0..F5) sit on VDDA, not VDDD: F gates triode"
+w "* devices in each TIQ's NMOS source, so a VDDD move after trim would move the thresholds"
+w "* (second review, case 2). The bridges' VDDD-level swing is within the buffers' input range."
+w "* Wire loads are estimates (plain C, marked) until the layout exists."
+w ".subckt saltiq VIN VREFP VREFN CLK RST_N D0 D1 D2 D3 TRIM_DONE TRIM_FAIL VDDA VDDD VSS"
+w ""
+w "* --- clock tree on VDDD"
+w "* CLK_REG clocks 15 + 4 DFFs and the controller's gate: buf_8 keeps its edges near 50 ps."
+w "* The T/H clock goes through a delay gate: it follows CLK_REG by >= 100 ps (dlygate4sd1 is"
+w "* ~80 ps at the fast library corner alone, plus the buf_4 against the loaded buf_8), so the"
+w "* track-start kick on VH can't reach a comparator before the register's hold time closes."
+w "XCKI  CKI     CLK     VDDD VSS sg13g2_buf_2"
+w "XCKR  CLK_REG CKI     VDDD VSS sg13g2_buf_8"
+w "XCKD  CKD     CKI     VDDD VSS sg13g2_dlygate4sd1_1"
+w "XCKT  CLK_TH  CKD     VDDD VSS sg13g2_buf_4"
+w "XCKTB CLKB_TH CKD     VDDD VSS sg13g2_inv_4"
+w "CWCKR CLK_REG VSS 40f  $ wire load estimate: clock spine along 19 DFFs"
+w "CWCKT CLK_TH  VSS 15f  $ wire load estimate"
+w "CWCKB CLKB_TH VSS 15f  $ wire load estimate"
+w ""
+w "* --- reset and outputs' hold: outdrv stays in reset until the search is done"
+w "XRB   RST_B   RST_N   VDDD VSS sg13g2_buf_2"
+w "XRO   RST_OUT RST_B   DONE_B VDDD VSS sg13g2_and2_1"
+w "XDB   DONE_B  DONE    VDDD VSS sg13g2_buf_1"
+w "XDO   TRIM_DONE DONE_B VDDD VSS sg13g2_buf_4"
+w "XFO   TRIM_FAIL FAIL   VDDD VSS sg13g2_buf_4"
+w ""
+w "* --- controller clock, gated once done (ADC mode): lgcp_1 latches GATE while CLK is low"
+w "XGI   GATE    DONE_B  VDDD VSS sg13g2_inv_1"
+w "XGC   CLK_CTL CLK_REG GATE VDDD VSS sg13g2_lgcp_1"
+w ""
+w "* --- analog core on VDDA"
+w "XTH   VIN VH CLK_TH CLKB_TH VDDA VSS th_boot"
+w "CWVH  VH VSS 60f  $ wire load estimate: VH line along 15 units"
+set taps [lmap k $U {format TAP$k}]
+w "XLAD  VREFP VREFN $taps VSS ladder"
+foreach k $U { w "CWT$k TAP$k VSS 10f  $ wire load estimate" }
+set c1a [lmap k $U {format C1A_$k}]
+set c2a [lmap k $U {format C2A_$k}]
+set fa {}
+foreach k $U { foreach b [range 0 [expr {$bits - 1}]] { lappend fa FA${k}_$b } }
+set tk [lmap k $U {format T$k}]
+w "XBANK VH $taps TRIMA TRIMBA $c1a $c2a $fa $tk VDDA VSS tiq_bank"
+foreach k $U { w "CWQ$k T$k VSS 5f  $ wire load estimate: unit to register" }
+w ""
+w "* --- encoder and output drivers on VDDD"
+set qk [lmap k $U {format Q$k}]
+w "XENC  $tk CLK_REG RST_B $qk B0 B1 B2 B3 VDDD VSS encoder"
+w "XOUT  B0 B1 B2 B3 CLK_REG RST_OUT D0 D1 D2 D3 VDDD VSS outdrv"
+w ""
+w "* --- start-up search: trim_ctrl through d_cosim (digital stand-in for the synthesised logic)"
+set c1 [lmap k $U {format C1_$k}]
+set c2 [lmap k $U {format C2_$k}]
+set f {}
+foreach k $U { foreach b [range 0 [expr {$bits - 1}]] { lappend f F${k}_$b } }
+w "XCTL  CLK_CTL RST_B $qk TRIM $c1 $c2 $f DONE FAIL trim_ctrl_cosim"
+w ""
+w "* --- trim-line buffers on VDDA (second review, case 2); buf_1: the lines are static in use"
+w "XBTR  TRIMA  TRIM  VDDA VSS sg13g2_buf_2"
+w "XBTRB TRIMBA TRIMA VDDA VSS sg13g2_inv_2"
+foreach k $U {
+    w "XBC1_$k C1A_$k C1_$k VDDA VSS sg13g2_buf_1"
+    w "XBC2_$k C2A_$k C2_$k VDDA VSS sg13g2_buf_1"
+    foreach b [range 0 [expr {$bits - 1}]] {
+        w "XBF${k}_$b FA${k}_$b F${k}_$b VDDA VSS sg13g2_buf_1"
+    }
+}
+w ""
+w "* --- decoupling: >= 10 pF MIM on VDDA (4 x 41 um x 41 um, 2.5 pF each), 5 pF on VDDD so the"
+w "* clock tree's edges don't ring on the bench's supply inductance"
+foreach i {1 2 3 4} { w "XCDA$i VDDA VSS cap_cmim w=41u l=41u" }
+foreach i {1 2} { w "XCDD$i VDDD VSS cap_cmim w=41u l=41u" }
+w ".ends saltiq"
+
+set fh [open $out w]
+puts -nonewline $fh $t
+close $fh
+puts "gen_saltiq: wrote $out"

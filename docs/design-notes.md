@@ -1,0 +1,42 @@
+# Saltiq design notes: failures met, their causes and fixes
+
+Each entry: what failed, in which run, why, and what changed. Figures are schematic unless said.
+
+## th_boot (bootstrapped track-and-hold)
+
+1. **Pedestal -20 mV at tt** (benches/th_boot.sp, tt). Cause: the switch's channel and overlap
+   charge as its boosted gate falls about 1.9 V onto the 0.65 pF hold node. Shrinking the switch
+   to 6 um left -13 mV and slowed the track time constant to 124 ps. Fix: a 16 fF MIM from CLKB
+   to VH that injects the opposite charge (-1.2 mV at tt after item 2; +2.5 mV at ss, -6 mV at ff,
+   the untracked part).
+2. **Boost capacitor's bottom plate dips below VSS at the start of track** (-0.27 V, 1.46 V across
+   the gate of XMPD). Cause: the node floats between XMBB turning off and XMIN turning on while
+   the gate takes charge from the boost capacitor. Partial fix: XMIN 4 -> 8 um, XMCONN 6 -> 3 um:
+   -0.17 V and 1.37 V for about 0.1 ns at tt. Still open (over the ~1.3 V device rule); listed.
+3. **Gate drive 0.899 VDDA at ss** with a 0.6 pF boost capacitor, after XMIN grew. Fix: boost
+   capacitor 0.73 pF (22 um x 22 um): 0.911 VDDA at ss.
+
+## tiq_unit and tiq_bank (TIQ comparators and their trim)
+
+4. **Parallel fine bank gave log-shaped steps** (single-unit sweeps, tt): 3.5 mV first step,
+   near zero at the top, a 25 mV range (DR2). Cause: the threshold moves with the log of the added
+   NMOS strength. Fix: the TIQ NMOS source reaches VSS through a series string of six rppd
+   segments of 2^b x r0, each bridged by its own NMOS switch scaled as 2^-b: the threshold moves
+   nearly linearly with the series resistance.
+5. **Bit-5 switch lost weight**: the 31 -> 32 carry went the wrong way (-0.25 mV) with a 16 um
+   switch, which has the least gate drive at the top of the string (DR1). Fix: 32 um.
+6. **Coarse legs at ~0.3 wp gave ~20 mV a range.** Fix: legs scaled with the unit's PMOS
+   (0.65 / 1.57 wp for units 1-7, 0.75 / 2.7 wp for units 8-15) at L = 0.25 um.
+7. **Unit 1 found no code between H and N at ss** with a 9 mV overlap at tt. Fix: about 16 mV of
+   overlap at tt.
+8. **A parameter named `ln` stops ngspice** ("Formula() error": ln is a built-in function).
+   Renamed `lnn`.
+
+## encoder, outdrv, trim_ctrl and its d_cosim glue
+
+9. **The controller stepped twice a clock in d_cosim.** Cause: the adc_bridge had an unknown band
+   (0.4 / 0.6 vddd), so CLK passed 0 -> x -> 1 and Icarus saw two rising edges. Fix: a single
+   threshold, in_low = in_high = vddd/2.
+10. **Controller outputs 1 ns late**: d_cosim's output delay defaults to 1 ns. Fix: delay = 10 ps.
+11. **Icarus's $isunknown on a 123-bit concatenation returned true with every bit known** (the
+    installed Icarus 13). The controller bench checks bit by bit instead.
