@@ -34,15 +34,15 @@ VCH  code_hi 0 {vdd}
 VCL  code_lo 0 0
 XBH  CODE1 code_hi VDDA VSS sg13g2_buf_4
 XBL  CODE0 code_lo VDDA VSS sg13g2_buf_4
-* clock: 50 ohm generator, kit buffers on VDDD as in the top; hold 0..4 ns (boost cap charges),
-* track 4..9 ns, hold from 9 ns
-VCK  ck_src 0 PWL(0 0 4n 0 4.05n {vddd} 9n {vddd} 9.05n 0)
+* clock: 50 ohm generator, kit buffers on VDDD as in the top; hold 0..3 ns (boost cap charges),
+* track 3..16 ns (VH and every unit settle at the far end first), hold from 16 ns
+VCK  ck_src 0 PWL(0 0 3n 0 3.05n {vddd} 16n {vddd} 16.05n 0)
 RCK  ck_src CKI0 50
 XCK0 CKI CKI0 VDDD VSS sg13g2_buf_2
 XCK1 CLK_TH CKI VDDD VSS sg13g2_buf_4
 XCK2 CLKB_TH CKI VDDD VSS sg13g2_inv_4
-* input: far end of full scale, step at 8 ns
-VIN  vin_src 0 PWL(0 {vfar} 8n {vfar} 8.05n {vfin})
+* input: far end of full scale, step at 15 ns
+VIN  vin_src 0 PWL(0 {vfar} 15n {vfar} 15.05n {vfin})
 RIN  vin_src VIN 50
 XTH  VIN VH CLK_TH CLKB_TH VDDA VSS th_boot
 CWVH VH VSS 60f $ wire load estimate: VH line along 15 units
@@ -89,10 +89,15 @@ set vmid = "$&vmid"
 alterparam vfar = 0.48
 alterparam vfin = $vt
 reset
-tran 10p 14n
-meas tran t_vh when v(vh)=$vmid cross=last from=7.9n to=9n
-meas tran t_out when v(t1)=$vh2 cross=1 from=8n to=14n
+tran 10p 40n
+meas tran t_vh when v(vh)=$vmid cross=last from=14.9n to=16n
+* an output that never crosses in the window reads the window's end: tpd is then a lower bound
+let t_out = 40e-9
+meas tran t_out when v(t1)=$vh2 rise=1 from=15n to=40n
 let tpd = (t_out - t_vh) * 1e9
+if tpd > 24.9
+  echo "not resolved within the 40 ns window: the figure below is a lower bound"
+end
 echo "unit 1 rise: VIN 0.48 -> $vt V, tpd $&tpd ns"
 set tlist = "$tlist $&tpd"
 destroy all
@@ -104,10 +109,15 @@ set vmid = "$&vmid"
 alterparam vfar = 0.72
 alterparam vfin = $vt
 reset
-tran 10p 14n
-meas tran t_vh when v(vh)=$vmid cross=last from=7.9n to=9n
-meas tran t_out when v(t1)=$vh2 cross=1 from=8n to=14n
+tran 10p 40n
+meas tran t_vh when v(vh)=$vmid cross=last from=14.9n to=16n
+* an output that never crosses in the window reads the window's end: tpd is then a lower bound
+let t_out = 40e-9
+meas tran t_out when v(t1)=$vh2 fall=1 from=15n to=40n
 let tpd = (t_out - t_vh) * 1e9
+if tpd > 24.9
+  echo "not resolved within the 40 ns window: the figure below is a lower bound"
+end
 echo "unit 1 fall: VIN 0.72 -> $vt V, tpd $&tpd ns"
 set tlist = "$tlist $&tpd"
 destroy all
@@ -119,10 +129,15 @@ set vmid = "$&vmid"
 alterparam vfar = 0.48
 alterparam vfin = $vt
 reset
-tran 10p 14n
-meas tran t_vh when v(vh)=$vmid cross=last from=7.9n to=9n
-meas tran t_out when v(t8)=$vh2 cross=1 from=8n to=14n
+tran 10p 40n
+meas tran t_vh when v(vh)=$vmid cross=last from=14.9n to=16n
+* an output that never crosses in the window reads the window's end: tpd is then a lower bound
+let t_out = 40e-9
+meas tran t_out when v(t8)=$vh2 rise=1 from=15n to=40n
 let tpd = (t_out - t_vh) * 1e9
+if tpd > 24.9
+  echo "not resolved within the 40 ns window: the figure below is a lower bound"
+end
 echo "unit 8 rise: VIN 0.48 -> $vt V, tpd $&tpd ns"
 set tlist = "$tlist $&tpd"
 destroy all
@@ -134,10 +149,15 @@ set vmid = "$&vmid"
 alterparam vfar = 0.72
 alterparam vfin = $vt
 reset
-tran 10p 14n
-meas tran t_vh when v(vh)=$vmid cross=last from=7.9n to=9n
-meas tran t_out when v(t8)=$vh2 cross=1 from=8n to=14n
+tran 10p 40n
+meas tran t_vh when v(vh)=$vmid cross=last from=14.9n to=16n
+* an output that never crosses in the window reads the window's end: tpd is then a lower bound
+let t_out = 40e-9
+meas tran t_out when v(t8)=$vh2 fall=1 from=15n to=40n
 let tpd = (t_out - t_vh) * 1e9
+if tpd > 24.9
+  echo "not resolved within the 40 ns window: the figure below is a lower bound"
+end
 echo "unit 8 fall: VIN 0.72 -> $vt V, tpd $&tpd ns"
 set tlist = "$tlist $&tpd"
 destroy all
@@ -149,10 +169,15 @@ set vmid = "$&vmid"
 alterparam vfar = 0.48
 alterparam vfin = $vt
 reset
-tran 10p 14n
-meas tran t_vh when v(vh)=$vmid cross=last from=7.9n to=9n
-meas tran t_out when v(t15)=$vh2 cross=1 from=8n to=14n
+tran 10p 40n
+meas tran t_vh when v(vh)=$vmid cross=last from=14.9n to=16n
+* an output that never crosses in the window reads the window's end: tpd is then a lower bound
+let t_out = 40e-9
+meas tran t_out when v(t15)=$vh2 rise=1 from=15n to=40n
 let tpd = (t_out - t_vh) * 1e9
+if tpd > 24.9
+  echo "not resolved within the 40 ns window: the figure below is a lower bound"
+end
 echo "unit 15 rise: VIN 0.48 -> $vt V, tpd $&tpd ns"
 set tlist = "$tlist $&tpd"
 destroy all
@@ -164,10 +189,15 @@ set vmid = "$&vmid"
 alterparam vfar = 0.72
 alterparam vfin = $vt
 reset
-tran 10p 14n
-meas tran t_vh when v(vh)=$vmid cross=last from=7.9n to=9n
-meas tran t_out when v(t15)=$vh2 cross=1 from=8n to=14n
+tran 10p 40n
+meas tran t_vh when v(vh)=$vmid cross=last from=14.9n to=16n
+* an output that never crosses in the window reads the window's end: tpd is then a lower bound
+let t_out = 40e-9
+meas tran t_out when v(t15)=$vh2 fall=1 from=15n to=40n
 let tpd = (t_out - t_vh) * 1e9
+if tpd > 24.9
+  echo "not resolved within the 40 ns window: the figure below is a lower bound"
+end
 echo "unit 15 fall: VIN 0.72 -> $vt V, tpd $&tpd ns"
 set tlist = "$tlist $&tpd"
 destroy all

@@ -79,7 +79,14 @@ result build.saltiq_generated_matches $same
 lassign [run tclsh tests/test_measure.tcl] st out
 cases measure $out {measure: \d+ passed, \d+ failed}
 lassign [run make rtl-test] st out
-cases trim_ctrl_tb $out {trim_ctrl_tb: \d+ passed, \d+ failed}
+# the controller's bench prints its own count: each of its checks counts here
+if {[regexp {trim_ctrl_tb: (\d+) passed, (\d+) failed} $out -> np nf] && $np > 0} {
+    incr passed $np
+    incr failed $nf
+    if {$nf > 0 || $st != 0} { result trim_ctrl_tb.run 0 "($nf of its checks failed)" }
+} else {
+    result trim_ctrl_tb.run 0 "no count line"
+}
 
 # 3. sign-off, whole, on each configuration in signoff/ (limits files are included, not run)
 foreach cfg [lsort [glob -nocomplain signoff/*.toml]] {

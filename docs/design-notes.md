@@ -40,3 +40,25 @@ Each entry: what failed, in which run, why, and what changed. Figures are schema
 10. **Controller outputs 1 ns late**: d_cosim's output delay defaults to 1 ns. Fix: delay = 10 ps.
 11. **Icarus's $isunknown on a 123-bit concatenation returned true with every bit known** (the
     installed Icarus 13). The controller bench checks bit by bit instead.
+
+## The whole circuit
+
+12. **Comparators far too slow** (benches/delay.sp at tt, `signoff sim ... delay --corner tt
+    --samples 0`): 1 LSB past the untrimmed threshold after a full-scale step, unit 1 resolves in
+    1.7 ns (rising) and 4.6 ns (falling), unit 8 in 5.9 and 19.9 ns, unit 15 rising not within
+    25 ns, against 1.5 ns at ss. Unit 8 alone on an ideal input (a build-only deck) takes 3.5 ns:
+    its TIQ output moves ~0.3 V in 3 ns at 15 mV of overdrive. Cause: low TIQ transconductance:
+    the fine string puts ~21 kohm (units 8-15, r0 = 680 ohm, FINE 32) in the NMOS source and the
+    PMOS is 0.4 um wide; then in hold every slow unit that flips late pulls the shared hold node
+    through its Miller capacitance, which holds the last units back further. Fix: not made yet
+    (next issue): more TIQ current with a lower-resistance string, or gain before the TIQ's
+    decision node; the delay bench stays as it is (timed from the step's 50% point on VH).
+13. **Whole-circuit transient far slower than planned**: about 1,700 PSP devices; a 40 ns window
+    took 256 s at reltol 1e-4 with ngspice's trtol cut to 1 for the XSPICE bridges. Cause: device
+    evaluation (85% of the time) at ~3.7 Newton iterations a step. Fix, partial: in the
+    whole-circuit decks SPICE's default reltol 1e-3, trtol kept at 7 (xtrtol) and chgtol 1 fC:
+    about 4x fewer iterations; a ramp run still takes over an hour (DR10, on the pending list).
+14. **The delay bench's operating point failed** ("timestep too small; trouble with node trim"):
+    the bootstrapped gate and the hold node have no DC path. Fix: rshunt = 1 Gohm in that deck.
+15. **The power bench stopped at 1.007 us** ("timestep too small", cause unrecorded) during the
+    sine, with the whole-circuit tolerances above. Fix: FIX15
