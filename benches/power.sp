@@ -14,9 +14,10 @@
 .include $ROOT/benches/adc_env.inc
 * Transient tolerances of the whole-circuit runs (about 1,700 PSP devices over 1 to 2 us):
 * SPICE's default reltol; trtol kept at 7 with the XSPICE bridges present (ngspice drops it to 1
-* for them); a 1 fC charge tolerance. Decisions are DC-accurate at every step; these settings set
-* only how finely edges are followed (about 3x fewer steps than reltol 1e-4, trtol 1).
-.option reltol=1e-3 xtrtol=7 chgtol=1e-12
+* for them); a 1 fC charge tolerance. With the sine, gear integration stopped on 'timestep too
+* small' at 1.007 us: trapezoidal integration and 1 Gohm from every node to ground (the
+* bootstrapped gate and the hold node have no DC path) run through (design notes, item 15).
+.option reltol=1e-3 xtrtol=7 chgtol=1e-12 rshunt=1e9 method=trap
 * Input: the board's 50 ohm source; mid-scale during the search, the sine from pw_t0 on.
 VIN  vin_src 0 SIN(0.6 0.12 119.08e6 {pw_t0})
 RIN  vin_src VIN 50

@@ -57,16 +57,16 @@ let vgsd = v(xt.g) - v(vin)
 *     it, so low at slow corners), and the second, which must already be at the steady value
 meas tran vgt1 min vgsd from=2.6n to=3.9n
 meas tran vgt2 min vgsd from=6.6n to=7.9n
-echo "th_boot.vgs_track1_v = $&vgt1"
-echo "th_boot.vgs_track2_v = $&vgt2"
+echo "vgs_track1_v = $&vgt1"
+echo "vgs_track2_v = $&vgt2"
 meas tran vg048 min vgsd from=10.6n to=11.9n
 meas tran vg060 min vgsd from=22.6n to=23.9n
 meas tran vg072 min vgsd from=34.6n to=35.9n
 let vgsmin = min(vg048, min(vg060, vg072))
-echo "th_boot.vgs_048_v = $&vg048"
-echo "th_boot.vgs_060_v = $&vg060"
-echo "th_boot.vgs_072_v = $&vg072"
-echo "th_boot.vgs_min_v = $&vgsmin"
+echo "vgs_048_v = $&vg048"
+echo "vgs_060_v = $&vg060"
+echo "vgs_072_v = $&vg072"
+echo "vgs_min_v = $&vgsmin"
 
 * --- pedestal: held value at mid-hold minus the settled input
 meas tran vh048 find v(vh) at=13.05n
@@ -81,24 +81,24 @@ let p072 = 1000*(vh072 - vi072)
 let pmax = max(abs(p048), max(abs(p060), abs(p072)))
 let pmin = min(abs(p048), min(abs(p060), abs(p072)))
 let pvar = max(p048, max(p060, p072)) - min(p048, min(p060, p072))
-echo "th_boot.pedestal_048_mv = $&p048"
-echo "th_boot.pedestal_060_mv = $&p060"
-echo "th_boot.pedestal_072_mv = $&p072"
-echo "th_boot.pedestal_mv = $&pmax"
-echo "th_boot.pedestal_var_mv = $&pvar"
+echo "pedestal_048_mv = $&p048"
+echo "pedestal_060_mv = $&p060"
+echo "pedestal_072_mv = $&p072"
+echo "pedestal_mv = $&pmax"
+echo "pedestal_var_mv = $&pvar"
 
 * --- droop: static input (leakage only), from 0.45 ns after the edge (the clock edges' tails
 *     have settled) to the end of the hold, 1.5 ns, scaled to 2 ns
 meas tran vhs1 find v(vh) at=36.45n
 meas tran vhs2 find v(vh) at=37.95n
 let drs = 1000*abs(vhs2 - vhs1)*2/1.5
-echo "th_boot.droop_static_mv = $&drs"
+echo "droop_static_mv = $&drs"
 * --- droop: input stepped 0.72 -> 0.48 V at 40.6..40.8 ns in the hold (leakage plus
 *     feedthrough), same window, scaled to 2 ns
 meas tran vhd1 find v(vh) at=40.45n
 meas tran vhd2 find v(vh) at=41.95n
 let drd = 1000*abs(vhd2 - vhd1)*2/1.5
-echo "th_boot.droop_mv = $&drd"
+echo "droop_mv = $&drd"
 
 * --- track settling of a 0.24 V step at 42.81 ns
 meas tran t10 when v(vh)=0.504 rise=1 from=42.7n to=44n
@@ -109,31 +109,31 @@ let bwghz = 1e-9/(2*pi*tau)
 meas tran vhe find v(vh) at=43.98n
 meas tran vie find v(vin) at=43.98n
 let serr = 1000*(vhe - vie)
-echo "th_boot.tau_track_ps = $&taups"
-echo "th_boot.bw_track_ghz = $&bwghz"
-echo "th_boot.settle_err_mv = $&serr"
+echo "tau_track_ps = $&taups"
+echo "bw_track_ghz = $&bwghz"
+echo "settle_err_mv = $&serr"
 
 * --- loads: VIN charge for the step (track), and per cycle at static 0.72 V; clock pins
 meas tran qstep integ i(viin) from=42.75n to=43.98n
 let cin = 1e15*qstep/0.24
-echo "th_boot.cin_track_ff = $&cin"
+echo "cin_track_ff = $&cin"
 meas tran qcyc integ i(viin) from=34.0n to=38.0n
 let qcycf = 1e15*qcyc
-echo "th_boot.qin_cycle_072_fc = $&qcycf"
+echo "qin_cycle_072_fc = $&qcycf"
 meas tran qck integ i(vick) from=33.9n to=34.6n
 meas tran qcb integ i(vicb) from=35.9n to=36.6n
 let cck = 1e15*qck/vddd_v
 let ccb = 1e15*qcb/vddd_v
-echo "th_boot.cclk_ff = $&cck"
-echo "th_boot.cclkb_ff = $&ccb"
+echo "cclk_ff = $&cck"
+echo "cclkb_ff = $&ccb"
 
 * --- supply currents over the sine's 128 cycles (th_boot plus its clock buffers on VDDD)
 meas tran iadd avg i(vvdda) from=52n to=564n
 meas tran iddd avg i(vvddd) from=52n to=564n
 let pwa = -1e6*iadd*vdd_v
 let pwd = -1e6*iddd*vddd_v
-echo "th_boot.p_vdda_uw = $&pwa"
-echo "th_boot.p_vddd_clock_uw = $&pwd"
+echo "p_vdda_uw = $&pwa"
+echo "p_vddd_clock_uw = $&pwd"
 
 * --- sine: 128 held values at mid-hold (sampling edges at 52 + 4k ns), DFT at bins 61, 6, 55
 let nsmp = 128
@@ -158,10 +158,10 @@ let hd2 = 20*log10(a2/a1)
 let hd3 = 20*log10(a3/a1)
 let smin = vecmin(s)
 let smax = vecmax(s)
-echo "th_boot.sine_amp_v = $&amp"
-echo "th_boot.sine_min_v = $&smin"
-echo "th_boot.sine_max_v = $&smax"
-echo "th_boot.hd2_dbc = $&hd2"
-echo "th_boot.hd3_dbc = $&hd3"
+echo "sine_amp_v = $&amp"
+echo "sine_min_v = $&smin"
+echo "sine_max_v = $&smax"
+echo "hd2_dbc = $&hd2"
+echo "hd3_dbc = $&hd3"
 .endc
 .end

@@ -37,7 +37,31 @@ Figures at the typical corner (tt, 1.20 V, 27 C), all from the schematic (transi
 cells; trim_ctrl in Icarus through ngspice's d_cosim), with no mismatch sample. Each names the run
 that made it; `signoff sim signoff/saltiq.toml BENCH --corner tt --samples 0`.
 
-RESULTS_TABLE
+| row (specification) | limit | figure at tt | source | run |
+|---|---|---|---|---|
+| function_typical | 0 errors | **0**: search done, not failed; codes 0..15 all present; no step down | schematic | `ramp` |
+| missing_codes | 0 | 0 | schematic | `ramp` |
+| dnl | <= 0.6 LSB | 0.375 LSB (code 7) | schematic | `ramp` |
+| threshold_error | <= 0.25 LSB | 0.083 LSB (1.20 V) | schematic | `trim --at vdd=1.2` |
+| trim_converges | 0 | 0 (every unit ends in N, FINE 32..36) | schematic | `trim --at vdd=1.2`, `ramp` |
+| untrimmed_sigma (reported) | none | unit 8 untrimmed 599.5 mV; the sigma needs the mismatch set (CI) | schematic | `trim --at vdd=1.2` |
+| comparator_delay | <= 1.5 ns at ss | 24.9 ns, a lower bound (unit 15 rising unresolved in 25 ns); not met | schematic | `delay --corner tt` |
+| power | <= 3 mW | 0.569 mW: VDDA 0.159, VDDD 0.406, references 0.004; the controller not simulated (d_cosim draws nothing) | schematic | `power` (with the deck's trap and rshunt options, run as a copy of the deck) |
+| dnl_500 (stretch) | <= 0.5 LSB | not run outside CI | - | - |
+| sndr | >= 22.8 dB | not built (model) | - | - |
+| model_agreement | <= 0.25 LSB | not built (model) | - | - |
+| logic_bench, logic_reset | 0 | not built (bench around the model, reset test) | - | - |
+| flow_routed, flow_setup, flow_hold, flow_derate | 0, >= 0, >= 0, >= 5 % | not built (flow script) | - | - |
+
+At ss (1.14 V, 0 C; `ramp --corner ss`, no mismatch) the search ends with TRIM_FAIL: units 12 to
+15 can't reach their taps (function 1 error; no missing code, DNL 0.44 LSB).
+
+Block figures at tt (`th_boot`, `encoder` benches; schematic): track time constant 91 ps
+(1.75 GHz) with 0.4 pF of bank load, gate drive >= 1.119 V (0.93 VDDA) over 0.48..0.72 V,
+pedestal -1.2 mV varying 0.04 mV over the range, droop 0.002 mV over 2 ns, held samples of a
+coherent full-scale 119.14 MHz sine HD2 -60.2 dBc and HD3 -85.5 dBc; encoder and outdrv: no wrong
+code over 0..15 and bubbles, register to B valid 0.76 ns (1.05 ns at ss). The T/H clock follows
+the register clock by 191 ps at tt (271 ps at ss; `ramp`).
 
 The other corners and the mismatch samples are run by CI (`signoff run`); their figures and the
 rows still unmet are in `signoff/pending` with their reasons.
@@ -60,9 +84,10 @@ stands in `signoff/pending`.
 - `make corners`: the ramp bench at every corner, one run each (outside CI).
 - `make top`: regenerates `cells/saltiq.sp` from `scripts/gen_saltiq.tcl`.
 
-Run times (8-core machine, one thread a run): one ramp run at tt took RAMP_WALL wall time with a
-peak of RAMP_MEM of memory (GNU time, `signoff sim ... ramp --corner tt --samples 0`). CI's wall
-time: CI_WALL. Both are far over the plan's 8 minutes a ramp run and 30 minutes for CI (design
+Run times (8-core machine, one thread a run): one ramp run at tt took 74 minutes (1:14:17) wall time with a
+peak of 219 MB of resident memory (GNU time, `signoff sim ... ramp --corner tt --samples 0`). CI's wall time is
+not recorded yet: with 13 whole-circuit runs of about 75 to 90 minutes each on 8 cores it is
+about 3 hours, and no run of it has reached its end yet. Both are far over the plan's 8 minutes a ramp run and 30 minutes for CI (design
 review DR10): the whole circuit has about 1,700 PSP devices and the ramp row needs 2 us of
 transient.
 

@@ -61,4 +61,6 @@ Each entry: what failed, in which run, why, and what changed. Figures are schema
 14. **The delay bench's operating point failed** ("timestep too small; trouble with node trim"):
     the bootstrapped gate and the hold node have no DC path. Fix: rshunt = 1 Gohm in that deck.
 15. **The power bench stopped at 1.007 us** ("timestep too small", cause unrecorded) during the
-    sine, with the whole-circuit tolerances above. Fix: FIX15
+    sine, with the whole-circuit tolerances above. Fix: in the power deck, trapezoidal integration
+    and rshunt = 1 Gohm; the run then ends (0.569 mW at tt, 39 minutes). Which of the two did it
+    was not separated.
