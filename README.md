@@ -46,7 +46,7 @@ that made it; `signoff sim signoff/saltiq.toml BENCH --corner tt --samples 0`.
 | trim_converges | 0 | 0 (every unit ends in N, FINE 32..36) | schematic | `trim --at vdd=1.2`, `ramp` |
 | untrimmed_sigma (reported) | none | unit 8 untrimmed 599.5 mV; the sigma needs the mismatch set (CI) | schematic | `trim --at vdd=1.2` |
 | comparator_delay | <= 1.5 ns at ss | 24.9 ns, a lower bound (unit 15 rising unresolved in 25 ns); not met | schematic | `delay --corner tt` |
-| power | <= 3 mW | 0.569 mW: VDDA 0.159, VDDD 0.406, references 0.004; the controller not simulated (d_cosim draws nothing) | schematic | `power` (with the deck's trap and rshunt options, run as a copy of the deck) |
+| power | <= 3 mW | 0.569 mW: VDDA 0.159, VDDD 0.406, references 0.004; the controller not simulated (d_cosim draws nothing). One of two runs of this deck; the other stopped on 'timestep too small' at 980 ns (pending) | schematic | `power` (its deck run by ngspice in a copy of the run folder) |
 | dnl_500 (stretch) | <= 0.5 LSB | not run outside CI | - | - |
 | sndr | >= 22.8 dB | not built (model) | - | - |
 | model_agreement | <= 0.25 LSB | not built (model) | - | - |

@@ -62,5 +62,7 @@ Each entry: what failed, in which run, why, and what changed. Figures are schema
     the bootstrapped gate and the hold node have no DC path. Fix: rshunt = 1 Gohm in that deck.
 15. **The power bench stopped at 1.007 us** ("timestep too small", cause unrecorded) during the
     sine, with the whole-circuit tolerances above. Fix: in the power deck, trapezoidal integration
-    and rshunt = 1 Gohm; the run then ends (0.569 mW at tt, 39 minutes). Which of the two did it
-    was not separated.
+    and rshunt = 1 Gohm; one run then ended (0.569 mW at tt, 39 minutes), but the same deck with
+    the same start-up file, run again through `signoff sim`, stopped at 980 ns. Cause: not found;
+    the runs are not repeatable, which points at d_cosim's Icarus thread. Still open, on the
+    pending list (power).
