@@ -53,8 +53,12 @@ that made it; `signoff sim signoff/saltiq.toml BENCH --corner tt --samples 0`.
 | logic_bench, logic_reset | 0 | not built (bench around the model, reset test) | - | - |
 | flow_routed, flow_setup, flow_hold, flow_derate | 0, >= 0, >= 0, >= 5 % | not built (flow script) | - | - |
 
-At ss (1.14 V, 0 C; `ramp --corner ss`, no mismatch) the search ends with TRIM_FAIL: units 12 to
-15 can't reach their taps (function 1 error; no missing code, DNL 0.44 LSB).
+Other corners (ramp bench, schematic): a CI run on commit 0f6982d was stopped before its end, after
+its first eight ramp runs. Function errors / missing codes / DNL: tt 0 / 0 / 0.375 LSB, tt sample
+1 0 / 0 / 0.31, sf sample 1 0 / 0 / 0.25, ss samples 1 and 2 1 / 0 / 0.56 and 1 / 0 / 0.50 (the
+search ends with TRIM_FAIL: units 12 to 15 can't reach their taps), ff samples 1 and 2 1 / 0 / 0.19
+and 1 / 0 / 0.31 (one step down each). sf sample 2, fs, ramp500 and the trim rows over the
+mismatch set were not reached.
 
 Block figures at tt (`th_boot`, `encoder` benches; schematic): track time constant 91 ps
 (1.75 GHz) with 0.4 pF of bank load, gate drive >= 1.119 V (0.93 VDDA) over 0.48..0.72 V,

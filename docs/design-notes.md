@@ -66,3 +66,14 @@ Each entry: what failed, in which run, why, and what changed. Figures are schema
     the same start-up file, run again through `signoff sim`, stopped at 980 ns. Cause: not found;
     the runs are not repeatable, which points at d_cosim's Icarus thread. Still open, on the
     pending list (power).
+16. **Steps down at ff** (ramp, ff, both mismatch samples; CI run on commit 0f6982d, stopped
+    before its end): the search ends done and not failed, no code is missing, DNL 0.19 and
+    0.31 LSB, but one transition each toggles back (codes 7 6 7; 6 5 5 6). The T/H clock lags
+    the register clock by 139 to 144 ps there (DR12 margin held). Likely cause: the comparators
+    resolve in far more than the half cycle they have (item 12), so a decision near the threshold
+    still depends on the previous cycles. Fix: with the comparator rework; open (row function).
+17. **Search fails at ss** (ramp, ss, no mismatch and both samples): TRIM_FAIL with units 12-15
+    frozen on H FINE 0; codes 12-14 narrow (DNL down to -0.44 LSB without mismatch, 0.56 LSB
+    worst over the samples). Cause: the upper units' reach above N at 1.14 V and 0 C (PMOS gate
+    drive ~0.44 V at a 0.7 V threshold). Fix: open (coarse legs of units 12-15 sized at that
+    crossing, DR3).

@@ -18,4 +18,4 @@ CI, with no mismatch (`--samples 0`), on the commit that carries this table.
 | DR9 ladder-too-narrow | trim bench over the mismatch set prints the tap error | Segments w = 3 um, l = 11.3 um (33.9 um2). Tap error at tt without mismatch 0.000 mV; over the mismatch set: in CI (threshold_error samples). |
 | DR10 ci-time | CI's wall time, recorded in the README | One ramp run at tt takes 74 minutes (1:14:17, 219 MB): far over the 8-minute plan, so CI takes about 3 hours (13 whole-circuit runs on 8 cores; no run of CI has reached its end yet) against a 30-minute aim. Listed on signoff/pending. |
 | DR11 pair-configuration-lock | signoff on the pairs' kind analog configuration | Not run yet: the pairs are not drawn (layout issue); tiq_pair_lo and tiq_pair_hi stand on signoff/pending. |
-| DR12 register-race-at-track-start | the ramp bench's hold margin at ff | The T/H clock follows the register clock through a delay gate; the ramp bench prints ramp.th_clk_lag_ps (191 ps at tt, 271 ps at ss at tt). Not run at ff yet outside CI. |
+| DR12 register-race-at-track-start | the ramp bench's hold margin at ff | The T/H clock follows the register clock through a delay gate; the ramp bench prints ramp.th_clk_lag_ps: 191 ps at tt, 262 to 273 ps at ss, 139 to 144 ps at ff (the ff values from the stopped CI run on commit 0f6982d): >= 100 ps held. Both ff samples step down once on the ramp; the likely cause is the slow comparators, not this race (design notes, item 16). |
