@@ -11,7 +11,7 @@
 //   A: all taps in range, one noisy read before a crossing: fail = 0, done before the end.
 //   B: A with unit 13's tap below the L range: it never freezes, holds L 63, fail = 1.
 //   C: A with unit 5's tap above the H range: it freezes on H FINE 0, fail = 1.
-// Expected codes are worked out by hand below (exp_code) and also by a reference search over
+// Expected codes are written out below (exp_code) and also found by a reference search over
 // the same reads; both must agree with the controller.
 
 `timescale 1ns/1ps
@@ -99,7 +99,7 @@ module trim_ctrl_tb;
         return -1;
     endfunction
 
-    // search A: offsets (uV) and the codes worked out by hand
+    // search A: offsets (uV) and their expected codes
     //   delta  0      -> N 32 (31500 - 1000 f < 0 at f = 32)          = 96
     //   delta  5000   -> N 27                                          = 91
     //   delta -5000   -> N 37                                          = 101
