@@ -147,15 +147,21 @@ for {set k 1} {$k <= $nu} {incr k} {
     lappend d "echo code $k \$&code$k \$&frz$k \$&rs0_$k \$&tapv$k >> $out"
 }
 lappend d "destroy all"
+# One DC sweep of the common input VH (ADC connection); each unit's threshold is where its output
+# crosses VDDA/2 (-1 when it never does), written to the result file as '<tag> <unit> <volts>'.
+proc threshold_sweep {tag var lo hi step} {
+    global d nu out
+    lappend d "dc vh $lo $hi $step"
+    for {set k 1} {$k <= $nu} {incr k} {
+        lappend d "let $var$k = -1"
+        lappend d "meas dc $var$k when v(T$k)=\$&vhalf cross=1"
+        lappend d "echo $tag $k \$&$var$k >> $out"
+    }
+}
 # trimmed thresholds, ADC connection
 lappend d "alter vtrim dc = 0"
 lappend d "alter vtrimb dc = \$&vdd"
-lappend d "dc vh $vh_lo $vh_hi $vh_step"
-for {set k 1} {$k <= $nu} {incr k} {
-    lappend d "let thr$k = -1"
-    lappend d "meas dc thr$k when v(T$k)=\$&vhalf cross=1"
-    lappend d "echo trimmed $k \$&thr$k >> $out"
-}
+threshold_sweep trimmed thr $vh_lo $vh_hi $vh_step
 lappend d "destroy all"
 # untrimmed thresholds: every unit at (N, FINE 32)
 for {set k 1} {$k <= $nu} {incr k} {
@@ -163,12 +169,7 @@ for {set k 1} {$k <= $nu} {incr k} {
     for {set b 0} {$b < 5} {incr b} { lappend d "alter vf${k}_$b dc = 0" }
     lappend d "alter vf${k}_5 dc = \$&vdd"
 }
-lappend d "dc vh $vu_lo $vu_hi $vu_step"
-for {set k 1} {$k <= $nu} {incr k} {
-    lappend d "let uthr$k = -1"
-    lappend d "meas dc uthr$k when v(T$k)=\$&vhalf cross=1"
-    lappend d "echo untrimmed $k \$&uthr$k >> $out"
-}
+threshold_sweep untrimmed uthr $vu_lo $vu_hi $vu_step
 lappend d "echo end >> $out"
 lappend d "quit"
 lappend d ".endc"
