@@ -82,8 +82,11 @@ lassign [run make rtl-test] st out
 # the controller's bench prints its own count: each of its checks counts here
 if {[regexp {trim_ctrl_tb: (\d+) passed, (\d+) failed} $out -> np nf] && $np > 0} {
     incr passed $np
-    incr failed $nf
-    if {$nf > 0 || $st != 0} { result trim_ctrl_tb.run 0 "($nf of its checks failed)" }
+    if {$nf > 0 || $st != 0} {
+        # result counts one failure itself: the bench's own count stands, or one for a bad exit
+        incr failed [expr {max($nf, 1) - 1}]
+        result trim_ctrl_tb.run 0 "($nf of its checks failed, exit status $st)"
+    }
 } else {
     result trim_ctrl_tb.run 0 "no count line"
 }
