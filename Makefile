@@ -16,7 +16,7 @@ all: rtl
 include rtl/Makefile.inc
 
 sim: rtl
-	signoff sim signoff/saltiq.toml ramp --corner tt
+	signoff sim signoff/saltiq.toml ramp --corner tt --samples 0
 
 check:
 	$(TCLSH) scripts/check.tcl
@@ -25,7 +25,7 @@ top:
 	$(TCLSH) scripts/gen_saltiq.tcl
 
 corners: rtl
-	for c in tt ss ff sf fs; do signoff sim signoff/saltiq.toml ramp --corner $$c || exit 1; done
+	for c in tt ss ff sf fs; do signoff sim signoff/saltiq.toml ramp --corner $$c --samples 0 || exit 1; done
 
 clean:
 	rm -rf build
