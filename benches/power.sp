@@ -12,19 +12,14 @@
 .include $ROOT/cells/saltiq.sp
 .include $ROOT/cells/trim_ctrl_cosim.inc
 .include $ROOT/benches/adc_env.inc
-* Transient tolerances of the whole-circuit runs (about 1,700 PSP devices over 1 to 2 us):
-* SPICE's default reltol; trtol kept at 7 with the XSPICE bridges present (ngspice drops it to 1
-* for them); a 1 fC charge tolerance. With the sine, gear integration stopped on 'timestep too
-* small' at 1.007 us: trapezoidal integration and 1 Gohm from every node to ground (the
-* bootstrapped gate and the hold node have no DC path) run through (design notes, item 15).
-.option reltol=1e-3 xtrtol=7 chgtol=1e-12 rshunt=1e9 method=trap
+.include $ROOT/benches/whole_tran.inc
 * Input: the board's 50 ohm source; mid-scale during the search, the sine from pw_t0 on.
 VIN  vin_src 0 SIN(0.6 0.12 119.08e6 {pw_t0})
 RIN  vin_src VIN 50
 .save v(vdda) v(vddd) v(vrefp) v(vrefn) v(vss) i(lsa) i(lsd) i(lrp) i(lrn) v(trim_done) v(trim_fail)
 .control
 echo "source: schematic (whole circuit on transistors; trim_ctrl in Icarus through d_cosim)"
-tran 0.25n 1160n
+tran 0.25n 1160n 0 50p
 * whole input periods: 30 x (1 / 119.08 MHz) = 251.93 ns, from one clock after the sine starts
 let pa = (v(vdda) - v(vss)) * i(lsa)
 let pd = (v(vddd) - v(vss)) * i(lsd)

@@ -17,11 +17,7 @@
 .include $ROOT/cells/saltiq.sp
 .include $ROOT/cells/trim_ctrl_cosim.inc
 .include $ROOT/benches/adc_env.inc
-* Transient tolerances of the whole-circuit runs (about 1,700 PSP devices over 1 to 2 us):
-* SPICE's default reltol; trtol kept at 7 with the XSPICE bridges present (ngspice drops it to 1
-* for them); a 1 fC charge tolerance. Decisions are DC-accurate at every step; these settings set
-* only how finely edges are followed (about 3x fewer steps than reltol 1e-4, trtol 1).
-.option reltol=1e-3 xtrtol=7 chgtol=1e-12
+.include $ROOT/benches/whole_tran.inc
 * Input: the board's 50 ohm source, 0.465 V (1 LSB under full scale) until the search is done,
 * then a straight ramp of LSB/16 per clock to 0.735 V.
 VIN  vin_src 0 PWL(0 0.465 {ramp_tr0} 0.465 {ramp_tr0+288*tclk} 0.735)
@@ -44,7 +40,7 @@ RIN  vin_src VIN 50
 .save v(xdut.c1_15) v(xdut.c2_15) v(xdut.f15_0) v(xdut.f15_1) v(xdut.f15_2) v(xdut.f15_3) v(xdut.f15_4) v(xdut.f15_5)
 .control
 echo "source: schematic (whole circuit on transistors; trim_ctrl in Icarus through d_cosim)"
-tran 0.25n 2062n
+tran 0.25n 2062n 0 50p
 meas tran th_lag trig v(xdut.clk_reg) val=0.6 rise=1 td=900n targ v(xdut.clk_th) val=0.6 rise=1 td=900n
 let th_lag_ps = th_lag * 1e12
 echo "th_clk_lag_ps = $&th_lag_ps"

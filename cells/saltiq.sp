@@ -213,4 +213,18 @@ XCDA3 VDDA VSS cap_cmim w=41u l=41u
 XCDA4 VDDA VSS cap_cmim w=41u l=41u
 XCDD1 VDDD VSS cap_cmim w=41u l=41u
 XCDD2 VDDD VSS cap_cmim w=41u l=41u
+* --- damping: the decaps and the bond wires (1 nH on each of VDDA, VDDD and VSS, 0.5 ohm) form
+* a tank at ~1.0 GHz (VDDA) and ~2.0 GHz (VDDD) that the 250 MHz clock's 4th and 8th harmonics
+* excite; undamped its impedance peaks at ~160 ohm and ~310 ohm (Q ~ 14), and the ring never
+* dies between edges. A series R-C branch of the same capacitance per supply, R ~ sqrt(L/C),
+* brings both peaks to ~25 ohm (design notes, item 18). rppd w = 10 um, l = 0.7 um: 25 ohm at
+* tt (234..286 ohm/sq over corners: 23 to 28 ohm, still near the optimum).
+XRDA VDDA DMPA VSS rppd w=10e-6 l=0.7e-6 b=0
+XCXA1 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 10 pF behind 25 ohm
+XCXA2 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 10 pF behind 25 ohm
+XCXA3 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 10 pF behind 25 ohm
+XCXA4 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 10 pF behind 25 ohm
+XRDD VDDD DMPD VSS rppd w=10e-6 l=0.7e-6 b=0
+XCXD1 DMPD VSS cap_cmim w=41u l=41u  $ VDDD damper: 5 pF behind 25 ohm
+XCXD2 DMPD VSS cap_cmim w=41u l=41u  $ VDDD damper: 5 pF behind 25 ohm
 .ends saltiq

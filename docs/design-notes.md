@@ -77,3 +77,38 @@ Each entry: what failed, in which run, why, and what changed. Figures are schema
     worst over the samples). Cause: the upper units' reach above N at 1.14 V and 0 C (PMOS gate
     drive ~0.44 V at a 0.7 V threshold). Fix: open (coarse legs of units 12-15 sized at that
     crossing, DR3).
+18. **Whole-circuit runs too slow for CI, and faster settings stopped on 'timestep too small'**
+    (DR10). The last CI run on record was ended at its 7200 s limit inside `signoff run`: a
+    ramp run took 74 minutes at tt with gear integration at reltol 1e-3, and CI has 14
+    whole-circuit runs on 8 cores. Looser tolerances cut the time (200 ns cuts at tt, eight at
+    once: 5.5 min at gear 1e-3, 3.1 min at trap 2e-3, 2.1 min at trap 5e-3), but every full run
+    then stopped with 'Timestep too small; ... timestep = 3.125e-22: cause unrecorded' (delmin
+    / 8: Newton failed at every step size down to delmin): trap with KLU at 70.5 ns (ss at
+    reltol 3e-3, tt at 5e-3) and 768 ns (ff, 3e-3); gear at reltol 3e-3 or 5e-3 between 299 ns
+    and 1.42 us at every corner. These were runs of the ramp deck in copies of its run folder,
+    ngspice called directly (`build/exp`, not committed). A stop repeats to the time point when
+    the deck is run again, so single changes could be tried against one: at tt, gear 3e-3, the
+    stop at 451.208 ns stays with SPARSE in place of KLU, with gmin 1e-10 and with an unknown band
+    on the Q bridges; lifting XSPICE's limit on code-model inputs (convstep, convabsstep) passes
+    it, yet with the dampers below the same decks stop at the very time points they stop at
+    without it (ss 330.466 ns; tt at 5e-3, 450.418 ns), as they do with itl4 = 40; the default
+    chgtol (1e-14) stops too. Any change to the bench moves the stop rather than
+    removing it (a 30 ohm resistor across each bond wire: 18 ns; 0.3 nH wires: 80 ns). In the
+    stops saved with every node, the last accepted step spans a whole clock-tree edge (124 ps
+    across the T/H clock's fall at tt, 5e-3) or a comparator's output crossing mid-rail. Cause,
+    as far as found: steps far longer than the circuit's 30 to 50 ps edges, which the truncation
+    test at these tolerances allows between the edges it sees, land on states from which Newton
+    does not return. Fix: a 50 ps step limit in the whole-circuit decks (tran's tmax), with gear at
+    reltol 5e-3 (benches/whole_tran.inc). At ss, 5e-3, the first 320 ns took the same 5.4
+    minutes with the limit as without it (fewer Newton iterations a point); with it the tt stop
+    at 446 ns (3e-3) was passed, and the power deck ran its 1.16 us at tt in 20 minutes with
+    nine runs at once on the 8 cores (0.584 mW).
+    The same cuts showed the step held near 100 ps between clock edges by the supply tanks
+    (the on-chip decaps and 1 nH on each of VDDA, VDDD and VSS: ~160 ohm and ~310 ohm peaks, Q
+    ~14, at 1.0 and 2.0 GHz, excited by the clock's harmonics; with the inductors at 1 pH the
+    steps reach the 250 ps limit and 250 ns take 2.5 instead of 4.4 minutes). That ring is a
+    design fault too: it moves VDDA, which the TIQ thresholds follow, against the 1.5 mV ripple
+    budget of the architecture's dynamic budgets. Fix: a series R-C damper on each supply in
+    cells/saltiq.sp (10 pF behind 25 ohm on VDDA, 5 pF behind 25 ohm on VDDD; the impedance peaks
+    fall to ~24 and ~26 ohm in an AC run of the supply network with ideal parts), about 11 %
+    fewer time points; the bench's inductance stays 1 nH.
