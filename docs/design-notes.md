@@ -57,7 +57,7 @@ Each entry: what failed, in which run, why, and what changed. Figures are schema
     took 256 s at reltol 1e-4 with ngspice's trtol cut to 1 for the XSPICE bridges. Cause: device
     evaluation (85% of the time) at ~3.7 Newton iterations a step. Fix, partial: in the
     whole-circuit decks SPICE's default reltol 1e-3, trtol kept at 7 (xtrtol) and chgtol 1 fC:
-    about 4x fewer iterations; a ramp run still takes over an hour (DR10, on the pending list).
+    about 4x fewer iterations; a ramp run still took over an hour (DR10; item 18).
 14. **The delay bench's operating point failed** ("timestep too small; trouble with node trim"):
     the bootstrapped gate and the hold node have no DC path. Fix: rshunt = 1 Gohm in that deck.
 15. **The power bench stopped at 1.007 us** ("timestep too small", cause unrecorded) during the
@@ -71,7 +71,10 @@ Each entry: what failed, in which run, why, and what changed. Figures are schema
     0.31 LSB, but one transition each toggles back (codes 7 6 7; 6 5 5 6). The T/H clock lags
     the register clock by 139 to 144 ps there (DR12 margin held). Likely cause: the comparators
     resolve in far more than the half cycle they have (item 12), so a decision near the threshold
-    still depends on the previous cycles. Fix: with the comparator rework; open (row function).
+    still depends on the previous cycles. Fix: with the comparator rework. In the CI run on commit
+    81f53c8 (reltol 5e-3 with a 50 ps step limit, item 18) neither ff sample steps down; whether
+    the step-downs came from the comparators or from the integration is not settled
+    (signoff/pending, ramp_tolerance).
 17. **Search fails at ss** (ramp, ss, no mismatch and both samples): TRIM_FAIL with units 12-15
     frozen on H FINE 0; codes 12-14 narrow (DNL down to -0.44 LSB without mismatch, 0.56 LSB
     worst over the samples). Cause: the upper units' reach above N at 1.14 V and 0 C (PMOS gate
@@ -102,7 +105,12 @@ Each entry: what failed, in which run, why, and what changed. Figures are schema
     reltol 5e-3 (benches/whole_tran.inc). At ss, 5e-3, the first 320 ns took the same 5.4
     minutes with the limit as without it (fewer Newton iterations a point); with it the tt stop
     at 446 ns (3e-3) was passed, and the power deck ran its 1.16 us at tt in 20 minutes with
-    nine runs at once on the 8 cores (0.584 mW).
+    nine runs at once on the 8 cores (0.584 mW). Full ramp runs with it at tt, ss, ff and fs
+    ended, in 36 to 38 minutes each, six to eight at once. Open: the figures move with the
+    tolerance. At tt the ramp's DNL reads 0.19 LSB at reltol 5e-3 and 0.375 LSB at 1e-3 (both at
+    code 7; the search ends on N FINE 32..35 and 32..36): code edges move by up to three samples
+    of the 16 an LSB, about 3 mV. A run at a tolerance tight enough that the figures stop moving
+    is not done yet (signoff/pending, ramp_tolerance).
     The same cuts showed the step held near 100 ps between clock edges by the supply tanks
     (the on-chip decaps and 1 nH on each of VDDA, VDDD and VSS: ~160 ohm and ~310 ohm peaks, Q
     ~14, at 1.0 and 2.0 GHz, excited by the clock's harmonics; with the inductors at 1 pH the
