@@ -64,8 +64,11 @@ Each entry: what failed, in which run, why, and what changed. Figures are schema
     sine, with the whole-circuit tolerances above. Fix: in the power deck, trapezoidal integration
     and rshunt = 1 Gohm; one run then ended (0.569 mW at tt, 39 minutes), but the same deck with
     the same start-up file, run again through `signoff sim`, stopped at 980 ns. Cause: not found;
-    the runs are not repeatable, which points at d_cosim's Icarus thread. Still open, on the
-    pending list (power).
+    the runs are not repeatable, which points at d_cosim's Icarus thread. Superseded by item 18:
+    the power deck now takes the shared settings of benches/whole_tran.inc (gear, reltol 5e-3,
+    50 ps step limit) and ran through in the CI run on commit 81f53c8 (0.584 mW at tt, row met).
+    In that later work a deck rerun unchanged stopped at the same time point every time, so the
+    reading 'not repeatable' above is not borne out.
 16. **Steps down at ff** (ramp, ff, both mismatch samples; CI run on commit 0f6982d, stopped
     before its end): the search ends done and not failed, no code is missing, DNL 0.19 and
     0.31 LSB, but one transition each toggles back (codes 7 6 7; 6 5 5 6). The T/H clock lags
