@@ -4,12 +4,12 @@
 * Blocks: th_boot (bootstrapped T/H) -> VH -> tiq_bank (15 TIQ comparators, their taps from
 * the rppd ladder) -> encoder (15 DFF, bubble correction, thermometer to binary) -> outdrv.
 * The start-up search is trim_ctrl (rtl/trim_ctrl.sv) through d_cosim (trim_ctrl_cosim, a deck
-* includes cells/trim_ctrl_cosim.inc): its outputs reach the bank only through kit buffers.
-* Supplies: VDDA feeds th_boot, the bank, the trim-line buffers and the decap; VDDD feeds the
-* clock tree, encoder, outdrv and the controller's glue. One VSS.
-* Trim-line buffers (TRIM, TRIMB, C1, C2, F0..F5) sit on VDDA, not VDDD: F gates triode
-* devices in each TIQ's NMOS source, so a VDDD move after trim would move the thresholds
-* (second review, case 2). The bridges' VDDD-level swing is within the buffers' input range.
+* includes cells/trim_ctrl_cosim.inc). Its C1, C2 and F outputs drive the bank's static trim
+* gates directly (each unit makes its own coarse drive on VDDA, and its fine switches are
+* sized so that their gate level hardly moves the threshold); TRIM goes through kit buffers
+* on VDDA, since it switches 30 mux gates.
+* Supplies: VDDA feeds th_boot, the bank, the TRIM buffers and the decap; VDDD feeds the
+* clock tree, encoder, outdrv and the controller. One VSS.
 * Wire loads are estimates (plain C, marked) until the layout exists.
 .subckt saltiq VIN VREFP VREFN CLK RST_N D0 D1 D2 D3 TRIM_DONE TRIM_FAIL VDDA VDDD VSS
 
@@ -57,7 +57,7 @@ CWT12 TAP12 VSS 10f  $ wire load estimate
 CWT13 TAP13 VSS 10f  $ wire load estimate
 CWT14 TAP14 VSS 10f  $ wire load estimate
 CWT15 TAP15 VSS 10f  $ wire load estimate
-XBANK VH TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TRIMA TRIMBA C1A_1 C1A_2 C1A_3 C1A_4 C1A_5 C1A_6 C1A_7 C1A_8 C1A_9 C1A_10 C1A_11 C1A_12 C1A_13 C1A_14 C1A_15 C2A_1 C2A_2 C2A_3 C2A_4 C2A_5 C2A_6 C2A_7 C2A_8 C2A_9 C2A_10 C2A_11 C2A_12 C2A_13 C2A_14 C2A_15 FA1_0 FA1_1 FA1_2 FA1_3 FA1_4 FA1_5 FA2_0 FA2_1 FA2_2 FA2_3 FA2_4 FA2_5 FA3_0 FA3_1 FA3_2 FA3_3 FA3_4 FA3_5 FA4_0 FA4_1 FA4_2 FA4_3 FA4_4 FA4_5 FA5_0 FA5_1 FA5_2 FA5_3 FA5_4 FA5_5 FA6_0 FA6_1 FA6_2 FA6_3 FA6_4 FA6_5 FA7_0 FA7_1 FA7_2 FA7_3 FA7_4 FA7_5 FA8_0 FA8_1 FA8_2 FA8_3 FA8_4 FA8_5 FA9_0 FA9_1 FA9_2 FA9_3 FA9_4 FA9_5 FA10_0 FA10_1 FA10_2 FA10_3 FA10_4 FA10_5 FA11_0 FA11_1 FA11_2 FA11_3 FA11_4 FA11_5 FA12_0 FA12_1 FA12_2 FA12_3 FA12_4 FA12_5 FA13_0 FA13_1 FA13_2 FA13_3 FA13_4 FA13_5 FA14_0 FA14_1 FA14_2 FA14_3 FA14_4 FA14_5 FA15_0 FA15_1 FA15_2 FA15_3 FA15_4 FA15_5 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VDDA VSS tiq_bank
+XBANK VH TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TRIMA TRIMBA C1_1 C1_2 C1_3 C1_4 C1_5 C1_6 C1_7 C1_8 C1_9 C1_10 C1_11 C1_12 C1_13 C1_14 C1_15 C2_1 C2_2 C2_3 C2_4 C2_5 C2_6 C2_7 C2_8 C2_9 C2_10 C2_11 C2_12 C2_13 C2_14 C2_15 F1_0 F1_1 F1_2 F1_3 F1_4 F1_5 F2_0 F2_1 F2_2 F2_3 F2_4 F2_5 F3_0 F3_1 F3_2 F3_3 F3_4 F3_5 F4_0 F4_1 F4_2 F4_3 F4_4 F4_5 F5_0 F5_1 F5_2 F5_3 F5_4 F5_5 F6_0 F6_1 F6_2 F6_3 F6_4 F6_5 F7_0 F7_1 F7_2 F7_3 F7_4 F7_5 F8_0 F8_1 F8_2 F8_3 F8_4 F8_5 F9_0 F9_1 F9_2 F9_3 F9_4 F9_5 F10_0 F10_1 F10_2 F10_3 F10_4 F10_5 F11_0 F11_1 F11_2 F11_3 F11_4 F11_5 F12_0 F12_1 F12_2 F12_3 F12_4 F12_5 F13_0 F13_1 F13_2 F13_3 F13_4 F13_5 F14_0 F14_1 F14_2 F14_3 F14_4 F14_5 F15_0 F15_1 F15_2 F15_3 F15_4 F15_5 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VDDA VSS tiq_bank
 CWQ1 T1 VSS 5f  $ wire load estimate: unit to register
 CWQ2 T2 VSS 5f  $ wire load estimate: unit to register
 CWQ3 T3 VSS 5f  $ wire load estimate: unit to register
@@ -81,129 +81,9 @@ XOUT  B0 B1 B2 B3 CLK_REG RST_OUT D0 D1 D2 D3 VDDD VSS outdrv
 * --- start-up search: trim_ctrl through d_cosim (digital stand-in for the synthesised logic)
 XCTL  CLK_CTL RST_B Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 TRIM C1_1 C1_2 C1_3 C1_4 C1_5 C1_6 C1_7 C1_8 C1_9 C1_10 C1_11 C1_12 C1_13 C1_14 C1_15 C2_1 C2_2 C2_3 C2_4 C2_5 C2_6 C2_7 C2_8 C2_9 C2_10 C2_11 C2_12 C2_13 C2_14 C2_15 F1_0 F1_1 F1_2 F1_3 F1_4 F1_5 F2_0 F2_1 F2_2 F2_3 F2_4 F2_5 F3_0 F3_1 F3_2 F3_3 F3_4 F3_5 F4_0 F4_1 F4_2 F4_3 F4_4 F4_5 F5_0 F5_1 F5_2 F5_3 F5_4 F5_5 F6_0 F6_1 F6_2 F6_3 F6_4 F6_5 F7_0 F7_1 F7_2 F7_3 F7_4 F7_5 F8_0 F8_1 F8_2 F8_3 F8_4 F8_5 F9_0 F9_1 F9_2 F9_3 F9_4 F9_5 F10_0 F10_1 F10_2 F10_3 F10_4 F10_5 F11_0 F11_1 F11_2 F11_3 F11_4 F11_5 F12_0 F12_1 F12_2 F12_3 F12_4 F12_5 F13_0 F13_1 F13_2 F13_3 F13_4 F13_5 F14_0 F14_1 F14_2 F14_3 F14_4 F14_5 F15_0 F15_1 F15_2 F15_3 F15_4 F15_5 DONE FAIL trim_ctrl_cosim
 
-* --- trim-line buffers on VDDA (second review, case 2); buf_1: the lines are static in use
+* --- TRIM buffers on VDDA: the mux gates swing rail to rail on the bank's own supply
 XBTR  TRIMA  TRIM  VDDA VSS sg13g2_buf_2
 XBTRB TRIMBA TRIMA VDDA VSS sg13g2_inv_2
-XBC1_1 C1A_1 C1_1 VDDA VSS sg13g2_buf_1
-XBC2_1 C2A_1 C2_1 VDDA VSS sg13g2_buf_1
-XBF1_0 FA1_0 F1_0 VDDA VSS sg13g2_buf_1
-XBF1_1 FA1_1 F1_1 VDDA VSS sg13g2_buf_1
-XBF1_2 FA1_2 F1_2 VDDA VSS sg13g2_buf_1
-XBF1_3 FA1_3 F1_3 VDDA VSS sg13g2_buf_1
-XBF1_4 FA1_4 F1_4 VDDA VSS sg13g2_buf_1
-XBF1_5 FA1_5 F1_5 VDDA VSS sg13g2_buf_1
-XBC1_2 C1A_2 C1_2 VDDA VSS sg13g2_buf_1
-XBC2_2 C2A_2 C2_2 VDDA VSS sg13g2_buf_1
-XBF2_0 FA2_0 F2_0 VDDA VSS sg13g2_buf_1
-XBF2_1 FA2_1 F2_1 VDDA VSS sg13g2_buf_1
-XBF2_2 FA2_2 F2_2 VDDA VSS sg13g2_buf_1
-XBF2_3 FA2_3 F2_3 VDDA VSS sg13g2_buf_1
-XBF2_4 FA2_4 F2_4 VDDA VSS sg13g2_buf_1
-XBF2_5 FA2_5 F2_5 VDDA VSS sg13g2_buf_1
-XBC1_3 C1A_3 C1_3 VDDA VSS sg13g2_buf_1
-XBC2_3 C2A_3 C2_3 VDDA VSS sg13g2_buf_1
-XBF3_0 FA3_0 F3_0 VDDA VSS sg13g2_buf_1
-XBF3_1 FA3_1 F3_1 VDDA VSS sg13g2_buf_1
-XBF3_2 FA3_2 F3_2 VDDA VSS sg13g2_buf_1
-XBF3_3 FA3_3 F3_3 VDDA VSS sg13g2_buf_1
-XBF3_4 FA3_4 F3_4 VDDA VSS sg13g2_buf_1
-XBF3_5 FA3_5 F3_5 VDDA VSS sg13g2_buf_1
-XBC1_4 C1A_4 C1_4 VDDA VSS sg13g2_buf_1
-XBC2_4 C2A_4 C2_4 VDDA VSS sg13g2_buf_1
-XBF4_0 FA4_0 F4_0 VDDA VSS sg13g2_buf_1
-XBF4_1 FA4_1 F4_1 VDDA VSS sg13g2_buf_1
-XBF4_2 FA4_2 F4_2 VDDA VSS sg13g2_buf_1
-XBF4_3 FA4_3 F4_3 VDDA VSS sg13g2_buf_1
-XBF4_4 FA4_4 F4_4 VDDA VSS sg13g2_buf_1
-XBF4_5 FA4_5 F4_5 VDDA VSS sg13g2_buf_1
-XBC1_5 C1A_5 C1_5 VDDA VSS sg13g2_buf_1
-XBC2_5 C2A_5 C2_5 VDDA VSS sg13g2_buf_1
-XBF5_0 FA5_0 F5_0 VDDA VSS sg13g2_buf_1
-XBF5_1 FA5_1 F5_1 VDDA VSS sg13g2_buf_1
-XBF5_2 FA5_2 F5_2 VDDA VSS sg13g2_buf_1
-XBF5_3 FA5_3 F5_3 VDDA VSS sg13g2_buf_1
-XBF5_4 FA5_4 F5_4 VDDA VSS sg13g2_buf_1
-XBF5_5 FA5_5 F5_5 VDDA VSS sg13g2_buf_1
-XBC1_6 C1A_6 C1_6 VDDA VSS sg13g2_buf_1
-XBC2_6 C2A_6 C2_6 VDDA VSS sg13g2_buf_1
-XBF6_0 FA6_0 F6_0 VDDA VSS sg13g2_buf_1
-XBF6_1 FA6_1 F6_1 VDDA VSS sg13g2_buf_1
-XBF6_2 FA6_2 F6_2 VDDA VSS sg13g2_buf_1
-XBF6_3 FA6_3 F6_3 VDDA VSS sg13g2_buf_1
-XBF6_4 FA6_4 F6_4 VDDA VSS sg13g2_buf_1
-XBF6_5 FA6_5 F6_5 VDDA VSS sg13g2_buf_1
-XBC1_7 C1A_7 C1_7 VDDA VSS sg13g2_buf_1
-XBC2_7 C2A_7 C2_7 VDDA VSS sg13g2_buf_1
-XBF7_0 FA7_0 F7_0 VDDA VSS sg13g2_buf_1
-XBF7_1 FA7_1 F7_1 VDDA VSS sg13g2_buf_1
-XBF7_2 FA7_2 F7_2 VDDA VSS sg13g2_buf_1
-XBF7_3 FA7_3 F7_3 VDDA VSS sg13g2_buf_1
-XBF7_4 FA7_4 F7_4 VDDA VSS sg13g2_buf_1
-XBF7_5 FA7_5 F7_5 VDDA VSS sg13g2_buf_1
-XBC1_8 C1A_8 C1_8 VDDA VSS sg13g2_buf_1
-XBC2_8 C2A_8 C2_8 VDDA VSS sg13g2_buf_1
-XBF8_0 FA8_0 F8_0 VDDA VSS sg13g2_buf_1
-XBF8_1 FA8_1 F8_1 VDDA VSS sg13g2_buf_1
-XBF8_2 FA8_2 F8_2 VDDA VSS sg13g2_buf_1
-XBF8_3 FA8_3 F8_3 VDDA VSS sg13g2_buf_1
-XBF8_4 FA8_4 F8_4 VDDA VSS sg13g2_buf_1
-XBF8_5 FA8_5 F8_5 VDDA VSS sg13g2_buf_1
-XBC1_9 C1A_9 C1_9 VDDA VSS sg13g2_buf_1
-XBC2_9 C2A_9 C2_9 VDDA VSS sg13g2_buf_1
-XBF9_0 FA9_0 F9_0 VDDA VSS sg13g2_buf_1
-XBF9_1 FA9_1 F9_1 VDDA VSS sg13g2_buf_1
-XBF9_2 FA9_2 F9_2 VDDA VSS sg13g2_buf_1
-XBF9_3 FA9_3 F9_3 VDDA VSS sg13g2_buf_1
-XBF9_4 FA9_4 F9_4 VDDA VSS sg13g2_buf_1
-XBF9_5 FA9_5 F9_5 VDDA VSS sg13g2_buf_1
-XBC1_10 C1A_10 C1_10 VDDA VSS sg13g2_buf_1
-XBC2_10 C2A_10 C2_10 VDDA VSS sg13g2_buf_1
-XBF10_0 FA10_0 F10_0 VDDA VSS sg13g2_buf_1
-XBF10_1 FA10_1 F10_1 VDDA VSS sg13g2_buf_1
-XBF10_2 FA10_2 F10_2 VDDA VSS sg13g2_buf_1
-XBF10_3 FA10_3 F10_3 VDDA VSS sg13g2_buf_1
-XBF10_4 FA10_4 F10_4 VDDA VSS sg13g2_buf_1
-XBF10_5 FA10_5 F10_5 VDDA VSS sg13g2_buf_1
-XBC1_11 C1A_11 C1_11 VDDA VSS sg13g2_buf_1
-XBC2_11 C2A_11 C2_11 VDDA VSS sg13g2_buf_1
-XBF11_0 FA11_0 F11_0 VDDA VSS sg13g2_buf_1
-XBF11_1 FA11_1 F11_1 VDDA VSS sg13g2_buf_1
-XBF11_2 FA11_2 F11_2 VDDA VSS sg13g2_buf_1
-XBF11_3 FA11_3 F11_3 VDDA VSS sg13g2_buf_1
-XBF11_4 FA11_4 F11_4 VDDA VSS sg13g2_buf_1
-XBF11_5 FA11_5 F11_5 VDDA VSS sg13g2_buf_1
-XBC1_12 C1A_12 C1_12 VDDA VSS sg13g2_buf_1
-XBC2_12 C2A_12 C2_12 VDDA VSS sg13g2_buf_1
-XBF12_0 FA12_0 F12_0 VDDA VSS sg13g2_buf_1
-XBF12_1 FA12_1 F12_1 VDDA VSS sg13g2_buf_1
-XBF12_2 FA12_2 F12_2 VDDA VSS sg13g2_buf_1
-XBF12_3 FA12_3 F12_3 VDDA VSS sg13g2_buf_1
-XBF12_4 FA12_4 F12_4 VDDA VSS sg13g2_buf_1
-XBF12_5 FA12_5 F12_5 VDDA VSS sg13g2_buf_1
-XBC1_13 C1A_13 C1_13 VDDA VSS sg13g2_buf_1
-XBC2_13 C2A_13 C2_13 VDDA VSS sg13g2_buf_1
-XBF13_0 FA13_0 F13_0 VDDA VSS sg13g2_buf_1
-XBF13_1 FA13_1 F13_1 VDDA VSS sg13g2_buf_1
-XBF13_2 FA13_2 F13_2 VDDA VSS sg13g2_buf_1
-XBF13_3 FA13_3 F13_3 VDDA VSS sg13g2_buf_1
-XBF13_4 FA13_4 F13_4 VDDA VSS sg13g2_buf_1
-XBF13_5 FA13_5 F13_5 VDDA VSS sg13g2_buf_1
-XBC1_14 C1A_14 C1_14 VDDA VSS sg13g2_buf_1
-XBC2_14 C2A_14 C2_14 VDDA VSS sg13g2_buf_1
-XBF14_0 FA14_0 F14_0 VDDA VSS sg13g2_buf_1
-XBF14_1 FA14_1 F14_1 VDDA VSS sg13g2_buf_1
-XBF14_2 FA14_2 F14_2 VDDA VSS sg13g2_buf_1
-XBF14_3 FA14_3 F14_3 VDDA VSS sg13g2_buf_1
-XBF14_4 FA14_4 F14_4 VDDA VSS sg13g2_buf_1
-XBF14_5 FA14_5 F14_5 VDDA VSS sg13g2_buf_1
-XBC1_15 C1A_15 C1_15 VDDA VSS sg13g2_buf_1
-XBC2_15 C2A_15 C2_15 VDDA VSS sg13g2_buf_1
-XBF15_0 FA15_0 F15_0 VDDA VSS sg13g2_buf_1
-XBF15_1 FA15_1 F15_1 VDDA VSS sg13g2_buf_1
-XBF15_2 FA15_2 F15_2 VDDA VSS sg13g2_buf_1
-XBF15_3 FA15_3 F15_3 VDDA VSS sg13g2_buf_1
-XBF15_4 FA15_4 F15_4 VDDA VSS sg13g2_buf_1
-XBF15_5 FA15_5 F15_5 VDDA VSS sg13g2_buf_1
 
 * --- decoupling: >= 10 pF MIM on VDDA (4 x 41 um x 41 um, 2.5 pF each), 5 pF on VDDD so the
 * clock tree's edges don't ring on the bench's supply inductance

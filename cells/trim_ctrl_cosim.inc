@@ -1,11 +1,14 @@
 * trim_ctrl_cosim - rtl/trim_ctrl.sv (through rtl/trim_ctrl_cosim.sv) in ngspice's d_cosim
 * Icarus image: build/rtl/trim_ctrl_cosim.vvp, from 'make rtl' (iverilog -g2012).
-* Inputs: adc_bridges at vddd/2 (Q1..Q15 200 ps, RST_N and CLK 1 ps), one input vector in the
-* order of the module's ports. Outputs: one vector TRIM C1_1..C1_15 C2_1..C2_15
-* F1_0..F15_5 DONE FAIL, 10 ps after the clock edge (d_cosim delay; its default is 1 ns),
-* back through dac_bridge to 0 / {vddd} with 30 ps edges.
-* The lines are ideal logic sources: the top buffers each with a kit cell before it drives
-* a block. d_cosim draws no supply current; the controller's power comes from the flow.
+* Inputs: adc_bridges at vddd/2, 1 ps (Q1..Q15, RST_N, CLK), one input vector in the order of
+* the module's ports. Outputs: one vector TRIM C1_1..C1_15 C2_1..C2_15 F1_0..F15_5 DONE FAIL,
+* 1 ps after the clock edge (d_cosim delay; its default is 1 ns), back through dac_bridge to
+* 0 / {vddd} with 30 ps edges. No bridge or model delay carries the interface's timing: q is
+* retimed inside trim_ctrl on the falling edge of its clock (rtl/trim_ctrl.sv, constraint in
+* rtl/trim_ctrl.sdc).
+* The output lines stand for the controller's own output cells: C1, C2 and F drive the bank's
+* static trim gates directly; TRIM goes through kit buffers on VDDA (it switches 30 mux gates).
+* d_cosim draws no supply current; the controller's power comes from the flow.
 .subckt trim_ctrl_cosim CLK RST_N
 + Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12
 + Q13 Q14 Q15 TRIM C1_1 C1_2 C1_3 C1_4 C1_5 C1_6 C1_7 C1_8
@@ -19,16 +22,13 @@
 + F11_2 F11_3 F11_4 F11_5 F12_0 F12_1 F12_2 F12_3 F12_4 F12_5 F13_0 F13_1
 + F13_2 F13_3 F13_4 F13_5 F14_0 F14_1 F14_2 F14_3 F14_4 F14_5 F15_0 F15_1
 + F15_2 F15_3 F15_4 F15_5 DONE FAIL
-* Q1..Q15 reach the logic 200 ps after their DFFs switch: the synthesised controller's input
-* path as the flow's hold repair leaves it. The gated controller clock (lgcp_1 in the top) lags
-* the encoder's register clock, so without it q could be read one code early.
 ABRQ [
 + Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12
 + Q13 Q14 Q15
 + ] [
 + d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12
 + d_q13 d_q14 d_q15
-+ ] trim_ctrl_adcq
++ ] trim_ctrl_adcb
 ABRC [ RST_N CLK ] [ d_rst_n d_clk ] trim_ctrl_adcb
 ACTRL [
 + d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12
@@ -72,10 +72,9 @@ ABRO [
 + F15_5 DONE FAIL
 + ] trim_ctrl_dacb
 * one threshold at vddd/2: an unknown band would give Icarus two posedges (0->x->1) a clock
-.model trim_ctrl_adcq adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=200p fall_delay=200p
 .model trim_ctrl_adcb adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1p fall_delay=1p
 .model trim_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_ctrl_cosim.vvp"]
-+ delay=10p
++ delay=1p
 .model trim_ctrl_dacb dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd}
 + input_load=1f t_rise=30p t_fall=30p
 .ends trim_ctrl_cosim

@@ -20,12 +20,12 @@ w "*"
 w "* Blocks: th_boot (bootstrapped T/H) -> VH -> tiq_bank (15 TIQ comparators, their taps from"
 w "* the rppd ladder) -> encoder (15 DFF, bubble correction, thermometer to binary) -> outdrv."
 w "* The start-up search is trim_ctrl (rtl/trim_ctrl.sv) through d_cosim (trim_ctrl_cosim, a deck"
-w "* includes cells/trim_ctrl_cosim.inc): its outputs reach the bank only through kit buffers."
-w "* Supplies: VDDA feeds th_boot, the bank, the trim-line buffers and the decap; VDDD feeds the"
-w "* clock tree, encoder, outdrv and the controller's glue. One VSS."
-w "* Trim-line buffers (TRIM, TRIMB, C1, C2, F0..F5) sit on VDDA, not VDDD: F gates triode"
-w "* devices in each TIQ's NMOS source, so a VDDD move after trim would move the thresholds"
-w "* (second review, case 2). The bridges' VDDD-level swing is within the buffers' input range."
+w "* includes cells/trim_ctrl_cosim.inc). Its C1, C2 and F outputs drive the bank's static trim"
+w "* gates directly (each unit makes its own coarse drive on VDDA, and its fine switches are"
+w "* sized so that their gate level hardly moves the threshold); TRIM goes through kit buffers"
+w "* on VDDA, since it switches 30 mux gates."
+w "* Supplies: VDDA feeds th_boot, the bank, the TRIM buffers and the decap; VDDD feeds the"
+w "* clock tree, encoder, outdrv and the controller. One VSS."
 w "* Wire loads are estimates (plain C, marked) until the layout exists."
 w ".subckt saltiq VIN VREFP VREFN CLK RST_N D0 D1 D2 D3 TRIM_DONE TRIM_FAIL VDDA VDDD VSS"
 w ""
@@ -60,12 +60,12 @@ w "CWVH  VH VSS 60f  $ wire load estimate: VH line along 15 units"
 set taps [lmap k $U {format TAP$k}]
 w "XLAD  VREFP VREFN $taps VSS ladder"
 foreach k $U { w "CWT$k TAP$k VSS 10f  $ wire load estimate" }
-set c1a [lmap k $U {format C1A_$k}]
-set c2a [lmap k $U {format C2A_$k}]
-set fa {}
-foreach k $U { foreach b [range 0 [expr {$bits - 1}]] { lappend fa FA${k}_$b } }
+set c1 [lmap k $U {format C1_$k}]
+set c2 [lmap k $U {format C2_$k}]
+set f {}
+foreach k $U { foreach b [range 0 [expr {$bits - 1}]] { lappend f F${k}_$b } }
 set tk [lmap k $U {format T$k}]
-w "XBANK VH $taps TRIMA TRIMBA $c1a $c2a $fa $tk VDDA VSS tiq_bank"
+w "XBANK VH $taps TRIMA TRIMBA $c1 $c2 $f $tk VDDA VSS tiq_bank"
 foreach k $U { w "CWQ$k T$k VSS 5f  $ wire load estimate: unit to register" }
 w ""
 w "* --- encoder and output drivers on VDDD"
@@ -74,22 +74,11 @@ w "XENC  $tk CLK_REG RST_B $qk B0 B1 B2 B3 VDDD VSS encoder"
 w "XOUT  B0 B1 B2 B3 CLK_REG RST_OUT D0 D1 D2 D3 VDDD VSS outdrv"
 w ""
 w "* --- start-up search: trim_ctrl through d_cosim (digital stand-in for the synthesised logic)"
-set c1 [lmap k $U {format C1_$k}]
-set c2 [lmap k $U {format C2_$k}]
-set f {}
-foreach k $U { foreach b [range 0 [expr {$bits - 1}]] { lappend f F${k}_$b } }
 w "XCTL  CLK_CTL RST_B $qk TRIM $c1 $c2 $f DONE FAIL trim_ctrl_cosim"
 w ""
-w "* --- trim-line buffers on VDDA (second review, case 2); buf_1: the lines are static in use"
+w "* --- TRIM buffers on VDDA: the mux gates swing rail to rail on the bank's own supply"
 w "XBTR  TRIMA  TRIM  VDDA VSS sg13g2_buf_2"
 w "XBTRB TRIMBA TRIMA VDDA VSS sg13g2_inv_2"
-foreach k $U {
-    w "XBC1_$k C1A_$k C1_$k VDDA VSS sg13g2_buf_1"
-    w "XBC2_$k C2A_$k C2_$k VDDA VSS sg13g2_buf_1"
-    foreach b [range 0 [expr {$bits - 1}]] {
-        w "XBF${k}_$b FA${k}_$b F${k}_$b VDDA VSS sg13g2_buf_1"
-    }
-}
 w ""
 w "* --- decoupling: >= 10 pF MIM on VDDA (4 x 41 um x 41 um, 2.5 pF each), 5 pF on VDDD so the"
 w "* clock tree's edges don't ring on the bench's supply inductance"
