@@ -6,11 +6,12 @@
 #   make rtl-test  the controller's self-checking Icarus bench
 #   make top     regenerates cells/saltiq.sp from scripts/gen_saltiq.tcl
 #   make corners the ramp bench at every corner, one run each (a longer sweep, outside CI)
+#   make steps   the trim bench's full step table (every unit, every code) at tt and ff 1.26 V
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 TCLSH ?= tclsh
 
-.PHONY: all sim check top corners clean
+.PHONY: all sim check top corners steps clean
 all: rtl
 
 include rtl/Makefile.inc
@@ -26,6 +27,10 @@ top:
 
 corners: rtl
 	for c in tt ss ff sf fs; do signoff sim signoff/saltiq.toml ramp --corner $$c --samples 0 || exit 1; done
+
+steps:
+	TRIM_STEP_TABLE=1 signoff sim signoff/saltiq.toml trim --corner tt --samples 0 --at vdd=1.2
+	TRIM_STEP_TABLE=1 signoff sim signoff/saltiq.toml trim --corner ff --samples 0 --at vdd=1.26
 
 clean:
 	rm -rf build

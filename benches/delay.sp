@@ -1,209 +1,284 @@
-* delay - comparator resolve time on the shared hold node (row comparator_delay; review DR7 and
-* second review, case 1)
+* delay - comparator resolve time on the shared hold node (row comparator_delay; review DR7,
+* R1 and RV4)
 *
-* th_boot drives VH, loaded by the whole bank (15 units, muxes in ADC connection) and the
-* encoder's DFFs on T1..T15; the ladder feeds the taps. Each unit sits at its untrimmed code
-* (N, FINE 32): a DC sweep in TRIM connection (both references shifted together) finds each
-* unit's threshold first. For units 1, 8 and 15, rising and falling: VIN (50 ohm, 50 ps edge)
-* stands at the far end of full scale while the T/H tracks, then steps to 1 LSB past the unit's
-* threshold; the switch opens 1 ns after the step, once VH has settled (~6 track time
-* constants), so the comparator resolves partly in track and partly in hold, on the shared node.
-* The time runs from the step's 50% point on VH to T_k crossing VDDD/2 at the DFF's D pin: the
-* comparator has no clock and follows VH in track too, so timing from the sampling edge would
-* hide the part of the resolve time that falls before it (second review, case 1).
-.param vfar=0.48
-.param vfin=0.51
+* Circuit: th_boot drives VH (50 ohm source, 50 ps edges), loaded by the whole bank (15 units,
+* muxes in ADC connection) and a 60 fF wire estimate; the ladder feeds the taps; the encoder
+* loads T1..T15 with its 15 DFFs' D pins (clock and reset held low). Every code line of every unit has its own
+* source (benches/delay_codes.inc), set with alter.
+* 1. Trim: the search of rtl/trim_ctrl.sv in TRIM connection, read at DC operating points:
+*    global code g = 0..191 = 64 x range + FINE, range H (C1 = C2 = 1), N (C1 = 1, C2 = 0),
+*    L (C1 = C2 = 0); unit k freezes on code g at the first g whose read and the next read are
+*    both OUT = 1; a unit never frozen ends on g = 191. One DC sweep of g (benches/delay_codes.inc)
+*    gives every unit's read at every g, and the rule is applied to each unit's reads: at DC a
+*    frozen unit's held code cannot change another unit's read (the units share only the ideal
+*    bench supplies and the ladder, which the TRIM muxes load with gates alone), so this gives
+*    the codes of benches/trim.tcl's loop of operating points, at a few Newton iterations a code
+*    instead of a full operating point (each of those took ~2.5 s here, the encoder's latches
+*    included: 192 of them would not fit the 5 minutes).
+* 2. Trimmed thresholds of units 1, 8 and 15: one DC sweep of both references together (VSH) in
+*    TRIM connection with the trimmed codes; each threshold is its tap's voltage where OUT
+*    crosses VDDA/2.
+* 3. Transients, one loop over units {1, 8, 15} x {rise, fall}, ADC connection, every unit at
+*    its trimmed code. The operating point is taken in hold with VH at the far end of full scale
+*    (.ic: the switch is open there and VH has no DC path), so every unit starts settled there;
+*    the T/H tracks from ttrk; VIN steps at tstep from the far end (0.48 V rising, 0.72 V
+*    falling) to 1 LSB (15 mV) past unit k's trimmed threshold; the switch opens at thold, 1 ns
+*    after the step, once VH has settled (~6 track time constants at ss), so the comparator
+*    resolves partly in track and partly in hold, on the shared node. tpd runs from the step's
+*    50 % point on VH to T_k crossing VDDD/2 at the DFF's D pin: the comparator has no clock and
+*    follows VH in track too, so timing from the sampling edge would hide the part of the
+*    resolve time that falls before it (second review, case 1). An output that does not cross
+*    by tstop reads tstop: tpd is then a lower bound, and the deck says so.
+* 4. Held input's disturbance by the bank (RV4): in each transient, reference = VH 50 ps after
+*    the switch is off (the first time after thold that the switch gate G falls below VH: the
+*    pedestal is in by then); kick = the largest |VH - reference| from there to tstop, as the
+*    units' outputs move. kick_mv is the largest over the six runs (each a step from a far end
+*    of full scale).
+* Window: tstop = tstep + 5 ns = 6.5 ns. Time: 167 s for the whole deck at ss on one core
+* (signoff sim, shared machine): the search is one 192-point DC sweep, the thresholds one
+* 241-point sweep, then six transients of 6.5 ns at ~25 s each.
+.param vfar=0.6
+.param vfin=0.6
+.param ttrk=0.3n
+.param tstep=1.5n
+.param thold=2.5n
+.csparam vdda_v={vdd}
 .csparam vhalf={vddd/2}
 .include $ROOT/cells/tiq_bank.sp
+.include $ROOT/benches/delay_codes.inc
 * 1 Gohm from every node to ground: the bootstrapped gate and the hold node have no DC path, and
-* the DC sweep's operating points need one (0.65 pF x 1 Gohm = 0.65 ms: no droop to see in 14 ns)
-.option rshunt=1e9
-* supplies and references (ideal bench sources for a block bench; VREF shift source for the DC)
+* the operating points need one (1.3 pF x 1 Gohm = 1.3 ms: no droop to see in 6.5 ns).
+* reltol 1e-3 (SPICE's default) over the configuration's 1e-4, with a 20 ps step limit (the tran
+* line's step): at tt unit 1 rising reads 1.6942 ns at 1e-4 and a 5 ps step, 1.7008 ns here,
+* and a transient takes 15 s instead of 60 s
+.option rshunt=1e9 reltol=1e-3
+* supplies and references (ideal bench sources for a block bench; VSH shifts both references for
+* the threshold sweep)
 VA   VDDA 0 {vdd}
 VD   VDDD 0 {vddd}
 VSS  VSS 0 0
 VSH  vsh 0 0
 VRP  VREFP vsh 0.72
 VRN  VREFN vsh 0.48
-* TRIM connection for the DC (t = 0), ADC connection from 1 ns on, through kit cells on VDDA
-VTR  trim_src 0 PWL(0 {vdd} 1n {vdd} 1.05n 0)
+* TRIM (vdd) or ADC (0) connection, a DC source set with alter, through kit cells on VDDA
+VTR  trim_src 0 0
 XTB1 TRIM TRIMB VDDA VSS sg13g2_inv_2
 XTB0 TRIMB trim_src VDDA VSS sg13g2_inv_2
-* codes: N (C1 = 1, C2 = 0), FINE 32 (F5 = 1), on every unit, from kit buffers on VDDA
-VCH  code_hi 0 {vdd}
-VCL  code_lo 0 0
-XBH  CODE1 code_hi VDDA VSS sg13g2_buf_4
-XBL  CODE0 code_lo VDDA VSS sg13g2_buf_4
-* clock: 50 ohm generator, kit buffers on VDDD as in the top; hold 0..3 ns (boost cap charges),
-* track 3..16 ns (VH and every unit settle at the far end first), hold from 16 ns
-VCK  ck_src 0 PWL(0 0 3n 0 3.05n {vddd} 16n {vddd} 16.05n 0)
+* clock: 50 ohm generator, kit buffers on VDDD as in the top; hold at t = 0 (the operating point
+* has the boost cap charged and the switch open), track from ttrk, hold from thold
+VCK  ck_src 0 PWL(0 0 {ttrk} 0 {ttrk+50p} {vddd} {thold} {vddd} {thold+50p} 0)
 RCK  ck_src CKI0 50
 XCK0 CKI CKI0 VDDD VSS sg13g2_buf_2
 XCK1 CLK_TH CKI VDDD VSS sg13g2_buf_4
 XCK2 CLKB_TH CKI VDDD VSS sg13g2_inv_4
-* input: far end of full scale, step at 15 ns
-VIN  vin_src 0 PWL(0 {vfar} 15n {vfar} 15.05n {vfin})
+* input: far end of full scale, 50 ps step at tstep; VH starts at the far end (.ic)
+VIN  vin_src 0 PWL(0 {vfar} {tstep} {vfar} {tstep+50p} {vfin})
 RIN  vin_src VIN 50
+.ic v(VH)={vfar}
 XTH  VIN VH CLK_TH CLKB_TH VDDA VSS th_boot
+* VH's DC path for the search and the threshold sweep (the switch is open at DC): 1 Mohm from
+* VIN, so that VH sits at 0.6 V (VIN's value there, as in benches/trim.tcl) while the units are
+* read, not at 0 V through rshunt: the ADC-side muxes then leak into the units from inside the
+* input range, as while the controller trims. In the transients VH - VIN stays within the kick
+* and the pedestal in hold: 1 Mohm x 1.3 pF = 1.3 us moves VH by < 0.05 mV in the 4 ns window
+RVHD VIN VH 1meg
 CWVH VH VSS 60f $ wire load estimate: VH line along 15 units
 XLAD VREFP VREFN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14
 + TAP15 VSS ladder
 XBANK VH TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15
 + TRIM TRIMB
-+ CODE1 CODE1 CODE1 CODE1 CODE1 CODE1 CODE1 CODE1 CODE1 CODE1 CODE1 CODE1 CODE1 CODE1 CODE1
-+ CODE0 CODE0 CODE0 CODE0 CODE0 CODE0 CODE0 CODE0 CODE0 CODE0 CODE0 CODE0 CODE0 CODE0 CODE0
-+ CODE0 CODE0 CODE0 CODE0 CODE0 CODE1  CODE0 CODE0 CODE0 CODE0 CODE0 CODE1
-+ CODE0 CODE0 CODE0 CODE0 CODE0 CODE1  CODE0 CODE0 CODE0 CODE0 CODE0 CODE1
-+ CODE0 CODE0 CODE0 CODE0 CODE0 CODE1  CODE0 CODE0 CODE0 CODE0 CODE0 CODE1
-+ CODE0 CODE0 CODE0 CODE0 CODE0 CODE1  CODE0 CODE0 CODE0 CODE0 CODE0 CODE1
-+ CODE0 CODE0 CODE0 CODE0 CODE0 CODE1  CODE0 CODE0 CODE0 CODE0 CODE0 CODE1
-+ CODE0 CODE0 CODE0 CODE0 CODE0 CODE1  CODE0 CODE0 CODE0 CODE0 CODE0 CODE1
-+ CODE0 CODE0 CODE0 CODE0 CODE0 CODE1  CODE0 CODE0 CODE0 CODE0 CODE0 CODE1
-+ CODE0 CODE0 CODE0 CODE0 CODE0 CODE1
++ C1_1 C1_2 C1_3 C1_4 C1_5 C1_6 C1_7 C1_8 C1_9 C1_10 C1_11 C1_12 C1_13 C1_14 C1_15
++ C2_1 C2_2 C2_3 C2_4 C2_5 C2_6 C2_7 C2_8 C2_9 C2_10 C2_11 C2_12 C2_13 C2_14 C2_15
++ F1_0 F1_1 F1_2 F1_3 F1_4 F1_5  F2_0 F2_1 F2_2 F2_3 F2_4 F2_5
++ F3_0 F3_1 F3_2 F3_3 F3_4 F3_5  F4_0 F4_1 F4_2 F4_3 F4_4 F4_5
++ F5_0 F5_1 F5_2 F5_3 F5_4 F5_5  F6_0 F6_1 F6_2 F6_3 F6_4 F6_5
++ F7_0 F7_1 F7_2 F7_3 F7_4 F7_5  F8_0 F8_1 F8_2 F8_3 F8_4 F8_5
++ F9_0 F9_1 F9_2 F9_3 F9_4 F9_5  F10_0 F10_1 F10_2 F10_3 F10_4 F10_5
++ F11_0 F11_1 F11_2 F11_3 F11_4 F11_5  F12_0 F12_1 F12_2 F12_3 F12_4 F12_5
++ F13_0 F13_1 F13_2 F13_3 F13_4 F13_5  F14_0 F14_1 F14_2 F14_3 F14_4 F14_5
++ F15_0 F15_1 F15_2 F15_3 F15_4 F15_5
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VDDA VSS tiq_bank
 * load: the encoder itself (its 15 DFFs' D pins), clock and reset held low
 XENC T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VSS VSS Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9
 + Q10 Q11 Q12 Q13 Q14 Q15 B0 B1 B2 B3 VDDD VSS encoder
-.save v(vh) v(t1) v(t8) v(t15) v(vin)
+.save v(vh) v(vin) v(xth.g) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11)
++ v(t12) v(t13) v(t14) v(t15) v(tap1) v(tap8) v(tap15)
 .control
-echo "source: schematic (th_boot + whole bank + ladder + encoder DFFs; units at N, FINE 32)"
+echo "source: schematic (th_boot + whole bank + ladder + encoder DFFs; units 1, 8, 15 at their trimmed codes)"
 set vh2 = "$&vhalf"
-dc vsh -0.15 0.15 0.25m
-meas dc x1 when v(t1)=$vh2 cross=1
-meas dc x8 when v(t8)=$vh2 cross=1
-meas dc x15 when v(t15)=$vh2 cross=1
-* OUT = 1 above the threshold: the tap crosses the threshold as the shift rises
-let th1 = 0.495 + x1
-let th8 = 0.600 + x8
-let th15 = 0.705 + x15
-set th1 = "$&th1"
-set th8 = "$&th8"
-set th15 = "$&th15"
-echo "untrimmed thresholds (N, FINE 32): unit 1 $th1 V, unit 8 $th8 V, unit 15 $th15 V"
-set tlist = ""
-* unit 1, rise
-let vt = $th1 + 0.015
-let vmid = (0.48 + vt) / 2
-set vt = "$&vt"
-set vmid = "$&vmid"
-alterparam vfar = 0.48
-alterparam vfin = $vt
-reset
-tran 10p 40n
-meas tran t_vh when v(vh)=$vmid cross=last from=14.9n to=16n
-* an output that never crosses in the window reads the window's end: tpd is then a lower bound
-let t_out = 40e-9
-meas tran t_out when v(t1)=$vh2 rise=1 from=15n to=40n
-let tpd = (t_out - t_vh) * 1e9
-if tpd > 24.9
-  echo "not resolved within the 40 ns window: the figure below is a lower bound"
+let vdd = vdda_v
+let lsb = 0.015
+* ---- every vector lives in the constant plot: made before the first analysis, it outlives the
+*      'destroy all' after each analysis
+let code = vector(16)*0 + 191
+let gi = vector(191)
+let first = 0
+let k = 0
+let rg = 0
+let fi = 0
+let gc1 = 0
+let gc2 = 0
+let gb = 0
+let th1 = -1
+let th8 = -1
+let th15 = -1
+let th = 0
+let vf = 0
+let vt = 0
+let vmid = 0
+let tpd = 0
+let tlist = vector(6)*0
+let klist = vector(6)*0
+let nrun = 0
+let kick = 0
+let t_ref = 0
+let t_out = 0
+* ==== 1. trim search: TRIM connection, the unit sources at 0, the global lines on
+alter vtr dc = $&vdd
+alter ven dc = 1
+let k = 1
+while k < 16
+  alter vc1_$&k dc = 0
+  alter vc2_$&k dc = 0
+  alter vf0_$&k dc = 0
+  alter vf1_$&k dc = 0
+  alter vf2_$&k dc = 0
+  alter vf3_$&k dc = 0
+  alter vf4_$&k dc = 0
+  alter vf5_$&k dc = 0
+  let k = k + 1
 end
-echo "unit 1 rise: VIN 0.48 -> $vt V, tpd $&tpd ns"
-set tlist = "$tlist $&tpd"
-destroy all
-* unit 1, fall
-let vt = $th1 - 0.015
-let vmid = (0.72 + vt) / 2
-set vt = "$&vt"
-set vmid = "$&vmid"
-alterparam vfar = 0.72
-alterparam vfin = $vt
-reset
-tran 10p 40n
-meas tran t_vh when v(vh)=$vmid cross=last from=14.9n to=16n
-* an output that never crosses in the window reads the window's end: tpd is then a lower bound
-let t_out = 40e-9
-meas tran t_out when v(t1)=$vh2 fall=1 from=15n to=40n
-let tpd = (t_out - t_vh) * 1e9
-if tpd > 24.9
-  echo "not resolved within the 40 ns window: the figure below is a lower bound"
+dc vgx 0 191 1
+* reads r(g) = OUT > VDDA/2; the freeze code is the first g with r(g) = r(g+1) = 1
+let k = 1
+while k < 16
+  let rd = floor(v(t$&k)/vdd + 0.5)
+  let both = rd[0,190]*rd[1,191]
+  let first = vecmin(gi + 1000*(1 - both))
+  if first < 999
+    let code[k] = first
+  else
+    let code[k] = 191
+  end
+  let rg = floor(code[k]/64)
+  let fi = code[k] - 64*rg
+  let gb = code[k]
+  echo "delay.review unit $&k code $&gb (range $&rg, FINE $&fi; 0 = H, 1 = N, 2 = L)"
+  let k = k + 1
 end
-echo "unit 1 fall: VIN 0.72 -> $vt V, tpd $&tpd ns"
-set tlist = "$tlist $&tpd"
 destroy all
-* unit 8, rise
-let vt = $th8 + 0.015
-let vmid = (0.48 + vt) / 2
-set vt = "$&vt"
-set vmid = "$&vmid"
-alterparam vfar = 0.48
-alterparam vfin = $vt
-reset
-tran 10p 40n
-meas tran t_vh when v(vh)=$vmid cross=last from=14.9n to=16n
-* an output that never crosses in the window reads the window's end: tpd is then a lower bound
-let t_out = 40e-9
-meas tran t_out when v(t8)=$vh2 rise=1 from=15n to=40n
-let tpd = (t_out - t_vh) * 1e9
-if tpd > 24.9
-  echo "not resolved within the 40 ns window: the figure below is a lower bound"
+* ==== 2. trimmed thresholds of units 1, 8, 15: trimmed codes, TRIM connection, both references
+*      shifted together by VSH; the threshold is the tap's voltage where OUT crosses VDDA/2
+alter ven dc = 0
+let k = 1
+while k < 16
+  let rg = floor(code[k]/64)
+  let fi = code[k] - 64*rg
+  let gc1 = vdd
+  if rg > 1.5
+    let gc1 = 0
+  end
+  let gc2 = 0
+  if rg < 0.5
+    let gc2 = vdd
+  end
+  alter vc1_$&k dc = $&gc1
+  alter vc2_$&k dc = $&gc2
+  let gb = vdd*(floor(fi/1) - 2*floor(fi/2))
+  alter vf0_$&k dc = $&gb
+  let gb = vdd*(floor(fi/2) - 2*floor(fi/4))
+  alter vf1_$&k dc = $&gb
+  let gb = vdd*(floor(fi/4) - 2*floor(fi/8))
+  alter vf2_$&k dc = $&gb
+  let gb = vdd*(floor(fi/8) - 2*floor(fi/16))
+  alter vf3_$&k dc = $&gb
+  let gb = vdd*(floor(fi/16) - 2*floor(fi/32))
+  alter vf4_$&k dc = $&gb
+  let gb = vdd*(floor(fi/32) - 2*floor(fi/64))
+  alter vf5_$&k dc = $&gb
+  let k = k + 1
 end
-echo "unit 8 rise: VIN 0.48 -> $vt V, tpd $&tpd ns"
-set tlist = "$tlist $&tpd"
+dc vsh -0.12 0.12 1m
+meas dc m1 find v(tap1) when v(t1)=$vh2 cross=1
+meas dc m8 find v(tap8) when v(t8)=$vh2 cross=1
+meas dc m15 find v(tap15) when v(t15)=$vh2 cross=1
+let th1 = m1
+let th8 = m8
+let th15 = m15
 destroy all
-* unit 8, fall
-let vt = $th8 - 0.015
-let vmid = (0.72 + vt) / 2
-set vt = "$&vt"
-set vmid = "$&vmid"
-alterparam vfar = 0.72
-alterparam vfin = $vt
-reset
-tran 10p 40n
-meas tran t_vh when v(vh)=$vmid cross=last from=14.9n to=16n
-* an output that never crosses in the window reads the window's end: tpd is then a lower bound
-let t_out = 40e-9
-meas tran t_out when v(t8)=$vh2 fall=1 from=15n to=40n
-let tpd = (t_out - t_vh) * 1e9
-if tpd > 24.9
-  echo "not resolved within the 40 ns window: the figure below is a lower bound"
+echo "trimmed thresholds: unit 1 $&th1 V, unit 8 $&th8 V, unit 15 $&th15 V"
+* ==== 3. and 4. transients, ADC connection, every unit at its trimmed code
+foreach u 1 8 15
+  foreach dir 1 -1
+    * dir 1: rising step from 0.48 V, OUT rises; dir -1: falling step from 0.72 V, OUT falls
+    let th = th$u
+    if $dir > 0
+      set edge = rise
+      let vf = 0.48
+    else
+      set edge = fall
+      let vf = 0.72
+    end
+    let vt = th + $dir*lsb
+    let vmid = (vf + vt)/2
+    alterparam vfar = $&vf
+    alterparam vfin = $&vt
+    reset
+    * reset restores the netlist's sources (ADC connection, VEN = 0): the trimmed codes again
+    let k = 1
+    while k < 16
+      let rg = floor(code[k]/64)
+      let fi = code[k] - 64*rg
+      let gc1 = vdd
+      if rg > 1.5
+        let gc1 = 0
+      end
+      let gc2 = 0
+      if rg < 0.5
+        let gc2 = vdd
+      end
+      alter vc1_$&k dc = $&gc1
+      alter vc2_$&k dc = $&gc2
+      let gb = vdd*(floor(fi/1) - 2*floor(fi/2))
+      alter vf0_$&k dc = $&gb
+      let gb = vdd*(floor(fi/2) - 2*floor(fi/4))
+      alter vf1_$&k dc = $&gb
+      let gb = vdd*(floor(fi/4) - 2*floor(fi/8))
+      alter vf2_$&k dc = $&gb
+      let gb = vdd*(floor(fi/8) - 2*floor(fi/16))
+      alter vf3_$&k dc = $&gb
+      let gb = vdd*(floor(fi/16) - 2*floor(fi/32))
+      alter vf4_$&k dc = $&gb
+      let gb = vdd*(floor(fi/32) - 2*floor(fi/64))
+      alter vf5_$&k dc = $&gb
+      let k = k + 1
+    end
+    tran 20p 6.5n
+    meas tran t_vh when v(vh)=$&vmid cross=last from=1.45n to=2.5n
+    * an output that never crosses in the window reads the window's end: tpd is then a lower bound
+    let t_out = 6.5e-9
+    meas tran t_out when v(t$u)=$vh2 $edge=1 from=1.5n to=6.5n
+    let tpd = (t_out - t_vh)*1e9
+    if t_out > 6.499e-9
+      echo "unit $u $edge: not resolved by the window's end; the figure below is a lower bound"
+    end
+    * kick: reference 50 ps after the switch gate falls below VH
+    meas tran t_sw when v(xth.g)=v(vh) fall=1 from=2.5n to=6.5n
+    let t_ref = t_sw + 50e-12
+    meas tran vh0 find v(vh) at=$&t_ref
+    meas tran vhmax max v(vh) from=$&t_ref to=6.5n
+    meas tran vhmin min v(vh) from=$&t_ref to=6.5n
+    let kick = 1000*max(vhmax - vh0, vh0 - vhmin)
+    echo "unit $u $edge: VIN $&vf -> $&vt V, tpd $&tpd ns, kick in hold $&kick mV"
+    let tlist[nrun] = tpd
+    let klist[nrun] = kick
+    let nrun = nrun + 1
+    destroy all
+  end
 end
-echo "unit 8 fall: VIN 0.72 -> $vt V, tpd $&tpd ns"
-set tlist = "$tlist $&tpd"
-destroy all
-* unit 15, rise
-let vt = $th15 + 0.015
-let vmid = (0.48 + vt) / 2
-set vt = "$&vt"
-set vmid = "$&vmid"
-alterparam vfar = 0.48
-alterparam vfin = $vt
-reset
-tran 10p 40n
-meas tran t_vh when v(vh)=$vmid cross=last from=14.9n to=16n
-* an output that never crosses in the window reads the window's end: tpd is then a lower bound
-let t_out = 40e-9
-meas tran t_out when v(t15)=$vh2 rise=1 from=15n to=40n
-let tpd = (t_out - t_vh) * 1e9
-if tpd > 24.9
-  echo "not resolved within the 40 ns window: the figure below is a lower bound"
-end
-echo "unit 15 rise: VIN 0.48 -> $vt V, tpd $&tpd ns"
-set tlist = "$tlist $&tpd"
-destroy all
-* unit 15, fall
-let vt = $th15 - 0.015
-let vmid = (0.72 + vt) / 2
-set vt = "$&vt"
-set vmid = "$&vmid"
-alterparam vfar = 0.72
-alterparam vfin = $vt
-reset
-tran 10p 40n
-meas tran t_vh when v(vh)=$vmid cross=last from=14.9n to=16n
-* an output that never crosses in the window reads the window's end: tpd is then a lower bound
-let t_out = 40e-9
-meas tran t_out when v(t15)=$vh2 fall=1 from=15n to=40n
-let tpd = (t_out - t_vh) * 1e9
-if tpd > 24.9
-  echo "not resolved within the 40 ns window: the figure below is a lower bound"
-end
-echo "unit 15 fall: VIN 0.72 -> $vt V, tpd $&tpd ns"
-set tlist = "$tlist $&tpd"
-destroy all
-* the worst of the six
-compose tp values $tlist
-let tmax = vecmax(tp)
+let tmax = vecmax(tlist)
+let kmax = vecmax(klist)
+echo "kick_mv = $&kmax"
 echo "tpd_max_ns = $&tmax"
 .endc
 .end

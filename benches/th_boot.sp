@@ -1,8 +1,9 @@
 * th_boot bench - bootstrapped track-and-hold on the bank's estimated load
 *
-* th_boot from a 50 ohm source, loaded by a 0.4 pF MIM standing for the bank (15 units x ~25 fF
-* plus wiring; the real load is gate capacitance, a little nonlinear). Clock: a PULSE with 50 ps
-* edges into kit cells on VDDD: buf_1 (a real edge), then buf_4 -> CLK and inv_4 -> CLKB.
+* th_boot from a 50 ohm source, loaded by a 0.8 pF MIM standing for the bank (the budget of the
+* faster bank: 15 units, outer ones up to 100 fF; the real load is gate capacitance, a little
+* nonlinear) and a 60 fF wire estimate for the VH line along the 15 units. Clock: a PULSE with
+* 50 ps edges into kit cells on VDDD: buf_1 (a real edge), then buf_4 -> CLK and inv_4 -> CLKB.
 * 250 MS/s: track from 4n+2 ns to 4n+4 ns, sample at ~4n+4 ns, hold to 4n+6 ns.
 * Supplies ramp from 0 with every node at 0 (uic): the boost cap starts empty.
 * Phases (n = clock cycle):
@@ -10,10 +11,14 @@
 *             mid-hold (held value minus settled VIN), static droop over the hold
 *   n = 9     sample 0.72 V, then VIN steps to 0.48 V (40.6..40.8 ns) in the hold: droop with
 *             a full-scale input step (switch leakage plus feedthrough)
-*   n = 10    step 0.48 -> 0.72 V (20 ps) in mid-track: tau from 10-90 %, settling error
+*   n = 10    step 0.48 -> 0.72 V (20 ps) at 43.0 ns, 1 ns into the track (the kit clock buffers
+*             deliver CLK ~0.25 ns after the PULSE edge at ss and G settles ~0.5 ns later, so an
+*             earlier step catches the switch still turning on): tau from 10-90 %, settling error
 *   n >= 12   coherent sine, 128 samples, 61 cycles: 250 MHz x 61/128 = 119.14 MHz (nearest
 *             coherent tone to 119.08 MHz at N = 128), 0.48..0.72 V; held values at mid-hold,
 *             DFT in the control block: HD2, HD3
+*   whole run  the largest |Vgs|, |Vgd|, |Vds| of every th_boot device, transients included
+*              (review R5; 1.32 V at ff 1.26 V 70 C): vmax_dev_v
 * Figures are schematic figures.
 
 .param fin=119.140625e6
@@ -24,7 +29,7 @@ VVDDD vddd 0 PWL(0 0 1n {vddd})
 
 * input: 50 ohm source (PWL levels plus a sine that starts at 46.2 ns), ammeter at the pin
 VLEV vlev 0 PWL(0 0.48 14.1n 0.48 14.15n 0.60 26.1n 0.60 26.15n 0.72 40.6n 0.72 40.8n 0.48
-+ 42.8n 0.48 42.82n 0.72 46.1n 0.72 46.2n 0.60)
++ 43.0n 0.48 43.02n 0.72 46.1n 0.72 46.2n 0.60)
 VSIN vs vlev SIN(0 0.12 {fin} 46.2n 0)
 RS   vs vin_s 50
 VIIN vin_s vin 0
@@ -37,12 +42,13 @@ XI4 clkb_d ck1 vddd 0 sg13g2_inv_4
 VICK clk_d clk 0
 VICB clkb_d clkb 0
 
-* device under test and the bank's estimated load (16.3 x 16.3 um MIM ~ 0.4 pF)
+* device under test, the bank's load (23.1 x 23.1 um MIM ~ 0.8 pF) and the VH wire estimate
 XT   vin vh clk clkb vdda 0 th_boot
-XCL  vh 0 cap_cmim w=16.3u l=16.3u
+XCL  vh 0 cap_cmim w=23.1u l=23.1u
+CWVH vh 0 60f
 
 .save v(vdda) v(vddd) i(vvdda) i(vvddd) v(vin) v(vh) v(clk) v(clkb)
-+ v(xt.g) v(xt.bt) v(xt.bb) i(viin) i(vick) i(vicb)
++ v(xt.g) v(xt.bt) v(xt.bb) v(xt.p) v(xt.n1) v(xt.nb) v(xt.m1) i(viin) i(vick) i(vicb)
 
 .control
 set num_threads=1
@@ -52,16 +58,18 @@ let vddd_v = vecmax(v(vddd))
 let vdd_v = vecmax(v(vdda))
 let vgsd = v(xt.g) - v(vin)
 
-* --- gate drive in track, worst over the three levels (settled part of the track phase);
+* --- gate drive in track, worst over the three levels (settled part of the track phase: from
+*     0.8 ns after the PULSE edge, as CLK reaches th_boot ~0.25 ns after it at ss and G settles
+*     in ~0.5 ns more, to the end of the track);
 *     start-up: first track after the ramp (boost cap charged from empty in the 1 ns before
 *     it, so low at slow corners), and the second, which must already be at the steady value
-meas tran vgt1 min vgsd from=2.6n to=3.9n
-meas tran vgt2 min vgsd from=6.6n to=7.9n
+meas tran vgt1 min vgsd from=2.8n to=3.9n
+meas tran vgt2 min vgsd from=6.8n to=7.9n
 echo "vgs_track1_v = $&vgt1"
 echo "vgs_track2_v = $&vgt2"
-meas tran vg048 min vgsd from=10.6n to=11.9n
-meas tran vg060 min vgsd from=22.6n to=23.9n
-meas tran vg072 min vgsd from=34.6n to=35.9n
+meas tran vg048 min vgsd from=10.8n to=11.9n
+meas tran vg060 min vgsd from=22.8n to=23.9n
+meas tran vg072 min vgsd from=34.8n to=35.9n
 let vgsmin = min(vg048, min(vg060, vg072))
 echo "vgs_048_v = $&vg048"
 echo "vgs_060_v = $&vg060"
@@ -87,22 +95,23 @@ echo "pedestal_072_mv = $&p072"
 echo "pedestal_mv = $&pmax"
 echo "pedestal_var_mv = $&pvar"
 
-* --- droop: static input (leakage only), from 0.45 ns after the edge (the clock edges' tails
-*     have settled) to the end of the hold, 1.5 ns, scaled to 2 ns
-meas tran vhs1 find v(vh) at=36.45n
+* --- droop: static input (leakage only), from 0.65 ns after the PULSE edge (at ss the kit
+*     buffers deliver CLKB ~0.25 ns late and G falls in ~0.2 ns: the switch is off and the
+*     clock edges' tails have settled) to the end of the hold, 1.3 ns, scaled to 2 ns
+meas tran vhs1 find v(vh) at=36.65n
 meas tran vhs2 find v(vh) at=37.95n
-let drs = 1000*abs(vhs2 - vhs1)*2/1.5
+let drs = 1000*abs(vhs2 - vhs1)*2/1.3
 echo "droop_static_mv = $&drs"
 * --- droop: input stepped 0.72 -> 0.48 V at 40.6..40.8 ns in the hold (leakage plus
-*     feedthrough), same window, scaled to 2 ns
-meas tran vhd1 find v(vh) at=40.45n
+*     feedthrough), same window (the step falls inside it), scaled to 2 ns
+meas tran vhd1 find v(vh) at=40.65n
 meas tran vhd2 find v(vh) at=41.95n
-let drd = 1000*abs(vhd2 - vhd1)*2/1.5
+let drd = 1000*abs(vhd2 - vhd1)*2/1.3
 echo "droop_mv = $&drd"
 
-* --- track settling of a 0.24 V step at 42.81 ns
-meas tran t10 when v(vh)=0.504 rise=1 from=42.7n to=44n
-meas tran t90 when v(vh)=0.696 rise=1 from=42.7n to=44n
+* --- track settling of a 0.24 V step at 43.01 ns
+meas tran t10 when v(vh)=0.504 rise=1 from=42.9n to=44n
+meas tran t90 when v(vh)=0.696 rise=1 from=42.9n to=44n
 let tau = (t90 - t10)/ln(9)
 let taups = 1e12*tau
 let bwghz = 1e-9/(2*pi*tau)
@@ -114,7 +123,7 @@ echo "bw_track_ghz = $&bwghz"
 echo "settle_err_mv = $&serr"
 
 * --- loads: VIN charge for the step (track), and per cycle at static 0.72 V; clock pins
-meas tran qstep integ i(viin) from=42.75n to=43.98n
+meas tran qstep integ i(viin) from=42.95n to=43.98n
 let cin = 1e15*qstep/0.24
 echo "cin_track_ff = $&cin"
 meas tran qcyc integ i(viin) from=34.0n to=38.0n
@@ -163,5 +172,90 @@ echo "sine_min_v = $&smin"
 echo "sine_max_v = $&smax"
 echo "hd2_dbc = $&hd2"
 echo "hd3_dbc = $&hd3"
+
+* --- device voltages (review R5): the largest |Vgs|, |Vgd| and |Vds| of every th_boot device
+*     over the whole run (supply ramp, start-up, every clock edge), from the saved nodes; the
+*     lines below name the devices and their terminals as in cells/th_boot.sp (a device added
+*     there needs its six lines here). The MIM caps are not counted (each sees about VDDA)
+let vdmax = 0
+let dgs = vecmax(abs(v(xt.g)-v(vh)))
+let dgd = vecmax(abs(v(xt.g)-v(vin)))
+let dds = vecmax(abs(v(vin)-v(vh)))
+let dmx = max(dgs, max(dgd, dds))
+echo "device xms (d VIN g G s VH): |vgs| $&dgs |vgd| $&dgd |vds| $&dds"
+let vdmax = max(vdmax, dmx)
+let dgs = vecmax(abs(v(clkb)-v(xt.m1)))
+let dgd = vecmax(abs(v(clkb)-v(xt.bb)))
+let dds = vecmax(abs(v(xt.bb)-v(xt.m1)))
+let dmx = max(dgs, max(dgd, dds))
+echo "device xmbb (d BB g CLKB s M1): |vgs| $&dgs |vgd| $&dgd |vds| $&dds"
+let vdmax = max(vdmax, dmx)
+let dgs = vecmax(abs(v(xt.nb)))
+let dgd = vecmax(abs(v(xt.nb)-v(xt.m1)))
+let dds = vecmax(abs(v(xt.m1)))
+let dmx = max(dgs, max(dgd, dds))
+echo "device xmbb2 (d M1 g NB s VSS): |vgs| $&dgs |vgd| $&dgd |vds| $&dds"
+let vdmax = max(vdmax, dmx)
+let dgs = vecmax(abs(v(xt.g)-v(xt.bt)))
+let dgd = vecmax(abs(v(xt.g)-v(vdda)))
+let dds = vecmax(abs(v(vdda)-v(xt.bt)))
+let dmx = max(dgs, max(dgd, dds))
+echo "device xmct (d VDDA g G s BT): |vgs| $&dgs |vgd| $&dgd |vds| $&dds"
+let vdmax = max(vdmax, dmx)
+let dgs = vecmax(abs(v(xt.n1)-v(vdda)))
+let dgd = vecmax(abs(v(xt.n1)-v(xt.nb)))
+let dds = vecmax(abs(v(xt.nb)-v(vdda)))
+let dmx = max(dgs, max(dgd, dds))
+echo "device xibp (d NB g N1 s VDDA): |vgs| $&dgs |vgd| $&dgd |vds| $&dds"
+let vdmax = max(vdmax, dmx)
+let dgs = vecmax(abs(v(xt.n1)))
+let dgd = vecmax(abs(v(xt.n1)-v(xt.nb)))
+let dds = vecmax(abs(v(xt.nb)))
+let dmx = max(dgs, max(dgd, dds))
+echo "device xibn (d NB g N1 s VSS): |vgs| $&dgs |vgd| $&dgd |vds| $&dds"
+let vdmax = max(vdmax, dmx)
+let dgs = vecmax(abs(v(xt.p)-v(xt.bt)))
+let dgd = vecmax(abs(v(xt.p)-v(xt.g)))
+let dds = vecmax(abs(v(xt.g)-v(xt.bt)))
+let dmx = max(dgs, max(dgd, dds))
+echo "device xmconn (d G g P s BT): |vgs| $&dgs |vgd| $&dgd |vds| $&dds"
+let vdmax = max(vdmax, dmx)
+let dgs = vecmax(abs(v(xt.g)-v(xt.bb)))
+let dgd = vecmax(abs(v(xt.g)-v(vin)))
+let dds = vecmax(abs(v(vin)-v(xt.bb)))
+let dmx = max(dgs, max(dgd, dds))
+echo "device xmin (d VIN g G s BB): |vgs| $&dgs |vgd| $&dgd |vds| $&dds"
+let vdmax = max(vdmax, dmx)
+let dgs = vecmax(abs(v(clk)-v(xt.bb)))
+let dgd = vecmax(abs(v(clk)-v(xt.p)))
+let dds = vecmax(abs(v(xt.p)-v(xt.bb)))
+let dmx = max(dgs, max(dgd, dds))
+echo "device xmpd (d P g CLK s BB): |vgs| $&dgs |vgd| $&dgd |vds| $&dds"
+let vdmax = max(vdmax, dmx)
+let dgs = vecmax(abs(v(xt.g)-v(xt.bb)))
+let dgd = vecmax(abs(v(xt.g)-v(xt.p)))
+let dds = vecmax(abs(v(xt.p)-v(xt.bb)))
+let dmx = max(dgs, max(dgd, dds))
+echo "device xmp9 (d P g G s BB): |vgs| $&dgs |vgd| $&dgd |vds| $&dds"
+let vdmax = max(vdmax, dmx)
+let dgs = vecmax(abs(v(xt.n1)-v(vdda)))
+let dgd = vecmax(abs(v(xt.n1)-v(xt.p)))
+let dds = vecmax(abs(v(xt.p)-v(vdda)))
+let dmx = max(dgs, max(dgd, dds))
+echo "device xmpu (d P g N1 s VDDA): |vgs| $&dgs |vgd| $&dgd |vds| $&dds"
+let vdmax = max(vdmax, dmx)
+let dgs = vecmax(abs(v(vdda)-v(xt.n1)))
+let dgd = vecmax(abs(v(vdda)-v(xt.g)))
+let dds = vecmax(abs(v(xt.g)-v(xt.n1)))
+let dmx = max(dgs, max(dgd, dds))
+echo "device xmoffc (d G g VDDA s N1): |vgs| $&dgs |vgd| $&dgd |vds| $&dds"
+let vdmax = max(vdmax, dmx)
+let dgs = vecmax(abs(v(clkb)))
+let dgd = vecmax(abs(v(clkb)-v(xt.n1)))
+let dds = vecmax(abs(v(xt.n1)))
+let dmx = max(dgs, max(dgd, dds))
+echo "device xmoff (d N1 g CLKB s VSS): |vgs| $&dgs |vgd| $&dgd |vds| $&dds"
+let vdmax = max(vdmax, dmx)
+echo "vmax_dev_v = $&vdmax"
 .endc
 .end

@@ -1,14 +1,31 @@
 # trim.tcl - start-up trim search of the comparator bank, on transistors (tclsh 8.6).
 #
-# Writes one ngspice deck into $SIGNOFF_DIR: ladder (VREFP 0.72 V, VREFN 0.48 V) + tiq_bank,
-# VDDA = {vdd}, every code line a DC source of 0 or {vdd}. The .control block runs the same
-# search as rtl/trim_ctrl.sv as a loop of operating points: a global step s = 0..191 (range H
-# for s < 64, then N, then L; FINE = s mod 64); every unit not frozen gets the global code; unit k
-# freezes on code s at the first s with reads r(s) = 1 and r(s+1) = 1 and is set back to code s.
-# Then TRIM = 0 and one DC sweep of the common input VH (ADC connection) gives the trimmed
-# thresholds, and a second sweep with every unit at (N, FINE 32) the untrimmed ones.
-# Prints trim.err_max_lsb, trim.range_end_hits, trim.untrimmed_c08_mv and review lines.
-# Exits non-zero when ngspice fails or any value is missing.
+# Three ngspice runs in $SIGNOFF_DIR, each on the ladder (VREFP 0.72 V, VREFN 0.48 V, both
+# offset together by VOFF, 0 unless swept) and tiq_bank, VDDA = {vdd}, every code line a
+# source of 0 or {vdd}:
+#  A  the search of rtl/trim_ctrl.sv on DC reads: a global step s = 0..191 (range H for s < 64,
+#     then N, then L; FINE = s mod 64), every unit at the global code; unit k freezes on code s
+#     at the first s with reads r(s) = 1 and r(s+1) = 1. In DC the units are independent (no
+#     gate current: the taps do not move with the codes), so one DC sweep of the global code
+#     (the code lines decoded from one swept bench source) gives every unit's reads at every
+#     code: the same freeze codes as the controller's loop of operating points, and the DR5
+#     check (every unit reads 0 at H FINE 0 and 1 at L FINE 63: its tap in range). Then the
+#     untrimmed thresholds, every unit at (N, FINE 32), from one DC sweep of the common input
+#     VH in ADC connection.
+#  B  the clocked re-read (R3, RV2): one transient with the controller's timing, one code a
+#     clock at 250 MHz (30 ps edges on the code lines), each unit stepping from 3 codes before
+#     its DC freeze code to 8 after; its output is read at each register edge (just before the
+#     next rising edge) and the same two-read rule gives the clocked freeze code, which is the
+#     unit's trimmed code. A unit that does not freeze in the window keeps the window's last
+#     code (its error then a lower bound, and said so).
+#  C  thresholds: TRIM connection, one DC sweep of VOFF per code set (every unit at its clocked
+#     code + j, j = -2..2), each unit's threshold = its tap + VOFF at its output's crossing: the
+#     local fine steps at the freeze point and the search's lag in mV. With TRIM_STEP_TABLE=1 in
+#     the environment, every code 0..191 too (the step table of DR1/DR2: ~192 sweeps, a run
+#     outside CI, at tt and ff). Last, the trimmed thresholds in ADC connection from one DC sweep
+#     of VH (the row's figure).
+# Prints trim.err_max_lsb, trim.range_end_hits, trim.untrimmed_c08_mv, the lag and step
+# figures, and review lines. Exits non-zero when ngspice fails or any value is missing.
 
 puts "source: schematic"
 
@@ -23,10 +40,13 @@ foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
 set dir $::env(SIGNOFF_DIR)
 set vdd $::env(SIGNOFF_VDD)
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts adc_measure.tcl]
 set bank [file join $root cells tiq_bank.sp]
 if {![file exists $bank]} { fail "missing $bank" }
+set table [expr {[info exists ::env(TRIM_STEP_TABLE)] && $::env(TRIM_STEP_TABLE) eq "1"}]
 
 set nu 15
+set nsteps 192
 set vrefp 0.72
 set vrefn 0.48
 set lsb [expr {($vrefp - $vrefn) / 16.0}]
@@ -39,203 +59,484 @@ set vh_step 0.0005
 set vu_lo 0.380
 set vu_hi 0.820
 set vu_step 0.001
+# clocked re-read: the controller's clock, the window before and after the DC freeze code
+set tclk 4e-9
+set wb 3
+set wa 8
+set nw [expr {$wb + $wa}]
+# local thresholds: codes c - jl .. c + jl around each unit's clocked freeze code c; VOFF
+# sweeps of 0.2 mV (interpolated crossings)
+set jl 2
+set voff_step 0.0002
 
-# ---------------------------------------------------------------- deck
-set d {}
-lappend d "* trim - start-up trim search of tiq_bank on the ladder (written by benches/trim.tcl)"
-lappend d ".include $::env(SIGNOFF_HEADER)"
-lappend d ".include $::env(SIGNOFF_NETLIST)"
-lappend d ".include $bank"
-lappend d "VDDA VDDA 0 {vdd}"
-lappend d "VREFP VREFP 0 $vrefp"
-lappend d "VREFN VREFN 0 $vrefn"
-set taps {}
-for {set k 1} {$k <= $nu} {incr k} { lappend taps TAP$k }
-lappend d "XL VREFP VREFN [join $taps] 0 ladder"
-lappend d "VH VH 0 0.6"
-lappend d "VTRIM TRIM 0 {vdd}"
-lappend d "VTRIMB TRIMB 0 0"
-set c1 {}; set c2 {}; set f {}; set t {}
-for {set k 1} {$k <= $nu} {incr k} {
-    lappend d "VC1_$k C1_$k 0 0"
-    lappend d "VC2_$k C2_$k 0 0"
-    lappend c1 C1_$k
-    lappend c2 C2_$k
-    lappend t T$k
-    for {set b 0} {$b < 6} {incr b} {
-        lappend d "VF${k}_$b F${k}_$b 0 0"
-        lappend f F${k}_$b
-    }
+# ---------------------------------------------------------------- deck pieces
+# code s of the global search -> levels of C1, C2, F0..F5 (H: C1 C2, N: C1, L: none)
+proc code_levels {s} {
+    global vdd
+    set rg [expr {$s / 64}]
+    set fi [expr {$s % 64}]
+    set l [list [expr {$rg <= 1 ? $vdd : 0}] [expr {$rg == 0 ? $vdd : 0}]]
+    for {set b 0} {$b < 6} {incr b} { lappend l [expr {(($fi >> $b) & 1) ? $vdd : 0}] }
+    return $l
 }
-lappend d "XB VH [join $taps] TRIM TRIMB [join $c1] [join $c2] [join $f] [join $t] VDDA 0 tiq_bank"
-set sv {}
-for {set k 1} {$k <= $nu} {incr k} { lappend sv v(T$k) v(TAP$k) }
-lappend d ".save [join $sv]"
-# the bank starts from scratch at every step; direct Newton iterations never converge there, so
-# go straight to gmin stepping (saves ~40 % of the search time)
-lappend d ".option noopiter"
+proc code_name {s} {
+    if {$s < 0 || $s >= $::nsteps} { return "--" }
+    return [format "%s%02d" [lindex {H N L} [expr {$s / 64}]] [expr {$s % 64}]]
+}
+set srcnames {}
+for {set k 1} {$k <= $nu} {incr k} {
+    set n [list vc1_$k vc2_$k]
+    for {set b 0} {$b < 6} {incr b} { lappend n vf${k}_$b }
+    dict set srcnames $k $n
+}
+# control lines that set unit k to code s
+proc set_code {k s} {
+    set out {}
+    foreach src [dict get $::srcnames $k] lv [code_levels $s] { lappend out "alter $src dc = $lv" }
+    return $out
+}
 
-# ---------------------------------------------------------------- control: the search
-set out [file join $dir trim_out.txt]
-file delete -force $out
+# the circuit; pwl: dict unit -> list of 8 PWL point lists (run B), "decoded" for code lines
+# decoded from the bench source VS (volts = global code s, run A), empty for DC sources
+proc circuit {pwl} {
+    global nu vrefp vrefn bank
+    set d {}
+    lappend d ".include $::env(SIGNOFF_HEADER)"
+    lappend d ".include $::env(SIGNOFF_NETLIST)"
+    lappend d ".include $bank"
+    lappend d "VDDA VDDA 0 {vdd}"
+    lappend d "VOFF VO 0 0"
+    lappend d "VREFP VREFP VO $vrefp"
+    lappend d "VREFN VREFN VO $vrefn"
+    set taps {}
+    for {set k 1} {$k <= $nu} {incr k} { lappend taps TAP$k }
+    lappend d "XL VREFP VREFN [join $taps] 0 ladder"
+    lappend d "VH VH 0 0.6"
+    if {$pwl eq "decoded"} { lappend d "VS vs 0 0.25" }
+    lappend d "VTRIM TRIM 0 {vdd}"
+    lappend d "VTRIMB TRIMB 0 0"
+    set c1 {}; set c2 {}; set f {}; set t {}
+    for {set k 1} {$k <= $nu} {incr k} {
+        set nodes [list C1_$k C2_$k]
+        for {set b 0} {$b < 6} {incr b} { lappend nodes F${k}_$b }
+        foreach src [dict get $::srcnames $k] node $nodes i {0 1 2 3 4 5 6 7} {
+            if {$pwl eq "decoded"} {
+                # C1 below L, C2 in H only, F_b = bit b of s (s mod 64 has the same bits)
+                set e [lindex [list "v(vs) < 127.5 ? 1 : 0" "v(vs) < 63.5 ? 1 : 0" \
+                    "floor(v(vs)) - 2 * floor(v(vs) / 2)" "floor(v(vs) / 2) - 2 * floor(v(vs) / 4)" \
+                    "floor(v(vs) / 4) - 2 * floor(v(vs) / 8)" "floor(v(vs) / 8) - 2 * floor(v(vs) / 16)" \
+                    "floor(v(vs) / 16) - 2 * floor(v(vs) / 32)" "floor(v(vs) / 32) - 2 * floor(v(vs) / 64)"] $i]
+                lappend d "B[string range $src 1 end] $node 0 V = {vdd} * ($e)"
+            } elseif {[dict exists $pwl $k]} {
+                lappend d "[string toupper $src] $node 0 PWL([lindex [dict get $pwl $k] $i])"
+            } else {
+                lappend d "[string toupper $src] $node 0 0"
+            }
+        }
+        lappend c1 C1_$k
+        lappend c2 C2_$k
+        lappend t T$k
+        for {set b 0} {$b < 6} {incr b} { lappend f F${k}_$b }
+    }
+    lappend d "XB VH [join $taps] TRIM TRIMB [join $c1] [join $c2] [join $f] [join $t] VDDA 0 tiq_bank"
+    set sv {}
+    for {set k 1} {$k <= $nu} {incr k} { lappend sv v(T$k) v(TAP$k) }
+    lappend d ".save [join $sv]"
+    # the bank starts from scratch at every step; direct Newton iterations never converge
+    # there, so go straight to gmin stepping (saves ~40 % of the search time)
+    lappend d ".option noopiter"
+    return $d
+}
+
+proc run_deck {name lines out} {
+    global dir
+    file delete -force $out
+    set deck [file join $dir $name.sp]
+    set fh [open $deck w]
+    puts $fh "* trim - $name (written by benches/trim.tcl)"
+    puts $fh [join $lines \n]
+    close $fh
+    set log [file join $dir ${name}_ngspice.log]
+    if {[catch {exec ngspice -b $deck >& $log} msg]} {
+        fail "ngspice failed on $name ($msg), see $log"
+    }
+    if {![file exists $out]} { fail "ngspice wrote no $out, see $log" }
+}
+
+proc read_result {out} {
+    set fh [open $out r]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    if {[lindex $lines end] ne "end"} { fail "result file $out is incomplete" }
+    return [lrange $lines 0 end-1]
+}
+
+# One DC sweep; each unit's crossing of VDDA/2 (-1 when it never crosses) is written to the
+# result file as '<tag> <unit> <value>'.
+proc sweep {tag src lo hi step} {
+    global nu out
+    set d {}
+    lappend d "dc $src $lo $hi $step"
+    for {set k 1} {$k <= $nu} {incr k} {
+        lappend d "let x$k = -1"
+        lappend d "meas dc x$k when v(T$k)=\$&vhalf cross=1"
+        lappend d "echo $tag $k \$&x$k >> $out"
+        lappend d "let x$k = -1"
+    }
+    lappend d "destroy all"
+    return $d
+}
+
+# ---------------------------------------------------------------- A: the DC search
+set out [file join $dir trimA_out.txt]
+set reads [file join $dir trimA_reads.txt]
+file delete -force $reads
+set d [circuit decoded]
 lappend d ".control"
 lappend d "set num_threads=1"
 lappend d "let vdd = $vdd"
 lappend d "let vhalf = vdd/2"
-for {set k 1} {$k <= $nu} {incr k} {
-    # frz: frozen; p: previous read; code: final code; r0: read at s = 0
-    lappend d "let frz$k = 0" "let p$k = 0" "let code$k = 191" "let rs0_$k = -1"
-}
-lappend d "let pc1 = 0" "let pc2 = 0" "let nfrz = 0"
-for {set b 0} {$b < 6} {incr b} { lappend d "let pb$b = 0" }
-lappend d "let s = 0"
-lappend d "while s < 192"
-lappend d "  let rg = floor(s/64)"
-lappend d "  let fi = s - 64*rg"
-lappend d "  let gc1 = vdd"
-lappend d "  if rg > 1.5"
-lappend d "    let gc1 = 0"
-lappend d "  end"
-lappend d "  let gc2 = 0"
-lappend d "  if rg < 0.5"
-lappend d "    let gc2 = vdd"
-lappend d "  end"
-for {set b 0} {$b < 6} {incr b} {
-    set w [expr {1 << $b}]
-    lappend d "  let gb$b = vdd*(floor(fi/$w) - 2*floor(fi/[expr {2*$w}]))"
-}
-for {set k 1} {$k <= $nu} {incr k} {
-    lappend d "  if frz$k < 0.5"
-    lappend d "    alter vc1_$k dc = \$&gc1"
-    lappend d "    alter vc2_$k dc = \$&gc2"
-    for {set b 0} {$b < 6} {incr b} { lappend d "    alter vf${k}_$b dc = \$&gb$b" }
-    lappend d "  end"
-}
-lappend d "  op"
-for {set k 1} {$k <= $nu} {incr k} {
-    lappend d "  let r$k = floor(v(T$k)/vdd + 0.5)"
-    lappend d "  if s < 0.5"
-    lappend d "    let rs0_$k = r$k"
-    lappend d "  end"
-    lappend d "  if frz$k < 0.5"
-    lappend d "    if p$k + r$k > 1.5"
-    lappend d "      let frz$k = 1"
-    lappend d "      let code$k = s - 1"
-    lappend d "      alter vc1_$k dc = \$&pc1"
-    lappend d "      alter vc2_$k dc = \$&pc2"
-    for {set b 0} {$b < 6} {incr b} { lappend d "      alter vf${k}_$b dc = \$&pb$b" }
-    lappend d "    end"
-    lappend d "    let p$k = r$k"
-    lappend d "  end"
-}
-# the controller ends when every unit is frozen
-set sum {}
-for {set k 1} {$k <= $nu} {incr k} { lappend sum frz$k }
-lappend d "  let nfrz = [join $sum +]"
-lappend d "  let pc1 = gc1" "  let pc2 = gc2"
-for {set b 0} {$b < 6} {incr b} { lappend d "  let pb$b = gb$b" }
-lappend d "  destroy all"
-lappend d "  let s = s + 1"
-lappend d "  if nfrz > [expr {$nu - 0.5}]"
-lappend d "    break"
-lappend d "  end"
-lappend d "end"
-# taps as loaded in TRIM mode, with the final codes applied
-lappend d "op"
-for {set k 1} {$k <= $nu} {incr k} {
-    lappend d "let tapv$k = v(TAP$k)"
-    lappend d "echo code $k \$&code$k \$&frz$k \$&rs0_$k \$&tapv$k >> $out"
-}
+# the global code s at s + 0.25 V (clear of the decoders' steps)
+lappend d "dc vs 0.25 [expr {$nsteps - 0.75}] 1"
+set vt {}
+for {set k 1} {$k <= $nu} {incr k} { lappend vt v(T$k) }
+lappend d "wrdata $reads [join $vt]"
 lappend d "destroy all"
-# One DC sweep of the common input VH (ADC connection); each unit's threshold is where its output
-# crosses VDDA/2 (-1 when it never does), written to the result file as '<tag> <unit> <volts>'.
-proc threshold_sweep {tag var lo hi step} {
-    global d nu out
-    lappend d "dc vh $lo $hi $step"
-    for {set k 1} {$k <= $nu} {incr k} {
-        lappend d "let $var$k = -1"
-        lappend d "meas dc $var$k when v(T$k)=\$&vhalf cross=1"
-        lappend d "echo $tag $k \$&$var$k >> $out"
-    }
-}
-# trimmed thresholds, ADC connection
+# untrimmed thresholds, ADC connection: every unit at (N, FINE 32)
+lappend d "alter vs dc = 96.25"
 lappend d "alter vtrim dc = 0"
 lappend d "alter vtrimb dc = \$&vdd"
-threshold_sweep trimmed thr $vh_lo $vh_hi $vh_step
-lappend d "destroy all"
-# untrimmed thresholds: every unit at (N, FINE 32)
-for {set k 1} {$k <= $nu} {incr k} {
-    lappend d "alter vc1_$k dc = \$&vdd" "alter vc2_$k dc = 0"
-    for {set b 0} {$b < 5} {incr b} { lappend d "alter vf${k}_$b dc = 0" }
-    lappend d "alter vf${k}_5 dc = \$&vdd"
-}
-threshold_sweep untrimmed uthr $vu_lo $vu_hi $vu_step
+lappend d {*}[sweep untrimmed vh $vu_lo $vu_hi $vu_step]
 lappend d "echo end >> $out"
 lappend d "quit"
 lappend d ".endc"
 lappend d ".end"
-
-set deck [file join $dir trim.sp]
-set fh [open $deck w]
-puts $fh [join $d \n]
-close $fh
-
-# ---------------------------------------------------------------- run
-set log [file join $dir trim_ngspice.log]
-if {[catch {exec ngspice -b $deck >& $log} msg]} {
-    fail "ngspice failed ($msg), see $log"
-}
-if {![file exists $out]} { fail "ngspice wrote no $out, see $log" }
-
-# ---------------------------------------------------------------- parse
-set fh [open $out r]
-set lines [split [string trim [read $fh]] \n]
-close $fh
-if {[lindex $lines end] ne "end"} { fail "result file is incomplete" }
-foreach line $lines {
+set t0 [clock milliseconds]
+run_deck trimA $d $out
+set tA [expr {([clock milliseconds] - $t0) / 1000.0}]
+foreach line [read_result $out] {
     set w [regexp -all -inline {\S+} $line]
     switch -- [lindex $w 0] {
-        code {
-            lassign $w - k code frz rs0 tap
-            set res(code,$k) [expr {int(round($code))}]
-            set res(frz,$k) [expr {int(round($frz))}]
-            set res(rs0,$k) [expr {int(round($rs0))}]
-            set res(tap,$k) $tap
-        }
-        trimmed   { set res(thr,[lindex $w 1]) [lindex $w 2] }
         untrimmed { set res(uthr,[lindex $w 1]) [lindex $w 2] }
-        end {}
-        default { fail "garbled line: $line" }
+        default { fail "garbled line in run A: $line" }
     }
 }
+if {[catch {set rows [adc::read_wrdata $reads $nu]} msg]} { fail "run A reads: $msg" }
+if {[llength $rows] != $nsteps} { fail "run A: [llength $rows] code reads, $nsteps expected" }
+for {set k 1} {$k <= $nu} {incr k} {
+    set r {}
+    foreach row $rows { lappend r [expr {[lindex $row $k] > $vdd / 2.0}] }
+    set res(dcreads,$k) $r
+    # the controller's rule: freeze on the first of two consecutive reads of 1
+    set res(frz,$k) 0
+    set res(dc,$k) [expr {$nsteps - 1}]
+    for {set s 0} {$s < $nsteps - 1} {incr s} {
+        if {[lindex $r $s] && [lindex $r [expr {$s + 1}]]} {
+            set res(frz,$k) 1
+            set res(dc,$k) $s
+            break
+        }
+    }
+    set res(rs0,$k) [lindex $r 0]
+    set res(rl63,$k) [lindex $r end]
+    if {![info exists res(uthr,$k)]} { fail "unit $k: no untrimmed threshold from run A" }
+    if {$res(uthr,$k) < 0} { fail "unit $k: no untrimmed threshold crossing" }
+}
+
+# ---------------------------------------------------------------- B: the clocked re-read
+# Unit k steps through codes base .. base + nw - 1, one a clock: code j from j * tclk (30 ps
+# edges), read at (j + 1) * tclk - 10 ps. Units never frozen in run A hold their last code.
+set pwl {}
+for {set k 1} {$k <= $nu} {incr k} {
+    set base [expr {$res(frz,$k) ? max(0, $res(dc,$k) - $wb) : $res(dc,$k)}]
+    set res(base,$k) $base
+    set pts [lrepeat 8 {}]
+    set prev [code_levels $base]
+    for {set i 0} {$i < 8} {incr i} { lset pts $i [list 0 [lindex $prev $i]] }
+    for {set j 1} {$j < $nw} {incr j} {
+        set s [expr {$res(frz,$k) ? min($nsteps - 1, $base + $j) : $base}]
+        set lv [code_levels $s]
+        set t [expr {$j * $tclk}]
+        for {set i 0} {$i < 8} {incr i} {
+            if {[lindex $lv $i] != [lindex $prev $i]} {
+                lset pts $i [concat [lindex $pts $i] [list [format %.4e $t] [lindex $prev $i] \
+                    [format %.4e [expr {$t + 30e-12}]] [lindex $lv $i]]]
+            }
+        }
+        set prev $lv
+    }
+    dict set pwl $k $pts
+}
+set out [file join $dir trimB_reads.txt]
+set d [circuit $pwl]
+lappend d ".control"
+lappend d "set num_threads=1"
+lappend d "tran 100p [format %.4e [expr {$nw * $tclk}]]"
+set vt {}
+for {set k 1} {$k <= $nu} {incr k} { lappend vt v(T$k) }
+lappend d "wrdata $out [join $vt]"
+lappend d "quit"
+lappend d ".endc"
+lappend d ".end"
+set t0 [clock milliseconds]
+run_deck trimB $d $out
+set tB [expr {([clock milliseconds] - $t0) / 1000.0}]
+if {[catch {set rows [adc::read_wrdata $out $nu]} msg]} { fail "run B record: $msg" }
+set lagmax 0
+for {set k 1} {$k <= $nu} {incr k} {
+    set reads {}
+    for {set j 0} {$j < $nw} {incr j} {
+        if {[catch {adc::value_at $rows $k [expr {($j + 1) * $tclk - 10e-12}]} v]} { fail "run B: $v" }
+        lappend reads [expr {$v > $vdd / 2.0}]
+    }
+    set res(reads,$k) [join $reads ""]
+    set res(clk,$k) $res(dc,$k)
+    set res(inwin,$k) 1
+    if {$res(frz,$k)} {
+        set res(inwin,$k) 0
+        set res(clk,$k) [expr {min($nsteps - 1, $res(base,$k) + $nw - 1)}]
+        for {set j 0} {$j < $nw - 1} {incr j} {
+            if {[lindex $reads $j] && [lindex $reads [expr {$j + 1}]]} {
+                set res(clk,$k) [expr {$res(base,$k) + $j}]
+                set res(inwin,$k) 1
+                # frozen on the window's first code (above H FINE 0): an earlier freeze is unseen
+                if {$j == 0 && $res(base,$k) > 0} { set res(atstart,$k) 1 }
+                break
+            }
+        }
+    }
+    set res(lag,$k) [expr {$res(clk,$k) - $res(dc,$k)}]
+    if {abs($res(lag,$k)) > abs($lagmax)} { set lagmax $res(lag,$k) }
+}
+
+# ---------------------------------------------------------------- C: thresholds
+set out [file join $dir trimC_out.txt]
+set d [circuit {}]
+lappend d ".control"
+lappend d "set num_threads=1"
+lappend d "let vdd = $vdd"
+lappend d "let vhalf = vdd/2"
+# taps as loaded in TRIM mode at the clocked codes, VOFF = 0
+for {set k 1} {$k <= $nu} {incr k} { lappend d {*}[set_code $k $res(clk,$k)] }
+lappend d "op"
+for {set k 1} {$k <= $nu} {incr k} {
+    lappend d "let tapv$k = v(TAP$k)" "echo tap $k \$&tapv$k >> $out"
+}
+lappend d "destroy all"
+# local thresholds around the clocked freeze code: VOFF from 4 mV below to 4 mV above the
+# expected crossing, steps of up to 3.5 mV a code, widened by the largest lag either way
+set lagpos 0
+set lagneg 0
+for {set k 1} {$k <= $nu} {incr k} {
+    set lagpos [expr {max($lagpos, $res(lag,$k))}]
+    set lagneg [expr {min($lagneg, $res(lag,$k))}]
+}
+for {set j -$jl} {$j <= $jl} {incr j} {
+    for {set k 1} {$k <= $nu} {incr k} {
+        lappend d {*}[set_code $k [expr {max(0, min($nsteps - 1, $res(clk,$k) + $j))}]]
+    }
+    set lo [expr {-0.004 - 0.0035 * (max($j, 0) + $lagpos)}]
+    set hi [expr {0.004 + 0.0035 * (max(-$j, 0) - $lagneg)}]
+    lappend d {*}[sweep local$j voff $lo $hi $voff_step]
+}
+# thresholds at the DC freeze codes, where the lag is beyond the local codes
+set far 0
+for {set k 1} {$k <= $nu} {incr k} { if {abs($res(lag,$k)) > $jl} { set far 1 } }
+if {$far} {
+    for {set k 1} {$k <= $nu} {incr k} { lappend d {*}[set_code $k $res(dc,$k)] }
+    # a DC freeze code reads 1 at the tap: its threshold lies within a step below it
+    lappend d {*}[sweep dccode voff -0.005 0.002 $voff_step]
+}
+if {$table} {
+    # every code 0..191, every unit at the same code; VOFF window from the last code's
+    # crossings (thresholds fall as the code rises), wide again after a unit is lost
+    lappend d "let wlo = -0.2" "let whi = 0.2" "let s = 0"
+    lappend d "while s < $nsteps"
+    lappend d "  let rg = floor(s/64)"
+    lappend d "  let fi = s - 64*rg"
+    lappend d "  let gc1 = vdd*(rg lt 1.5)"
+    lappend d "  let gc2 = vdd*(rg lt 0.5)"
+    for {set b 0} {$b < 6} {incr b} {
+        set w [expr {1 << $b}]
+        lappend d "  let gb$b = vdd*(floor(fi/$w) - 2*floor(fi/[expr {2*$w}]))"
+    }
+    for {set k 1} {$k <= $nu} {incr k} {
+        lappend d "  alter vc1_$k dc = \$&gc1" "  alter vc2_$k dc = \$&gc2"
+        for {set b 0} {$b < 6} {incr b} { lappend d "  alter vf${k}_$b dc = \$&gb$b" }
+    }
+    lappend d "  dc voff \$&wlo \$&whi 0.2m"
+    lappend d "  let nlo = 1" "  let nhi = -1" "  let lost = 0"
+    for {set k 1} {$k <= $nu} {incr k} {
+        lappend d "  let x$k = -9"
+        lappend d "  meas dc x$k when v(T$k)=\$&vhalf cross=1"
+        lappend d "  echo table $k \$&s \$&x$k >> $out"
+        lappend d "  if x$k < -8"
+        lappend d "    let lost = 1"
+        lappend d "  else"
+        lappend d "    if x$k < nlo"
+        lappend d "      let nlo = x$k"
+        lappend d "    end"
+        lappend d "    if x$k > nhi"
+        lappend d "      let nhi = x$k"
+        lappend d "    end"
+        lappend d "  end"
+        lappend d "  let x$k = -9"
+    }
+    lappend d "  let wlo = nlo - 0.006"
+    lappend d "  let whi = nhi + 0.0015"
+    # the next code starts a range: the coarse switch may step the threshold up
+    lappend d "  let nb = s - 64*floor(s/64)"
+    lappend d "  if nb > 62.5"
+    lappend d "    let lost = 1"
+    lappend d "  end"
+    lappend d "  if lost > 0.5"
+    lappend d "    let wlo = -0.2"
+    lappend d "    let whi = 0.2"
+    lappend d "  end"
+    lappend d "  destroy all"
+    lappend d "  let s = s + 1"
+    lappend d "end"
+}
+# trimmed thresholds, ADC connection, at the clocked codes
+for {set k 1} {$k <= $nu} {incr k} { lappend d {*}[set_code $k $res(clk,$k)] }
+lappend d "alter vtrim dc = 0"
+lappend d "alter vtrimb dc = \$&vdd"
+lappend d {*}[sweep trimmed vh $vh_lo $vh_hi $vh_step]
+lappend d "echo end >> $out"
+lappend d "quit"
+lappend d ".endc"
+lappend d ".end"
+set t0 [clock milliseconds]
+run_deck trimC $d $out
+set tC [expr {([clock milliseconds] - $t0) / 1000.0}]
+foreach line [read_result $out] {
+    set w [regexp -all -inline {\S+} $line]
+    lassign $w tag k v
+    switch -glob -- $tag {
+        tap     { set res(tap,$k) $v }
+        local*  { set res([string range $tag 5 end],$k) $v }
+        dccode  { set res(xdc,$k) $v }
+        trimmed { set res(thr,$k) $v }
+        table   { lassign $w - k s v; set tab($k,[expr {int(round($s))}]) $v }
+        default { fail "garbled line in run C: $line" }
+    }
+}
+
+# ---------------------------------------------------------------- figures
 set ranges {H N L}
 set errmax 0.0
 set hits 0
 set tapmax 0.0
-set trimmed_err {}
+set dr5 0
+set stepmax 0.0
+set stepmax_at ""
+set upmax 0.0
+set lagmv_max 0.0
+set nowin 0
 for {set k 1} {$k <= $nu} {incr k} {
-    foreach key {code frz rs0 tap thr uthr} {
-        if {![info exists res($key,$k)]} { fail "unit $k: no $key" }
-        if {![string is double -strict $res($key,$k)]} { fail "unit $k: $key not a number" }
+    if {abs($res(lag,$k)) <= $jl} { set res(xdc,$k) $res([expr {-$res(lag,$k)}],$k) }
+    foreach key {tap thr xdc} {
+        if {![info exists res($key,$k)] || ![string is double -strict $res($key,$k)]} { fail "unit $k: no $key" }
     }
-    if {$res(thr,$k) < 0 || $res(uthr,$k) < 0} { fail "unit $k: no threshold crossing" }
+    if {$res(thr,$k) < 0} { fail "unit $k: no trimmed threshold crossing" }
     set lk [expr {$vrefn + $k * $lsb}]
     set e [expr {abs($res(thr,$k) - $lk) / $lsb}]
     if {$e > $errmax} { set errmax $e }
     set te [expr {abs($res(tap,$k) - $lk) * 1e3}]
     if {$te > $tapmax} { set tapmax $te }
-    set code $res(code,$k)
+    set code $res(clk,$k)
     set fine [expr {$code % 64}]
-    set rng [lindex $ranges [expr {$code / 64}]]
-    set hit [expr {!$res(frz,$k) || $fine == 0}]
+    set hit [expr {!$res(frz,$k) || $fine == 0 || !$res(inwin,$k) && $code == $nsteps - 1}]
     incr hits $hit
-    set review($k) [format "trim.review unit %2d code %s%02d (s=%3d)%s read_H0=%d L(k)=%.1f mV tap=%.2f mV trimmed=%.2f mV (%+.3f LSB) untrimmed=%.2f mV (%+.1f mV)" \
-        $k $rng $fine $code [expr {$hit ? " RANGE-END" : ""}] $res(rs0,$k) [expr {$lk*1e3}] \
+    set okdr5 [expr {$res(rs0,$k) == 0 && $res(rl63,$k) == 1}]
+    if {!$okdr5} { incr dr5 }
+    if {!$res(inwin,$k)} { incr nowin }
+    # local thresholds (mV, tap + VOFF crossing) and fine steps at codes c-jl .. c+jl
+    set thl {}
+    for {set j -$jl} {$j <= $jl} {incr j} {
+        if {![info exists res($j,$k)]} { fail "unit $k: no local threshold at $j" }
+        set x $res($j,$k)
+        set cj [expr {$code + $j}]
+        lappend thl [expr {($cj < 0 || $cj >= $nsteps || $x == -1) ? "" : ($res(tap,$k) + $x) * 1e3}]
+    }
+    set steps {}
+    for {set i 0} {$i < 2 * $jl} {incr i} {
+        set a [lindex $thl $i]
+        set b [lindex $thl [expr {$i + 1}]]
+        if {$a eq "" || $b eq ""} { lappend steps ""; continue }
+        set st [expr {$a - $b}]
+        lappend steps $st
+        if {$st > $stepmax} { set stepmax $st; set stepmax_at "unit $k [code_name [expr {$code - $jl + $i}]]->[code_name [expr {$code - $jl + $i + 1}]]" }
+        if {-$st > $upmax} { set upmax [expr {-$st}] }
+    }
+    set res(steps,$k) $steps
+    set thc [lindex $thl $jl]
+    set lagmv [expr {$res(xdc,$k) == -1 || $thc eq "" ? "n/a" : ($res(tap,$k) + $res(xdc,$k)) * 1e3 - $thc}]
+    if {$lagmv ne "n/a" && abs($lagmv) > abs($lagmv_max)} { set lagmv_max $lagmv }
+    set fstep [lindex $steps [expr {$jl - 1}]]
+    set review($k) [format "trim.review unit %2d DC %s clocked %s (lag %+d codes, %s mV)%s%s reads H0=%d L63=%d%s L(k)=%.1f mV tap=%.2f mV trimmed=%.2f mV (%+.3f LSB) step into freeze %s mV untrimmed=%.2f mV (%+.1f mV)" \
+        $k [code_name $res(dc,$k)] [code_name $code] $res(lag,$k) \
+        [expr {$lagmv eq "n/a" ? "n/a" : [format %+.2f $lagmv]}] \
+        [expr {$res(inwin,$k) ? ([info exists res(atstart,$k)] ? " AT-WINDOW-START" : "") : " NOT-FROZEN-IN-WINDOW"}] [expr {$hit ? " RANGE-END" : ""}] \
+        $res(rs0,$k) $res(rl63,$k) [expr {$okdr5 ? "" : " DR5-FAIL"}] [expr {$lk*1e3}] \
         [expr {$res(tap,$k)*1e3}] [expr {$res(thr,$k)*1e3}] [expr {($res(thr,$k)-$lk)/$lsb}] \
+        [expr {$fstep eq "" ? "n/a" : [format %.2f $fstep]}] \
         [expr {$res(uthr,$k)*1e3}] [expr {($res(uthr,$k)-$lk)*1e3}]]
 }
 for {set k 1} {$k <= $nu} {incr k} { puts $review($k) }
+for {set k 1} {$k <= $nu} {incr k} {
+    set l [format "trim.local unit %2d codes %s..%s thresholds (mV):" $k \
+        [code_name [expr {$res(clk,$k) - $jl}]] [code_name [expr {$res(clk,$k) + $jl}]]]
+    for {set j -$jl} {$j <= $jl} {incr j} {
+        set x $res($j,$k)
+        if {$x == -1} { append l " --" } else { append l [format " %.2f" [expr {($res(tap,$k) + $x) * 1e3}]] }
+    }
+    puts "$l; clocked reads from [code_name $res(base,$k)]: $res(reads,$k)"
+    if {$k == 8 || $k == 1 || $k == 15} {
+        # the DC reads of the search, a character a code, H00..L63
+        puts [format "trim.dcreads unit %2d H00..L63: %s" $k [join $res(dcreads,$k) ""]]
+    }
+}
+if {$table} {
+    set tmax 0.0
+    set tmax_at ""
+    set tup 0.0
+    set tup_at ""
+    set tmiss 0
+    for {set k 1} {$k <= $nu} {incr k} {
+        set l [format "trim.table unit %2d thresholds (mV) at codes H00..L63:" $k]
+        set prev ""
+        for {set s 0} {$s < $nsteps} {incr s} {
+            if {![info exists tab($k,$s)]} { fail "unit $k: no table entry at code $s" }
+            set x $tab($k,$s)
+            if {$x < -8} { append l " --"; incr tmiss; set prev ""; continue }
+            set th [expr {($res(tap,$k) + $x) * 1e3}]
+            append l [format " %.2f" $th]
+            # a fine step: within a range (the coarse switch H63 -> N00 is no fine step)
+            if {$prev ne "" && $s % 64 != 0} {
+                set st [expr {$prev - $th}]
+                if {$st > $tmax} { set tmax $st; set tmax_at "unit $k [code_name [expr {$s - 1}]]->[code_name $s]" }
+                if {-$st > $tup} { set tup [expr {-$st}]; set tup_at "unit $k [code_name [expr {$s - 1}]]->[code_name $s]" }
+            }
+            set prev $th
+        }
+        puts $l
+    }
+    puts [format "trim.table largest fine step %.3f mV (%s); largest step up %.3f mV (%s); %d thresholds outside the sweep" \
+        $tmax $tmax_at $tup [expr {$tup_at eq "" ? "none" : $tup_at}] $tmiss]
+    puts [format "table_step_max_mv = %.4f" $tmax]
+    puts [format "table_step_up_mv = %.4f" $tup]
+}
 puts [format "trim.review tap error max %.3f mV (ladder as loaded, TRIM mode)" $tapmax]
+puts [format "trim.review largest fine step within %d codes of the freeze %.3f mV (%s); largest step up %.3f mV" \
+    $jl $stepmax $stepmax_at $upmax]
+puts [format "trim.review run times: DC search and untrimmed sweep %.1f s, clocked re-read %.1f s, thresholds %.1f s" $tA $tB $tC]
+if {$nowin} { puts "trim.review $nowin unit(s) did not freeze within $wa codes of the DC freeze in the clocked re-read: the window's last code is kept, their error a lower bound" }
+puts [format "lag_codes_max = %d" $lagmax]
+puts [format "lag_mv_max = %.4f" $lagmv_max]
+puts [format "step_max_mv = %.4f" $stepmax]
+puts [format "step_up_mv = %.4f" $upmax]
+puts "dr5_errors = $dr5"
 puts [format "err_max_lsb = %.4f" $errmax]
 puts [format "range_end_hits = %d" $hits]
 puts [format "untrimmed_c08_mv = %.3f" [expr {$res(uthr,8) * 1e3}]]

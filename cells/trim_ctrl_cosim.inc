@@ -1,27 +1,30 @@
 * trim_ctrl_cosim - rtl/trim_ctrl.sv (through rtl/trim_ctrl_cosim.sv) in ngspice's d_cosim
 * Icarus image: build/rtl/trim_ctrl_cosim.vvp, from 'make rtl' (iverilog -g2012).
 * Inputs: adc_bridges at vddd/2, 1 ps (Q1..Q15, RST_N, CLK), one input vector in the order of
-* the module's ports. Outputs: one vector TRIM C1_1..C1_15 C2_1..C2_15 F1_0..F15_5 DONE FAIL,
+* the module's ports. Outputs: one vector TRIM C1N_1..C1N_15 C2N_1..C2N_15 F1N_0..F15N_5 DONE FAIL,
 * 1 ps after the clock edge (d_cosim delay; its default is 1 ns), back through dac_bridge to
 * 0 / {vddd} with 30 ps edges. No bridge or model delay carries the interface's timing: q is
 * retimed inside trim_ctrl on the falling edge of its clock (rtl/trim_ctrl.sv, constraint in
 * rtl/trim_ctrl.sdc).
-* The output lines stand for the controller's own output cells: C1, C2 and F drive the bank's
-* static trim gates directly; TRIM goes through kit buffers on VDDA (it switches 30 mux gates).
+* C1N, C2N and FN are the complements of the controller's C1, C2 and F lines: in the top each
+* drives a kit inverter on VDDA next to the bank, so that the trim gates' charge comes from an
+* on-chip supply and returns on-chip (driven straight from these ground-referenced bridges with
+* 30 ps edges, the bank's gate charge returned through the VSS bond wire: VSS bounced by
+* +/-0.65 V and glitched the controller's reset; design notes). TRIM goes through kit buffers.
 * d_cosim draws no supply current; the controller's power comes from the flow.
 .subckt trim_ctrl_cosim CLK RST_N
 + Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12
-+ Q13 Q14 Q15 TRIM C1_1 C1_2 C1_3 C1_4 C1_5 C1_6 C1_7 C1_8
-+ C1_9 C1_10 C1_11 C1_12 C1_13 C1_14 C1_15 C2_1 C2_2 C2_3 C2_4 C2_5
-+ C2_6 C2_7 C2_8 C2_9 C2_10 C2_11 C2_12 C2_13 C2_14 C2_15 F1_0 F1_1
-+ F1_2 F1_3 F1_4 F1_5 F2_0 F2_1 F2_2 F2_3 F2_4 F2_5 F3_0 F3_1
-+ F3_2 F3_3 F3_4 F3_5 F4_0 F4_1 F4_2 F4_3 F4_4 F4_5 F5_0 F5_1
-+ F5_2 F5_3 F5_4 F5_5 F6_0 F6_1 F6_2 F6_3 F6_4 F6_5 F7_0 F7_1
-+ F7_2 F7_3 F7_4 F7_5 F8_0 F8_1 F8_2 F8_3 F8_4 F8_5 F9_0 F9_1
-+ F9_2 F9_3 F9_4 F9_5 F10_0 F10_1 F10_2 F10_3 F10_4 F10_5 F11_0 F11_1
-+ F11_2 F11_3 F11_4 F11_5 F12_0 F12_1 F12_2 F12_3 F12_4 F12_5 F13_0 F13_1
-+ F13_2 F13_3 F13_4 F13_5 F14_0 F14_1 F14_2 F14_3 F14_4 F14_5 F15_0 F15_1
-+ F15_2 F15_3 F15_4 F15_5 DONE FAIL
++ Q13 Q14 Q15 TRIM C1N_1 C1N_2 C1N_3 C1N_4 C1N_5 C1N_6 C1N_7 C1N_8
++ C1N_9 C1N_10 C1N_11 C1N_12 C1N_13 C1N_14 C1N_15 C2N_1 C2N_2 C2N_3 C2N_4 C2N_5
++ C2N_6 C2N_7 C2N_8 C2N_9 C2N_10 C2N_11 C2N_12 C2N_13 C2N_14 C2N_15 F1N_0 F1N_1
++ F1N_2 F1N_3 F1N_4 F1N_5 F2N_0 F2N_1 F2N_2 F2N_3 F2N_4 F2N_5 F3N_0 F3N_1
++ F3N_2 F3N_3 F3N_4 F3N_5 F4N_0 F4N_1 F4N_2 F4N_3 F4N_4 F4N_5 F5N_0 F5N_1
++ F5N_2 F5N_3 F5N_4 F5N_5 F6N_0 F6N_1 F6N_2 F6N_3 F6N_4 F6N_5 F7N_0 F7N_1
++ F7N_2 F7N_3 F7N_4 F7N_5 F8N_0 F8N_1 F8N_2 F8N_3 F8N_4 F8N_5 F9N_0 F9N_1
++ F9N_2 F9N_3 F9N_4 F9N_5 F10N_0 F10N_1 F10N_2 F10N_3 F10N_4 F10N_5 F11N_0 F11N_1
++ F11N_2 F11N_3 F11N_4 F11N_5 F12N_0 F12N_1 F12N_2 F12N_3 F12N_4 F12N_5 F13N_0 F13N_1
++ F13N_2 F13N_3 F13N_4 F13N_5 F14N_0 F14N_1 F14N_2 F14N_3 F14N_4 F14N_5 F15N_0 F15N_1
++ F15N_2 F15N_3 F15N_4 F15N_5 DONE FAIL
 ABRQ [
 + Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12
 + Q13 Q14 Q15
@@ -59,17 +62,17 @@ ABRO [
 + d_f13_5 d_f14_0 d_f14_1 d_f14_2 d_f14_3 d_f14_4 d_f14_5 d_f15_0 d_f15_1 d_f15_2 d_f15_3 d_f15_4
 + d_f15_5 d_done d_fail
 + ] [
-+ TRIM C1_1 C1_2 C1_3 C1_4 C1_5 C1_6 C1_7 C1_8 C1_9 C1_10 C1_11
-+ C1_12 C1_13 C1_14 C1_15 C2_1 C2_2 C2_3 C2_4 C2_5 C2_6 C2_7 C2_8
-+ C2_9 C2_10 C2_11 C2_12 C2_13 C2_14 C2_15 F1_0 F1_1 F1_2 F1_3 F1_4
-+ F1_5 F2_0 F2_1 F2_2 F2_3 F2_4 F2_5 F3_0 F3_1 F3_2 F3_3 F3_4
-+ F3_5 F4_0 F4_1 F4_2 F4_3 F4_4 F4_5 F5_0 F5_1 F5_2 F5_3 F5_4
-+ F5_5 F6_0 F6_1 F6_2 F6_3 F6_4 F6_5 F7_0 F7_1 F7_2 F7_3 F7_4
-+ F7_5 F8_0 F8_1 F8_2 F8_3 F8_4 F8_5 F9_0 F9_1 F9_2 F9_3 F9_4
-+ F9_5 F10_0 F10_1 F10_2 F10_3 F10_4 F10_5 F11_0 F11_1 F11_2 F11_3 F11_4
-+ F11_5 F12_0 F12_1 F12_2 F12_3 F12_4 F12_5 F13_0 F13_1 F13_2 F13_3 F13_4
-+ F13_5 F14_0 F14_1 F14_2 F14_3 F14_4 F14_5 F15_0 F15_1 F15_2 F15_3 F15_4
-+ F15_5 DONE FAIL
++ TRIM C1N_1 C1N_2 C1N_3 C1N_4 C1N_5 C1N_6 C1N_7 C1N_8 C1N_9 C1N_10 C1N_11
++ C1N_12 C1N_13 C1N_14 C1N_15 C2N_1 C2N_2 C2N_3 C2N_4 C2N_5 C2N_6 C2N_7 C2N_8
++ C2N_9 C2N_10 C2N_11 C2N_12 C2N_13 C2N_14 C2N_15 F1N_0 F1N_1 F1N_2 F1N_3 F1N_4
++ F1N_5 F2N_0 F2N_1 F2N_2 F2N_3 F2N_4 F2N_5 F3N_0 F3N_1 F3N_2 F3N_3 F3N_4
++ F3N_5 F4N_0 F4N_1 F4N_2 F4N_3 F4N_4 F4N_5 F5N_0 F5N_1 F5N_2 F5N_3 F5N_4
++ F5N_5 F6N_0 F6N_1 F6N_2 F6N_3 F6N_4 F6N_5 F7N_0 F7N_1 F7N_2 F7N_3 F7N_4
++ F7N_5 F8N_0 F8N_1 F8N_2 F8N_3 F8N_4 F8N_5 F9N_0 F9N_1 F9N_2 F9N_3 F9N_4
++ F9N_5 F10N_0 F10N_1 F10N_2 F10N_3 F10N_4 F10N_5 F11N_0 F11N_1 F11N_2 F11N_3 F11N_4
++ F11N_5 F12N_0 F12N_1 F12N_2 F12N_3 F12N_4 F12N_5 F13N_0 F13N_1 F13N_2 F13N_3 F13N_4
++ F13N_5 F14N_0 F14N_1 F14N_2 F14N_3 F14N_4 F14N_5 F15N_0 F15N_1 F15N_2 F15N_3 F15N_4
++ F15N_5 DONE FAIL
 + ] trim_ctrl_dacb
 * one threshold at vddd/2: an unknown band would give Icarus two posedges (0->x->1) a clock
 .model trim_ctrl_adcb adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1p fall_delay=1p

@@ -1,8 +1,10 @@
 # adc_measure.tcl - Saltiq's own measurements on a converter's output record.
 #
-# Product code (the project's measurement, not a sign-off check): codes from the
-# output bits at the read instants, the code histogram of a slow ramp, DNL by code
-# from it, missing codes, steps down, and the function error count of the ramp row.
+# Product code (the project's measurement, not a sign-off check): the sample and read
+# instants from the record (TRIM_DONE's rise and the clock), codes from the output
+# bits at the read instants, the code histogram of a slow ramp, DNL by code from it,
+# missing codes, steps down, the function error count of the ramp row, and the codes
+# off the held input's ideal code (the power bench's function at speed).
 # Every procedure throws an error on a missing, short or garbled input: a record
 # that can't be measured is never a pass or a zero.
 #
@@ -225,4 +227,104 @@ proc adc::spice_number {s} {
     set suf [string tolower $suf]
     if {$suf eq ""} { return [expr {double($num)}] }
     return [expr {$num * [dict get $scale $suf]}]
+}
+
+# Times at which column col (1 = first vector) crosses vth in direction dir (rise or
+# fall), linearly interpolated between rows; only crossings at or after tfrom.
+proc adc::crossings {rows col vth dir {tfrom -1e99}} {
+    if {$dir ni {rise fall}} { error "adc: direction '$dir' is neither rise nor fall" }
+    set out {}
+    set x0 {}
+    foreach r $rows {
+        set x [lindex $r 0]
+        set y [lindex $r $col]
+        if {$y eq ""} { error "adc: the record has no column $col" }
+        if {$x0 ne ""} {
+            if {$dir eq "rise" ? ($y0 <= $vth && $y > $vth) : ($y0 >= $vth && $y < $vth)} {
+                set t [expr {$x0 + ($vth - $y0) * ($x - $x0) / ($y - $y0)}]
+                if {$t >= $tfrom} { lappend out $t }
+            }
+        }
+        set x0 $x
+        set y0 $y
+    }
+    return $out
+}
+
+# Sample and read instants of a record whose stimulus starts when the search ends.
+# tdone: TRIM_DONE's (column donecol) first rise through vth. The sampling edges are
+# the clock's (column clkcol) falling edges after tdone: the first `lead` are skipped,
+# the next n are the samples, and sample i is read at the falling edge two clocks after
+# its own (1.5 cycles to the output register's rising edge, then half a cycle).
+# The clock must be regular: every period within 5 % of the first.
+# Returns a dict: tdone, period, sample (n times), read (n times).
+proc adc::sample_instants {rows clkcol donecol vth lead n} {
+    if {$n < 1 || $lead < 0} { error "adc: bad sample count $n or lead $lead" }
+    set rises [adc::crossings $rows $donecol $vth rise]
+    if {[llength $rises] == 0} { error "adc: TRIM_DONE never rises in the record" }
+    set tdone [lindex $rises 0]
+    set falls [adc::crossings $rows $clkcol $vth fall $tdone]
+    set need [expr {$lead + $n + 2}]
+    if {[llength $falls] < $need} {
+        error "adc: the record holds [llength $falls] clock falls after TRIM_DONE, $need needed"
+    }
+    set falls [lrange $falls 0 [expr {$need - 1}]]
+    set period [expr {[lindex $falls 1] - [lindex $falls 0]}]
+    if {$period <= 0} { error "adc: no clock period in the record" }
+    for {set i 1} {$i < $need} {incr i} {
+        set p [expr {[lindex $falls $i] - [lindex $falls [expr {$i - 1}]]}]
+        if {abs($p - $period) > 0.05 * $period} {
+            error "adc: irregular clock in the record (period [format %.4g $p] s against [format %.4g $period] s)"
+        }
+    }
+    set s [lrange $falls $lead [expr {$lead + $n - 1}]]
+    set r [lrange $falls [expr {$lead + 2}] [expr {$lead + $n + 1}]]
+    return [dict create tdone $tdone period $period sample $s read $r]
+}
+
+# Held input of each sample: column vcol at the clock's (column clkcol) first rising
+# edge after the sampling edge. The T/H holds until its own clock, which follows the
+# pad's rising edge through the clock tree, starts the next track.
+proc adc::held_values {rows clkcol vcol vth sample_times} {
+    if {[llength $sample_times] == 0} { error "adc: no sample instant" }
+    set rises [adc::crossings $rows $clkcol $vth rise [lindex $sample_times 0]]
+    set out {}
+    set j 0
+    foreach t $sample_times {
+        while {$j < [llength $rises] && [lindex $rises $j] <= $t} { incr j }
+        if {$j >= [llength $rises]} { error "adc: no rising clock edge after the sample at $t" }
+        lappend out [adc::value_at $rows $vcol [lindex $rises $j]]
+    }
+    return $out
+}
+
+# Ideal code of a held input: floor((v - vlo) / lsb), clamped to 0..ncodes-1.
+proc adc::ideal_code {v vlo lsb ncodes} {
+    if {![adc::is_number $v]} { error "adc: held input '$v' is not a number" }
+    if {$lsb <= 0} { error "adc: the LSB must be positive" }
+    set c [expr {int(floor(($v - $vlo) / $lsb))}]
+    return [expr {max(0, min($ncodes - 1, $c))}]
+}
+
+# Samples whose code is off its ideal code by more than `limit` codes. Returns
+# {count worst at}: worst is the signed error (code - ideal) of largest magnitude
+# (the first of equals), at its sample index.
+proc adc::code_errors {codes ideal limit} {
+    if {[llength $codes] == 0 || [llength $codes] != [llength $ideal]} {
+        error "adc: [llength $codes] codes against [llength $ideal] ideal codes"
+    }
+    set n 0
+    set worst 0
+    set at -1
+    set i 0
+    foreach c $codes k $ideal {
+        set e [expr {$c - $k}]
+        if {abs($e) > $limit} { incr n }
+        if {$at < 0 || abs($e) > abs($worst)} {
+            set worst $e
+            set at $i
+        }
+        incr i
+    }
+    return [list $n $worst $at]
 }

@@ -20,11 +20,12 @@ w "*"
 w "* Blocks: th_boot (bootstrapped T/H) -> VH -> tiq_bank (15 TIQ comparators, their taps from"
 w "* the rppd ladder) -> encoder (15 DFF, bubble correction, thermometer to binary) -> outdrv."
 w "* The start-up search is trim_ctrl (rtl/trim_ctrl.sv) through d_cosim (trim_ctrl_cosim, a deck"
-w "* includes cells/trim_ctrl_cosim.inc). Its C1, C2 and F outputs drive the bank's static trim"
-w "* gates directly (each unit makes its own coarse drive on VDDA, and its fine switches are"
-w "* sized so that their gate level hardly moves the threshold); TRIM goes through kit buffers"
-w "* on VDDA, since it switches 30 mux gates."
-w "* Supplies: VDDA feeds th_boot, the bank, the TRIM buffers and the decap; VDDD feeds the"
+w "* includes cells/trim_ctrl_cosim.inc). It gives the complements of its C1, C2 and F lines;"
+w "* one kit inverter per line on VDDA (the controller's output stage, next to the bank) drives"
+w "* each trim gate, so the gates' charge comes from and returns to on-chip supplies and the"
+w "* gates swing to VDDA, which the thresholds are trimmed at (second review, case 2). TRIM goes"
+w "* through kit buffers on VDDA, since it switches 30 mux gates."
+w "* Supplies: VDDA feeds th_boot, the bank, the trim-line drivers and the decap; VDDD feeds the"
 w "* clock tree, encoder, outdrv and the controller. One VSS."
 w "* Wire loads are estimates (plain C, marked) until the layout exists."
 w ".subckt saltiq VIN VREFP VREFN CLK RST_N D0 D1 D2 D3 TRIM_DONE TRIM_FAIL VDDA VDDD VSS"
@@ -74,11 +75,23 @@ w "XENC  $tk CLK_REG RST_B $qk B0 B1 B2 B3 VDDD VSS encoder"
 w "XOUT  B0 B1 B2 B3 CLK_REG RST_OUT D0 D1 D2 D3 VDDD VSS outdrv"
 w ""
 w "* --- start-up search: trim_ctrl through d_cosim (digital stand-in for the synthesised logic)"
-w "XCTL  CLK_CTL RST_B $qk TRIM $c1 $c2 $f DONE FAIL trim_ctrl_cosim"
+set c1n [lmap k $U {format C1N_$k}]
+set c2n [lmap k $U {format C2N_$k}]
+set fn {}
+foreach k $U { foreach b [range 0 [expr {$bits - 1}]] { lappend fn F${k}N_$b } }
+w "XCTL  CLK_CTL RST_B $qk TRIM $c1n $c2n $fn DONE FAIL trim_ctrl_cosim"
 w ""
-w "* --- TRIM buffers on VDDA: the mux gates swing rail to rail on the bank's own supply"
+w "* --- trim-line drivers on VDDA: the mux gates swing rail to rail on the bank's own supply;"
+w "* one inv_1 per static coarse and fine line (the controller's output stage)"
 w "XBTR  TRIMA  TRIM  VDDA VSS sg13g2_buf_2"
 w "XBTRB TRIMBA TRIMA VDDA VSS sg13g2_inv_2"
+foreach k $U {
+    w "XIC1_$k C1_$k C1N_$k VDDA VSS sg13g2_inv_1"
+    w "XIC2_$k C2_$k C2N_$k VDDA VSS sg13g2_inv_1"
+    foreach b [range 0 [expr {$bits - 1}]] {
+        w "XIF${k}_$b F${k}_$b F${k}N_$b VDDA VSS sg13g2_inv_1"
+    }
+}
 w ""
 w "* --- decoupling: >= 10 pF MIM on VDDA (4 x 41 um x 41 um, 2.5 pF each), 5 pF on VDDD so the"
 w "* clock tree's edges don't ring on the bench's supply inductance"

@@ -1,5 +1,5 @@
-# test_measure.tcl - short tests of the project's ramp measurement
-# (scripts/adc_measure.tcl and benches/ramp_post.tcl) on inputs with known answers
+# test_measure.tcl - short tests of the project's measurements (scripts/adc_measure.tcl,
+# benches/ramp_post.tcl, benches/power_post.tcl) on inputs with known answers
 # in tests/cases/. Prints one line a case and ends on 'measure: N passed, N failed';
 # exits 1 when any case failed.
 set here [file dirname [file normalize [info script]]]
@@ -90,10 +90,56 @@ check fails.no_table [throws {adc::read_wrdata [file join $cases no_such_file.tx
 check fails.empty_worst [throws {adc::worst_abs {}}]
 check fails.bad_span [throws {adc::dnl [lrepeat 16 16] 16 1 16}]
 
-# --- the post script on whole run folders
-proc post {dir} {
+# --- sample instants from the record: TRIM_DONE's rise and CLK's falling edges
+# (tests/cases/run_worst_high: TRIM_DONE at 101 ns, falls at 4n + 2 ns, lead 16)
+set rows [adc::read_wrdata [file join $cases run_worst_high ramp_out.txt] 8]
+set ins [adc::sample_instants $rows 7 5 0.6 16 288]
+check instants.tdone [near [dict get $ins tdone] 101e-9 1e-12] [dict get $ins tdone]
+check instants.period [near [dict get $ins period] 4e-9 1e-12] [dict get $ins period]
+check instants.first_sample [near [lindex [dict get $ins sample] 0] 166e-9 1e-12] [lindex [dict get $ins sample] 0]
+check instants.first_read [near [lindex [dict get $ins read] 0] 174e-9 1e-12] [lindex [dict get $ins read] 0]
+check instants.last_read [near [lindex [dict get $ins read] end] [expr {174e-9 + 287 * 4e-9}] 1e-12]
+check instants.count [expr {[llength [dict get $ins sample]] == 288 && [llength [dict get $ins read]] == 288}]
+check crossings.rise [expr {[adc::crossings {{0 0} {1 1} {2 0} {3 1}} 1 0.5 rise] eq {0.5 2.5}}]
+check crossings.fall [expr {[adc::crossings {{0 0} {1 1} {2 0} {3 1}} 1 0.5 fall] eq {1.5}}]
+check crossings.from [expr {[adc::crossings {{0 0} {1 1} {2 0} {3 1}} 1 0.5 rise 1.0] eq {2.5}}]
+check fails.no_done [throws {adc::sample_instants $rows 7 6 0.6 16 288}]
+check fails.too_few_clocks [throws {adc::sample_instants $rows 7 5 0.6 16 400}]
+check fails.irregular_clock [throws {adc::sample_instants {{0 0 0} {1 1 1} {2 0 1} {3 1 1} {3.5 0 1} {4 1 1} {5 0 1}} 1 2 0.5 0 2}]
+check fails.bad_direction [throws {adc::crossings $rows 7 0.6 up}]
+
+# --- ideal code and code errors
+check ideal.mid [expr {[adc::ideal_code 0.6075 0.48 0.015 16] == 8}]
+check ideal.edge [expr {[adc::ideal_code 0.4951 0.48 0.015 16] == 1 && [adc::ideal_code 0.4949 0.48 0.015 16] == 0}]
+check ideal.clamp_low [expr {[adc::ideal_code 0.40 0.48 0.015 16] == 0}]
+check ideal.clamp_high [expr {[adc::ideal_code 0.80 0.48 0.015 16] == 15}]
+check fails.ideal_nan [throws {adc::ideal_code nan 0.48 0.015 16}]
+check fails.ideal_lsb [throws {adc::ideal_code 0.6 0.48 0 16}]
+check codeerr.count [expr {[lindex [adc::code_errors {3 5 1 9} {3 3 4 8} 1] 0] == 2}]
+check codeerr.worst_plus_first [expr {[lrange [adc::code_errors {5 0 7} {3 3 7} 1] 1 2] eq {-3 1}}] \
+    [adc::code_errors {5 0 7} {3 3 7} 1]
+check codeerr.worst_minus_first [expr {[lrange [adc::code_errors {0 5 7} {3 3 7} 1] 1 2] eq {-3 0}}] \
+    [adc::code_errors {0 5 7} {3 3 7} 1]
+check codeerr.worst_plus_larger [expr {[lrange [adc::code_errors {1 9} {3 3} 1] 1 2] eq {6 1}}]
+check codeerr.first_of_equals [expr {[lrange [adc::code_errors {6 0} {3 3} 1] 1 2] eq {3 0}}]
+check codeerr.one_off_free [expr {[lindex [adc::code_errors {4 2} {3 3} 1] 0] == 0}]
+check fails.codeerr_lengths [throws {adc::code_errors {1 2} {1} 1}]
+check fails.codeerr_empty [throws {adc::code_errors {} {} 1}]
+
+# --- held input: the hold node at CLK's next rising edge (tests/cases/power_run: sample i
+# taken at 110 + 4i ns holds 0.48 + (7i mod 16 + 0.3) LSB; tracking reads 40 mV higher)
+set prows [adc::read_wrdata [file join $cases power_run power_out.txt] 8]
+set pins [adc::sample_instants $prows 1 7 0.6 2 64]
+check held.first_sample [near [lindex [dict get $pins sample] 0] 110e-9 1e-12]
+set held [adc::held_values $prows 1 2 0.6 [dict get $pins sample]]
+check held.sample0 [near [lindex $held 0] [expr {0.48 + 0.3 * 0.015}] 1e-9] [lindex $held 0]
+check held.sample1 [near [lindex $held 1] [expr {0.48 + 7.3 * 0.015}] 1e-9] [lindex $held 1]
+check held.sample12 [near [lindex $held 12] 0.450 1e-9] [lindex $held 12]
+
+# --- the post scripts on whole run folders
+proc post {dir {script ramp_post.tcl}} {
     set ::env(SIGNOFF_DIR) [file join $::cases $dir]
-    set rc [catch {exec tclsh [file join $::root benches ramp_post.tcl] 2>@1} out]
+    set rc [catch {exec tclsh [file join $::root benches $script] 2>@1} out]
     return [list $rc $out]
 }
 proc figure {out name} {
@@ -109,12 +155,18 @@ check post.dnl_max [expr {[figure $out dnl_max_lsb] ne "" && [near [figure $out 
 check post.worst_code [expr {[figure $out dnl_worst_code] eq "11"}]
 lassign [post run_failed] rc out
 check post.failed_search_counts [expr {$rc == 0 && [figure $out function_errors] eq "1"}] $out
-lassign [post run_no_record] rc out
-check post.no_record_fails [expr {$rc != 0 && [figure $out dnl_max_lsb] eq ""}] $out
-lassign [post run_no_param] rc out
-check post.no_param_fails [expr {$rc != 0 && [figure $out dnl_max_lsb] eq ""}] $out
-lassign [post no_such_run] rc out
-check post.no_folder_fails [expr {$rc != 0}] $out
+foreach dir {run_no_record run_no_param run_not_done run_short run_wrong_slope no_such_run} {
+    lassign [post $dir] rc out
+    check post.fails.$dir [expr {$rc != 0 && [figure $out dnl_max_lsb] eq ""}] $out
+}
+lassign [post power_run power_post.tcl] rc out
+check power_post.runs [expr {$rc == 0}] $out
+check power_post.code_errors [expr {[figure $out code_errors] eq "3"}] [figure $out code_errors]
+check power_post.worst [regexp {worst code error -3 \(sample 20,} $out] $out
+foreach dir {power_no_record power_not_done power_short no_such_run} {
+    lassign [post $dir power_post.tcl] rc out
+    check power_post.fails.$dir [expr {$rc != 0 && [figure $out code_errors] eq ""}] $out
+}
 
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,6 +1,6 @@
 # Saltiq real-number model: description (not built yet)
 
-The model (model/saltiq_model.sv, a later issue) is a real-number SystemVerilog description of
+The model (model/saltiq_model.sv, not written yet) is a real-number SystemVerilog description of
 the converter that takes its figures from block runs at the same corner, runs the same
 trim_ctrl RTL, and gives the SNDR row (model.sndr_db, 4096 coherent samples, 1951 cycles of
 119.08 MHz at 250 MS/s) and, at typical, the model-against-transistor row (model.trim_agree_lsb).

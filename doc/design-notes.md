@@ -1,6 +1,7 @@
 # Saltiq design notes: failures met, their causes and fixes
 
 Each entry: what failed, in which run, why, and what changed. Figures are schematic unless said.
+Items are numbered in the order they were found, under the block they belong to.
 
 ## th_boot (bootstrapped track-and-hold)
 
@@ -15,6 +16,24 @@ Each entry: what failed, in which run, why, and what changed. Figures are schema
    -0.17 V and 1.37 V for about 0.1 ns at tt. Still open (over the ~1.3 V device rule); listed.
 3. **Gate drive 0.899 VDDA at ss** with a 0.6 pF boost capacitor, after XMIN grew. Fix: boost
    capacitor 0.73 pF (22 um x 22 um): 0.911 VDDA at ss.
+
+19. **Devices over 1.32 V at ff 1.26 V 70 C** (R5; th_boot bench, ff): XMPD 1.41 V (BB at
+    -0.15 V at the start of track), XMCT 1.38 V, XMCONN 1.39 V, XMPU 1.39 V, each for 20-35 ps a
+    cycle. Cause: BB floats while G takes charge from BT; CLK's rise kicks P, CLKB's fall kicks N1
+    and G below VSS. Fix: 0.29 pF MIM from BB to VSS, XMPU gated by N1, 3.5 fF MIM from CLK to
+    N1: worst 1.312 V at ff (th_boot.vmax_dev_v). Tried and dropped: XMBB gated by not N1 (fought
+    XMIN for ~1 ns at ss); a three-inverter delay from CLK (its own outputs overshot to 1.37 V).
+20. **Pedestal moved with the corner** (+3 mV ss, -12 mV ff, 1.3 mV over the input range). Cause:
+    XMBB pulled BB down while XMIN still joined it to VIN, so VIN dipped through its 50 ohm at the
+    sampling instant. Fix: an NMOS in series with XMBB gated by not N1 (BB released only after G
+    has fallen): +3.3 mV ss, -5.1 mV ff, <= 0.46 mV over the range.
+21. **Hold node re-sized for the faster bank** (th_boot bench, five corners, 0.8 pF MIM standing
+    for the bank): switch 10 -> 26 um, hold MIM 0.45 pF (1.31 pF with the bank), boost cap
+    1.8 pF, XMOFFC / XMOFF 14 / 5 um (XMOFFC's Vds reached 1.33 V at sf 0 C with 6 / 6 um). Track
+    bandwidth 1.06 GHz at ss (the thinnest margin), gate drive >= 0.921 VDDA.
+22. **th_boot bench read the switch still turning on.** The kit buffers deliver CLK ~0.25 ns late
+    at ss and G settles 0.5 ns later, so the step at 42.81 ns and the droop window caught the
+    switch's edges (0.87 mV read as droop). Fix: step and windows later.
 
 ## tiq_unit and tiq_bank (TIQ comparators and their trim)
 
@@ -32,6 +51,47 @@ Each entry: what failed, in which run, why, and what changed. Figures are schema
 8. **A parameter named `ln` stops ngspice** ("Formula() error": ln is a built-in function).
    Renamed `lnn`.
 
+23. **Comparator rework (R1, R2), a candidate not yet in the product.** The series rppd string of
+    items 4-5 divides the TIQ's transconductance (24.9 ns to resolve 1 LSB). The candidate
+    (benches/unit_study/candidate/) has the TIQ at L = 0.13 um and fine trim by six switched
+    parallel NMOS legs, each a small input device, long NMOS devices that set its strength per
+    range, and the bit switch (Ron <= 1/20 of the long devices). Items 24-29 are its study
+    failures (study decks, benches/unit_study/run.tcl), item 32 why it is not the product's yet.
+24. **Plain-TIQ threshold fell as one PMOS finger grew past ~10 um** (study deck, tt): outside the
+    model's width range. Fix: fingers <= 2.5 um.
+25. **A longer TIQ NMOS was not weaker** (0.15/0.5 um carried 5.4 uA against 4.5 uA at 0.15/0.13 um,
+    ss): reverse short-channel effect. Fix: 0.15/4 um in units 12-15.
+26. **Fine weights broke at the carries** (unit 7, tt: 0.28 LSB at N31 -> N32): width-scaled
+    0.15 um legs have narrow-width effects that do not scale. Fix: bit b is 2^b fingers identical
+    to bit 0.
+27. **First H steps at ss 8 to 22 mV**: legs strong against the weak top-unit NMOS at 0 C. Fix:
+    weak legs in H (only the long always-on device), stronger in N and L (a second long device
+    gated by C2B): the fine weight is decoded by range with no logic.
+28. **Resolve 3-7 ns at ss, and scaling the TIQ up made it slower.** Causes: the mux near cut-off
+    (X lagged VH by up to 0.1 V), Y starting from a rail. Fix: a two-sided mux 4-8 / 12-16 um and a
+    first stage held near its trip by a ~20 kohm rppd shunt and two NMOS clamps: unit 8 from
+    3.4 / 6.9 ns to 0.88 / 0.91 ns (study deck). 5 kohm left the next stage short of its trip;
+    10 and 40 kohm were slower.
+29. **Units froze in the steep first codes of N at fs** (0.267 LSB, unit 13 at N16). Fix: N placed
+    higher against the taps for units 5-15; units 1-4 keep the lower N (with it raised, unit 3
+    froze at L16 at ss with mismatch, 0.28 LSB).
+
+Study figures of the candidate (schematic, one run each, outside CI; the project's benches run on
+copies of the tree with the candidate in cells/):
+
+| figure | corner | candidate | limit | run |
+|---|---|---|---|---|
+| trim.err_max_lsb, DC search (range-end hits) | tt / ss 1.14 V / ff 1.26 V / sf / fs | 0.084 / 0.075 / 0.180 / 0.113 / 0.160 (0) | 0.25 (0) | trim (DC search) |
+| trim.err_max_lsb, DC search, 2 samples | ss 1.14 V / ff 1.26 V | 0.126 / 0.315 (unit 14 at L26) | 0.25 | trim (DC search) |
+| trim.err_max_lsb, clocked re-read | ss 1.14 V | 1.758 (lag up to 7 codes, 8.6 mV) | 0.25 | trim (clocked, item 33) |
+| delay.tpd_max_ns (unit 1 fall; unit 8, 15 <= 1.43 ns) | ss | 1.851 | 1.5 | delay |
+| delay.kick_mv (in hold) | ss | 6.24 | 1.5 (0.1 LSB) | delay |
+| ramp: function_errors / missing_codes / dnl_max_lsb (every unit ends in N; 61 minutes, first cut's deck) | tt | 0 / 0 / 0.1875 | 0 / 0 / 0.6 | ramp |
+| power.total_mw (VDDA 2.31, VDDD 0.46) | tt | 2.777 | 3.0 | power |
+| power.code_errors | tt | 0 | 0 (project row) | power |
+| mean current of units 1 / 8 / 15 over the sine | tt | 91 / 127 / 151 uA | 100 uA | study deck |
+| trim bench's time a run (8 runs on 8 cores) | ss 1.14 V | 5.4 min (old bank 0.75 min) | - | trim |
+
 ## encoder, outdrv, trim_ctrl and its d_cosim glue
 
 9. **The controller stepped twice a clock in d_cosim.** Cause: the adc_bridge had an unknown band
@@ -40,6 +100,17 @@ Each entry: what failed, in which run, why, and what changed. Figures are schema
 10. **Controller outputs 1 ns late**: d_cosim's output delay defaults to 1 ns. Fix: delay = 10 ps.
 11. **Icarus's $isunknown on a 123-bit concatenation returned true with every bit known** (the
     installed Icarus 13). The controller bench checks bit by bit instead.
+30. **Q read through an ideal 200 ps bridge delay** (R4). The controller's clock (through the clock
+    gate) lags the encoder's register clock, and the bridge delay, not the design, kept q from
+    being read one code early. Fix: q retimed inside trim_ctrl on the falling edge of its clock
+    (half a cycle of setup and hold margin; rtl/trim_ctrl.sdc); bridges and d_cosim at 1 ps.
+31. **Search stuck at H FINE 0..7 with the trim lines driven straight from the bridges** (ramp,
+    tt, 49 minutes; whole-circuit cut of 250 ns). Cause: the dac_bridges are referenced to the
+    bench's ground, so the gate charge of 90 fine lines switching in 30 ps returned through the
+    VSS bond wire: VSS bounced +/-0.65 V at every carry into bit 3, RST_B dipped to 0.55 V and the
+    controller reset every 8 codes. Fix: one kit inverter per line on VDDA next to the bank (the
+    controller's output stage; d_cosim gives the complements): VSS within +/-0.2 V, counting
+    through (the 120 buf_1 of the first cut had done this at twice the device count).
 
 ## The whole circuit
 
@@ -50,9 +121,8 @@ Each entry: what failed, in which run, why, and what changed. Figures are schema
     its TIQ output moves ~0.3 V in 3 ns at 15 mV of overdrive. Cause: low TIQ transconductance:
     the fine string puts ~21 kohm (units 8-15, r0 = 680 ohm, FINE 32) in the NMOS source and the
     PMOS is 0.4 um wide; then in hold every slow unit that flips late pulls the shared hold node
-    through its Miller capacitance, which holds the last units back further. Fix: not made yet
-    (next issue): more TIQ current with a lower-resistance string, or gain before the TIQ's
-    decision node; the delay bench stays as it is (timed from the step's 50% point on VH).
+    through its Miller capacitance, which holds the last units back further. Fix: the comparator
+    rework (items 23-29); the delay bench keeps its timing (from the step's 50% point on VH).
 13. **Whole-circuit transient far slower than planned**: about 1,700 PSP devices; a 40 ns window
     took 256 s at reltol 1e-4 with ngspice's trtol cut to 1 for the XSPICE bridges. Cause: device
     evaluation (85% of the time) at ~3.7 Newton iterations a step. Fix, partial: in the
@@ -123,3 +193,25 @@ Each entry: what failed, in which run, why, and what changed. Figures are schema
     cells/saltiq.sp (10 pF behind 25 ohm on VDDA, 5 pF behind 25 ohm on VDDD; the impedance peaks
     fall to ~24 and ~26 ohm in an AC run of the supply network with ideal parts), about 11 %
     fewer time points; the bench's inductance stays 1 nH.
+32. **The comparator candidate (item 23) does not fit CI's time, so it is not the product's yet.**
+    With it, the trim bench takes 5.4 minutes a run at ss 1.14 V (eight runs on 8 cores; 0.75
+    minutes with the landed bank) and CI runs the trim bench 90 times; a whole-circuit run
+    simulates ~30 ns a minute (power deck at tt: 830 ns in 27 minutes), so a ramp run takes
+    ~60 minutes at tt and ~70 at ff, and CI has 13 of them. Estimate ~1,000 core-minutes,
+    over CI's 120 minutes on 8 cores. Cause: every DC point of the trim search needs gmin
+    stepping with the candidate (the first stage's clamps and shunt), and the 50 ps step limit
+    sets most whole-circuit steps (item 18). Tried for the trim bench's DC sweep: without
+    `noopiter`, and with itl2 = 400 (with and without gminsteps = 3): 5.0 to 5.5 minutes each, no
+    gain. Fix: open (signoff/pending, comparator_rework and ci_time).
+33. **The clocked trim read misses threshold_error** (trim bench with the clocked re-read, R3).
+    Read once a clock at the register edge, as the controller reads, units freeze 1 to 7 codes
+    after their DC freeze code: landed bank at ff 1.26 V 0.317 LSB (unit 8 on N63, a 3.6 mV
+    step), candidate at ss 1.14 V 1.758 LSB (unit 7 not frozen in the re-read's window). Cause:
+    the search's lag (RV2) plus fine steps over 2.5 mV. Fix: open (faster units at small
+    overdrive, or a settle pass at the end of the search).
+34. **The fixed 900 ns wait before the ramp cost ~430 ns a run at tt.** Fix: the ramp and the
+    power sine start on TRIM_DONE (a bench timer gated by it), `stop when` ends the ramp run three
+    clocks after its last sample, and the post finds the sample instants in the record.
+35. **Breakpoints in place of the 50 ps step limit were slower** (a copy of the ramp run, 600 ns at
+    tt): breakpoints 100 to 400 ps after each clock edge and no limit took over 16 minutes against
+    15:20 with the limit; each breakpoint restarts the step small at first order.
