@@ -8,7 +8,7 @@ its severity, the fix or the reason for none, the test or run that answers it, a
 Figures are schematic (no layout exists). "CI" is ``signoff run signoff/saltiq.toml`` inside
 ``.ci/run`` on a clean clone of the commit named in the README's results; "candidate" is the
 comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tree outside CI
-(``doc/design-notes.md``, items 23-33), not yet the product's bank.
+(``doc/design-notes.md``, items 23-36), not yet the product's bank.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,8 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
      - candidate: weak H legs, fine weight decoded by range (item 27)
      - threshold_error at ff, 1.14 and 1.26 V
      - landed bank: 3.6 mV step at ff 1.26 V (unit 8, N62->N63), 0.317 LSB with the clocked read;
-       candidate ff 1.26 V 2 samples 0.315 LSB (DC search). Open, signoff/pending
+       candidate ff 1.26 V 2 samples 0.315 LSB (first round), 0.187 LSB (second round; DC search).
+       Open for the landed bank, signoff/pending
    * - DR3 L-range-narrow
      - an NMOS coarse leg halves L's span; reach ~140 mV against ~195 mV
      - high
@@ -63,8 +64,8 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
      - candidate: two-sided mux 4-8 / 12-16 um; input 40-130 fF (architecture now allows 100 fF
        for an outer unit)
      - comparator_delay at ss; the model's mux pole
-     - landed bank: CI (README), not met; candidate 1.851 ns at ss (delay bench). Ron x C_in not
-       measured; the model is not built
+     - landed bank: CI (README), not met; candidate 1.474 ns at ss (delay bench, second round). Ron
+       x C_in not measured; the model is not built
    * - DR7 delay-bench-too-kind
      - a source holding the overdrive refills the hold node's kickback
      - medium
@@ -129,8 +130,8 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
      - high
      - candidate comparator (items 23-29)
      - comparator_delay at ss, units at their trimmed codes
-     - landed bank: CI (README), not met; candidate 1.851 ns (unit 1 fall), 0.90 to 1.43 ns for
-       the other five cases. Open, signoff/pending
+     - landed bank: CI (README), not met; candidate 1.474 ns (unit 1 fall; second round), 0.72 to
+       1.31 ns for the other five cases: met on the schematic, not yet the product's bank
    * - R2 top-units-out-of-reach-at-ss
      - units 12-15 freeze on H FINE 0 at ss 1.14 V 0 C
      - high
@@ -186,8 +187,8 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
      - high
      - candidate: fine legs weak in H, strong in N and L (range-decoded)
      - trim bench at ff 1.26 V and ss 1.14 V
-     - candidate: 0 range-end hits at both; ff 1.26 V with 2 samples 0.315 LSB (steps 3-5 mV in
-       L16-L32). Open
+     - candidate: 0 range-end hits at both; ff 1.26 V with 2 samples 0.315 LSB (first round, steps
+       3-5 mV in L16-L32), 0.187 LSB (second round, units 12-15 freeze near L40)
    * - RV2 search-lag-unbudgeted
      - a unit read once a clock stops late by its resolve overdrive
      - high
@@ -205,7 +206,8 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
      - high
      - candidate: a MIM from the first stage's output back to X
      - delay bench's ``delay.kick_mv``
-     - candidate 6.24 mV at ss against 1.5 mV. Open
+     - candidate 6.18 mV at ss against 1.5 mV, mostly the T/H's turn-off seen through the muxes'
+       RC (design notes, item 36). Open
    * - RV5 ci-budget-over
      - the bench table sums to ~225 core-minutes before faults
      - medium

@@ -1,5 +1,5 @@
 * CANDIDATE of the comparator rework (study cell, outside CI): not yet the product's cells/tiq_unit.sp.
-* Its study figures are in doc/design-notes.md (items 23-32); it replaces the product cell once
+* Its study figures are in doc/design-notes.md (items 23-36); it replaces the product cell once
 * the whole circuit's CI cost allows (signoff/pending: comparator_rework).
 * tiq_unit - one threshold-inverter (TIQ) comparator with its ADC/TRIM mux and trim bank
 *
@@ -15,17 +15,20 @@
 *   long devices', so the threshold does not follow the F gate level). F_b = 1 adds the leg:
 *   stronger pull-down, lower threshold. The threshold moves with the log of the added strength,
 *   so the first codes of a range step largest; the ranges overlap so that, where the slope is
-*   steep (fs, ff), units freeze past those codes (see tiq_bank for where that still falls short).
+*   steep (fs, ff), units freeze past those codes (see tiq_bank).
 * Gain chain: G1 near VDD/2 with an rppd shunt (~20 kohm) and two NMOS clamps from its output to
 *   its input: Y stays within a few tenths of a volt of G1's trip after a full-scale step, instead
 *   of starting from a rail (the TIQ's slow point). Then G2, G3: OUT = 1 above the threshold.
 * Parameters (um): wp, wn, lnm TIQ; wc1, wc2 coarse legs; wf fine-leg input device (bit 0); ld,
 *   ldh lengths of the long devices (on in N and L / always on; bit 0 width 0.15 um); wma, wmb
 *   ADC-side mux NMOS and PMOS; wg1p, wg1n, wk first stage and clamps; lrf shunt length; wcn
-*   neutralising MIM side; ng* fingers (<= 2.5 um a finger). Defaults are unit 8 of tiq_bank.
+*   neutralising MIM side; wl finger width of the legs' long devices (0.15 um; the bit switches
+*   are 2 wl a finger); wg2p/wg2n, wg3p/wg3n second and third stage; ng* fingers (<= 2.5 um a
+*   finger). Defaults are unit 8 of the first cut.
 .subckt tiq_unit VH TAP TRIM TRIMB C1 C2 F0 F1 F2 F3 F4 F5 OUT VDDA VSS
 + wp=2.3u wn=0.6u lnm=0.13u wc1=4.6u wc2=2.3u wf=0.15u ld=2u ldh=12u ngp=1 ngc1=2 ngc2=1
-+ wg1p=2u wg1n=1u wk=1u wma=8u nga=4 wmb=16u ngb=7 wcn=1.2u lrf=40u
++ wg1p=2u wg1n=1u wk=1u wma=8u nga=4 wmb=16u ngb=7 wcn=1.2u lrf=40u wl=0.15u
++ wg2p=0.6u wg2n=0.3u wg3p=1u wg3n=0.5u
 * --- mux: ADC side, sized per unit (wider device on the side that conducts at the unit's level;
 *     both conduct somewhere in the full scale, which the input crosses before a decision)
 XMA1 VH TRIMB X VSS sg13_lv_nmos w={wma} l=0.13u ng={nga}
@@ -53,29 +56,29 @@ XIC2N C2B C2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 *     2^b fingers each equal to bit 0's devices, so the weights stay binary (narrow-width effects
 *     of 0.15 um devices do not scale with width)
 XMF0 Y  X    A0 VSS sg13_lv_nmos w={wf} l=0.13u
-XHF0 A0 VDDA B0 VSS sg13_lv_nmos w=0.15u l={ldh}
-XDF0 A0 C2B  B0 VSS sg13_lv_nmos w=0.15u l={ld}
-XSF0 B0 F0   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XHF0 A0 VDDA B0 VSS sg13_lv_nmos w={1*wl} l={ldh}
+XDF0 A0 C2B  B0 VSS sg13_lv_nmos w={1*wl} l={ld}
+XSF0 B0 F0   VSS VSS sg13_lv_nmos w={2*wl} l=0.13u
 XMF1 Y  X    A1 VSS sg13_lv_nmos w={2*wf} l=0.13u ng=2
-XHF1 A1 VDDA B1 VSS sg13_lv_nmos w=0.30u l={ldh} ng=2
-XDF1 A1 C2B  B1 VSS sg13_lv_nmos w=0.30u l={ld} ng=2
-XSF1 B1 F1   VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2
+XHF1 A1 VDDA B1 VSS sg13_lv_nmos w={2*wl} l={ldh} ng=2
+XDF1 A1 C2B  B1 VSS sg13_lv_nmos w={2*wl} l={ld} ng=2
+XSF1 B1 F1   VSS VSS sg13_lv_nmos w={4*wl} l=0.13u ng=2
 XMF2 Y  X    A2 VSS sg13_lv_nmos w={4*wf} l=0.13u ng=4
-XHF2 A2 VDDA B2 VSS sg13_lv_nmos w=0.60u l={ldh} ng=4
-XDF2 A2 C2B  B2 VSS sg13_lv_nmos w=0.60u l={ld} ng=4
-XSF2 B2 F2   VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=4
+XHF2 A2 VDDA B2 VSS sg13_lv_nmos w={4*wl} l={ldh} ng=4
+XDF2 A2 C2B  B2 VSS sg13_lv_nmos w={4*wl} l={ld} ng=4
+XSF2 B2 F2   VSS VSS sg13_lv_nmos w={8*wl} l=0.13u ng=4
 XMF3 Y  X    A3 VSS sg13_lv_nmos w={8*wf} l=0.13u ng=8
-XHF3 A3 VDDA B3 VSS sg13_lv_nmos w=1.20u l={ldh} ng=8
-XDF3 A3 C2B  B3 VSS sg13_lv_nmos w=1.20u l={ld} ng=8
-XSF3 B3 F3   VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8
+XHF3 A3 VDDA B3 VSS sg13_lv_nmos w={8*wl} l={ldh} ng=8
+XDF3 A3 C2B  B3 VSS sg13_lv_nmos w={8*wl} l={ld} ng=8
+XSF3 B3 F3   VSS VSS sg13_lv_nmos w={16*wl} l=0.13u ng=8
 XMF4 Y  X    A4 VSS sg13_lv_nmos w={16*wf} l=0.13u ng=16
-XHF4 A4 VDDA B4 VSS sg13_lv_nmos w=2.40u l={ldh} ng=16
-XDF4 A4 C2B  B4 VSS sg13_lv_nmos w=2.40u l={ld} ng=16
-XSF4 B4 F4   VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16
+XHF4 A4 VDDA B4 VSS sg13_lv_nmos w={16*wl} l={ldh} ng=16
+XDF4 A4 C2B  B4 VSS sg13_lv_nmos w={16*wl} l={ld} ng=16
+XSF4 B4 F4   VSS VSS sg13_lv_nmos w={32*wl} l=0.13u ng=16
 XMF5 Y  X    A5 VSS sg13_lv_nmos w={32*wf} l=0.13u ng=32
-XHF5 A5 VDDA B5 VSS sg13_lv_nmos w=4.80u l={ldh} ng=32
-XDF5 A5 C2B  B5 VSS sg13_lv_nmos w=4.80u l={ld} ng=32
-XSF5 B5 F5   VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
+XHF5 A5 VDDA B5 VSS sg13_lv_nmos w={32*wl} l={ldh} ng=32
+XDF5 A5 C2B  B5 VSS sg13_lv_nmos w={32*wl} l={ld} ng=32
+XSF5 B5 F5   VSS VSS sg13_lv_nmos w={64*wl} l=0.13u ng=32
 * --- first stage G1 (2/1 um: it must carry much of the TIQ's current far from the threshold
 *     through the shunt and clamps), trip near VDD/2. Shunt rppd 0.5 x 40 um (~20 kohm at typ):
 *     X-to-G1 gain ~7 at the trip (0.3 mV in, 2 mV out, unit 8 at ss), enough for G2; 5 kohm
@@ -87,12 +90,15 @@ XG1N G1 Y VSS  VSS  sg13_lv_nmos w={wg1n} l=0.13u
 XK1  G1 G1 Y  VSS sg13_lv_nmos w={wk} l=0.13u
 XK2  Y  Y  G1 VSS sg13_lv_nmos w={wk} l=0.13u
 XRK  Y  G1 VSS rppd w=0.5e-6 l={lrf} b=0 m=1
-* --- kick neutralisation: G1 swings opposite to Y, so a MIM from G1 to X returns the charge that
-*     the TIQ's Cgd (Y to X) takes from the hold node when the unit flips
+* --- kick neutralisation: G1 swings opposite to Y by about as much (clamps), so a MIM from G1 to
+*     X about the Cgd of all devices with a drain on Y (~0.3 fF/um of their width) returns the
+*     charge that those Cgd take from the hold node when the unit flips; sized per unit in tiq_bank
 XCN  X G1 cap_cmim w={wcn} l={wcn}
-* --- G2, G3: plain inverters restoring the rails; G3 drives the encoder DFF's D pin and ~30 um
-XG2P G2 G1 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XG2N G2 G1 VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
-XG3P OUT G2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XG3N OUT G2 VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
+* --- G2, G3: plain inverters restoring the rails; G3 drives the encoder DFF's D pin and ~30 um.
+*     G1 settles only ~50 mV past G2's trip at 1 LSB (ss), so G2's own current sets much of the
+*     delay: a larger G2 in the slowest units (tiq_bank); a larger G3 was slower
+XG2P G2 G1 VDDA VDDA sg13_lv_pmos w={wg2p} l=0.13u
+XG2N G2 G1 VSS  VSS  sg13_lv_nmos w={wg2n} l=0.13u
+XG3P OUT G2 VDDA VDDA sg13_lv_pmos w={wg3p} l=0.13u
+XG3N OUT G2 VSS  VSS  sg13_lv_nmos w={wg3n} l=0.13u
 .ends tiq_unit

@@ -56,7 +56,8 @@ Items are numbered in the order they were found, under the block they belong to.
     (benches/unit_study/candidate/) has the TIQ at L = 0.13 um and fine trim by six switched
     parallel NMOS legs, each a small input device, long NMOS devices that set its strength per
     range, and the bit switch (Ron <= 1/20 of the long devices). Items 24-29 are its study
-    failures (study decks, benches/unit_study/run.tcl), item 32 why it is not the product's yet.
+    failures (study decks, benches/unit_study/run.tcl), item 36 its second round, item 32 why it is
+    not the product's yet.
 24. **Plain-TIQ threshold fell as one PMOS finger grew past ~10 um** (study deck, tt): outside the
     model's width range. Fix: fingers <= 2.5 um.
 25. **A longer TIQ NMOS was not weaker** (0.15/0.5 um carried 5.4 uA against 4.5 uA at 0.15/0.13 um,
@@ -76,21 +77,34 @@ Items are numbered in the order they were found, under the block they belong to.
     higher against the taps for units 5-15; units 1-4 keep the lower N (with it raised, unit 3
     froze at L16 at ss with mismatch, 0.28 LSB).
 
+36. **Round 2 of the candidate** (the committed one). Top units froze at L16-L30 at ff (0.315 LSB
+    with mismatch; L's first steps 3-5 mV): TIQ PMOS of units 12-15 x1.3 to x2.3, so they freeze
+    near L40 (0.184 to 0.187 LSB). X of units 11-15 lagged VH by 35 mV at ss behind a 4/12 um mux:
+    12/24 um. The kick MIM was ~2 fF against 4-15 fF of Cgd on Y: sized per unit. Unit 1 falling
+    took 1.85 ns (G1 ends only ~50 mV past G2's trip): G2 1.8/0.9 um, G1 2/1.5 um: 1.474 ns.
+    Units 1-3 were out of reach at sf 1.26 V 0 C (0.717 LSB, 3 hits; a crossing not run before):
+    PMOS of units 1-4 x0.6 to x0.9. The delay bench's kick figure is mostly the T/H's turn-off seen
+    through the muxes' RC, not a unit flipping: open.
+
 Study figures of the candidate (schematic, one run each, outside CI; the project's benches run on
-copies of the tree with the candidate in cells/):
+copies of the tree with the candidate in cells/; "r1" the first round, "r2" the committed one):
 
 | figure | corner | candidate | limit | run |
 |---|---|---|---|---|
-| trim.err_max_lsb, DC search (range-end hits) | tt / ss 1.14 V / ff 1.26 V / sf / fs | 0.084 / 0.075 / 0.180 / 0.113 / 0.160 (0) | 0.25 (0) | trim (DC search) |
-| trim.err_max_lsb, DC search, 2 samples | ss 1.14 V / ff 1.26 V | 0.126 / 0.315 (unit 14 at L26) | 0.25 | trim (DC search) |
-| trim.err_max_lsb, clocked re-read | ss 1.14 V | 1.758 (lag up to 7 codes, 8.6 mV) | 0.25 | trim (clocked, item 33) |
-| delay.tpd_max_ns (unit 1 fall; unit 8, 15 <= 1.43 ns) | ss | 1.851 | 1.5 | delay |
-| delay.kick_mv (in hold) | ss | 6.24 | 1.5 (0.1 LSB) | delay |
-| ramp: function_errors / missing_codes / dnl_max_lsb (every unit ends in N; 61 minutes, first cut's deck) | tt | 0 / 0 / 0.1875 | 0 / 0 / 0.6 | ramp |
-| power.total_mw (VDDA 2.31, VDDD 0.46) | tt | 2.777 | 3.0 | power |
-| power.code_errors | tt | 0 | 0 (project row) | power |
-| mean current of units 1 / 8 / 15 over the sine | tt | 91 / 127 / 151 uA | 100 uA | study deck |
-| trim bench's time a run (8 runs on 8 cores) | ss 1.14 V | 5.4 min (old bank 0.75 min) | - | trim |
+| trim.err_max_lsb, DC search (range-end hits) | tt / ss 1.14 V / ff 1.26 V / sf / fs (r1) | 0.084 / 0.075 / 0.180 / 0.113 / 0.160 (0) | 0.25 (0) | trim (DC search) |
+| trim.err_max_lsb, DC search (hits) | ss 1.14 V / sf 1.26 V / fs 1.14 V (r2) | 0.091 / 0.083 / 0.220 (0) | 0.25 (0) | trim (DC search) |
+| trim.err_max_lsb, DC search, 2 samples | ff 1.26 V (r1 / r2) | 0.315 / 0.187 | 0.25 | trim (DC search) |
+| trim.err_max_lsb, clocked re-read | ss 1.14 V (r1) | 1.758 (lag up to 7 codes, 8.6 mV) | 0.25 | trim (clocked, item 33) |
+| delay.tpd_max_ns (unit 1 fall) | ss (r1 / r2) | 1.851 / 1.474 | 1.5 | delay |
+| delay.kick_mv (in hold) | ss (r1 / r2) | 6.24 / 6.18 | 1.5 (0.1 LSB) | delay |
+| ramp: function_errors / missing_codes / dnl_max_lsb (every unit ends in N; 61 minutes, first cut's deck) | tt (r1) | 0 / 0 / 0.1875 | 0 / 0 / 0.6 | ramp |
+| power.total_mw (VDDA 2.31, VDDD 0.46) | tt (r1) | 2.777 | 3.0 | power |
+| power.code_errors | tt (r1) | 0 | 0 (project row) | power |
+| mean current of units 1 / 8 / 15 over the sine | tt (r1) | 91 / 127 / 151 uA | 100 uA | study deck |
+| trim bench's time a run (8 runs on 8 cores) | ss 1.14 V (r1) | 5.4 min (landed bank 0.75 min) | - | trim |
+
+Not run on r2: the trim rows at tt, sf 1.20 V, fs 1.20 V, ss 1.14 V with mismatch and the other
+supply ends; the current and input capacitance; the whole circuit.
 
 ## encoder, outdrv, trim_ctrl and its d_cosim glue
 
