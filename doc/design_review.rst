@@ -27,8 +27,10 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
        identical fingers (design notes, item 26)
      - trim bench: step up and largest step near the freeze (``trim.step_up_mv``,
        ``trim.step_max_mv``); full table with ``TRIM_STEP_TABLE=1`` at tt
-     - landed bank, tt: no step up, largest step 2.9 mV (unit 14, N62->N63, full table); CI: see
-       README. Open (DR2)
+     - landed bank, tt: no step up, largest step 2.9 mV (unit 14, N62->N63, full table). CI on
+       commit 874a167: ``trim.step_up_mv`` up to 12.3 mV (sf 1.14 V, sample 6, unit 12 frozen on
+       H63, so the +/-2-code window reaches N0: whether that is the range boundary is not settled).
+       Open (DR2)
    * - DR2 first-step-too-large
      - FINE 0->1 steps 3.3 to 5 mV at ff: threshold_error fails there
      - high
@@ -49,14 +51,15 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
      - medium
      - N FINE 32 on L(k) at tt; power counted in the trimmed state
      - trim bench (untrimmed thresholds); power row
-     - landed bank: untrimmed within +/-1.2 mV of L(k) at tt; power: CI (README). Candidate:
+     - landed bank: untrimmed within +/-1.2 mV of L(k) at tt; power 0.657 mW at tt (power bench,
+       one run on commit 874a167's tree). Candidate:
        -10 to +30 mV at tt, 2.78 mW at tt (power bench)
    * - DR5 polarities-and-ports
      - two gain inverters invert OUT; active-high PMOS coarse switch; bubble-corrected bits
      - high
      - three inversions; own active-low coarse drive; Q1..Q15 before correction
      - function_typical; trim bench's check of H FINE 0 and L FINE 63 reads (``trim.dr5_errors``)
-     - function_typical: CI (README); dr5_errors 0 at tt and ff, 4 at ss 1.14 V (units 12-15 read
+     - function_typical: 0 errors (CI run on commit 874a167); dr5_errors 0 at tt and ff, 4 at ss 1.14 V (units 12-15 read
        1 at H FINE 0: out of reach, R2)
    * - DR6 mux-and-input-load
      - a near-threshold mux and 50 fF inputs make a 0.5 ns pole
@@ -79,14 +82,14 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
      - two-read freeze; supplies through R and L in every whole-circuit deck; RST_N released
        after the supplies settle
      - ramp rows at every corner; .noise estimate
-     - ramp rows: CI (README). TRIM-mode .noise estimate not run (signoff/pending,
+     - ramp rows over the mismatch set: CI run on commit 874a167 (README). TRIM-mode .noise estimate not run (signoff/pending,
        trim_noise_estimate)
    * - DR9 ladder-too-narrow
      - rppd at w = 1 um: 3 sigma tap error 0.8 to 1.2 mV
      - medium
      - segments 3 x 11.3 um (33.9 um2)
      - trim bench over the mismatch set prints the tap error
-     - CI over the mismatch set (README)
+     - largest tap error over the 90 runs 0.288 mV (CI run on commit 874a167), against 0.3 mV: met
    * - DR10 ci-time
      - four faults and a slow search push CI past its time
      - high
@@ -104,7 +107,8 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
      - medium
      - the T/H clock follows the register clock through a delay gate (>= 100 ps)
      - the ramp bench's ``ramp.th_clk_lag_ps`` at ff
-     - CI (README)
+     - ``ramp.th_clk_lag_ps`` 136.5 and 143.3 ps in the ff samples, 187.5 ps at tt (CI run on
+       commit 874a167): >= 100 ps held
    * - S1 delay bench timed from the sampling edge
      - a step before the edge hides part of the resolve time
      - medium
@@ -153,7 +157,8 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
      - q retimed in trim_ctrl on the falling edge of its clock; bridges and d_cosim at 1 ps;
        constraint in rtl/trim_ctrl.sdc
      - function_typical with the bridges at 1 ps; the flow's hold slack
-     - function_typical: CI (README). The flow is not built (signoff/pending, flow)
+     - function_typical: 0 errors with the bridges at 1 ps (CI run on commit 874a167). The flow is
+       not built (signoff/pending, flow)
    * - R5 th-boot-overstress
      - XMPD 1.40 V, XMCT -1.37 V, XMCONN 1.38 V, XMPU 1.39 V at ff 1.26 V 70 C
      - medium
@@ -181,7 +186,7 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
      - the power bench counts samples off the held input's ideal code by more than 1
        (``power.code_errors``, project row code_errors_speed)
      - code_errors_speed at tt
-     - CI (README); candidate 0 at tt
+     - landed bank: 6 of 64 samples at tt (power bench, one run; pending); candidate 0 at tt
    * - RV1 top-unit-reach-at-ff
      - one binary bank gives ~x18 over three ranges against x40-50 needed
      - high

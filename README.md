@@ -5,11 +5,13 @@ IHP SG13G2 at 1.2 V (1.14 to 1.26 V, 0 to 70 C). Full scale is 0.48 to 0.72 V si
 (LSB 15 mV). Its comparators are threshold-inverter quantisers (TIQ): each of the 15 is a
 ratio-sized CMOS inverter whose switching threshold is its code level, with a short inverter gain
 chain. A start-up search (trim_ctrl) trims every threshold onto its tap of an rppd ladder with
-switched PMOS coarse legs (ranges H, N, L) and a 6-bit switched NMOS source-degeneration bank.
+switched PMOS coarse legs (ranges H, N, L) and a 6-bit fine bank.
 
-Status: first cut of the whole circuit on transistors (schematic, no layout), issue 2. The model,
-the logic flow and the layout are not built yet; everything not met or not built stands in
-`signoff/pending`, which CI prints.
+Status: the whole circuit on transistors (schematic, no layout) with the first cut's comparator
+bank. A reworked comparator (TIQ at L = 0.13 um, switched parallel fine legs) stands as a
+candidate in `benches/unit_study/candidate/`: it converts at tt in the whole circuit, but with it
+CI would not fit its time (doc/design-notes.md, item 32). The model, the logic flow and the layout
+are not built yet. Everything not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -17,10 +19,10 @@ the logic flow and the layout are not built yet; everything not met or not built
  VIN ─50Ω─►┌─────────┐ VH  ┌──────────────── tiq_bank (15 x tiq_unit) ────────────────┐
            │ th_boot │────►│ VH ─┐                                                    │
  CLK ─buf─►│ boot sw │     │     mux ─► TIQ inverter ─► 3 inverters ─► T1..T15         │──► encoder ──► outdrv ──► D[3:0]
-           └─────────┘     │ TAPk┘        ▲ C1 C2 (PMOS legs)  FINE[5:0] (NMOS source) │   15 DFF       4 DFF
+           └─────────┘     │ TAPk┘        ▲ C1 C2 (PMOS legs)  FINE[5:0]              │   15 DFF       4 DFF
  VREFP ─►┌────────┐ TAP1..15                │                                         │   bubble fix   buffers
  VREFN ─►│ ladder │────────►└──────────────┼─────────────────────────────────────────┘   thermo->bin
-         └────────┘   kit buffers on VDDA ─┤ TRIM, C1, C2, FINE per unit     Q1..Q15 │
+         └────────┘  kit inverters on VDDA ┤ TRIM, C1, C2, FINE per unit     Q1..Q15 │
                                    ┌────────────────────┐                            │
  RST_N ───────────────────────────►│ trim_ctrl (SV)     │◄───────────────────────────┘
                                    │ H→N→L, FINE 0..63  │──► TRIM_DONE, TRIM_FAIL
@@ -29,63 +31,67 @@ the logic flow and the layout are not built yet; everything not met or not built
 
 One clock: CLK high tracks, CLK falling samples; the encoder's register takes the thermometer
 code on the next rising edge, the output register one clock later (latency 1.5 cycles). The T/H
-clock follows the register clock through a delay gate. D[3:0] read 0 until TRIM_DONE.
+clock follows the register clock through a delay gate. trim_ctrl retimes Q1..Q15 on the falling
+edge of its own (gated) clock, so the read needs no delay on the q path (rtl/trim_ctrl.sdc).
+D[3:0] read 0 until TRIM_DONE.
 
 ## Results
 
-Figures at the typical corner (tt, 1.20 V, 27 C), all from the schematic (transistors and kit
-cells; trim_ctrl in Icarus through ngspice's d_cosim). Unless the row says otherwise they come
-from the CI run on commit 81f53c8 (`signoff run signoff/saltiq.toml` inside `.ci/run`, a clean
-clone), its run at tt without a mismatch sample; `signoff sim signoff/saltiq.toml BENCH --corner
-tt --samples 0` runs the same deck. The whole-circuit decks run gear at reltol 5e-3 with a 50 ps
-step limit, and their figures move with that tolerance (at reltol 1e-3 the tt ramp read a DNL of
-0.375 LSB at the same code; signoff/pending, ramp_tolerance).
+All figures are schematic (transistors and kit cells; trim_ctrl in Icarus through ngspice's
+d_cosim). "CI" is `signoff run signoff/saltiq.toml` inside `.ci/run` on a clean clone of commit
+874a167 with an empty HOME; `signoff sim signoff/saltiq.toml BENCH --corner C --samples 0`
+runs the same deck at one corner. Whole-circuit decks: gear, reltol 5e-3, 50 ps step limit.
 
-| row (specification) | limit | figure at tt | source | run |
+| row (specification) | limit | figure | corner | run |
 |---|---|---|---|---|
-| function_typical | 0 errors | **0**: search done, not failed (every unit in N, FINE 32..35); codes 0..15 all present; no step down | schematic | `ramp` (CI) |
-| missing_codes | 0 | 0 | schematic | `ramp` (CI) |
-| dnl | <= 0.6 LSB | 0.1875 LSB (code 7) | schematic | `ramp` (CI) |
-| threshold_error | <= 0.25 LSB | 0.083 LSB (1.20 V, no mismatch) | schematic | `trim --at vdd=1.2` |
-| trim_converges | 0 | 0 (every unit ends in N, FINE 32..34 in the trim bench) | schematic | `trim --at vdd=1.2` |
-| untrimmed_sigma (reported) | none | 4.92 mV, the figure signoff reports for the row (unit 8 over the six samples at 1.20 V: 596.5 to 609.5 mV) | schematic | `trim` (CI) |
-| comparator_delay | <= 1.5 ns at ss | 24.9 ns at ss, a lower bound (a unit unresolved in the 25 ns window); not met | schematic | `delay` at ss (CI) |
-| power | <= 3 mW | 0.584 mW: VDDA 0.166, VDDD 0.415, references 0.004 (VREFP 0.011, VREFN -0.007); the controller not simulated (d_cosim draws nothing) | schematic | `power` (CI) |
-| dnl_500 (stretch) | <= 0.5 LSB | 0.4375 LSB | schematic | `ramp500` (CI) |
-| sndr | >= 22.8 dB | not built (model) | - | - |
-| model_agreement | <= 0.25 LSB | not built (model) | - | - |
+| function_typical | 0 errors | 0: search done, not failed; codes 0..15 present; no step down | tt | `ramp`, CI |
+| function | 0 errors | 0 at tt, ff, sf (samples 1, 2); **1 at ss** (both samples: TRIM_FAIL, units 12-15 out of reach) | all | `ramp`, CI |
+| missing_codes | 0 | 0 in every sample run so far | all | `ramp`, CI |
+| dnl | <= 0.6 LSB | tt 0.3125 (samples 0.1875, 0.1875); ff 0.25, 0.3125; sf 0.125; ss 0.50, **0.5625** | all | `ramp`, CI |
+| threshold_error | <= 0.25 LSB | worst over 6 samples, clocked re-read: **ss 1.55** (1.14 V), **0.78**, **0.92**; **ff 1.38** (1.26 V), 0.35, 0.25 (1.14 V); **sf 0.95**, 0.35, 0.42; **tt 0.35**, 0.25, **0.45**; fs 0.22, 0.22, **0.35** (LSB, at 1.14 / 1.20 / 1.26 V unless said) | all, 3 supplies | `trim`, CI |
+| trim_converges | 0 | **26** range-end hits over the 6 samples at ss 1.14 V, **6** at ss 1.20 V; 0 elsewhere | all, 3 supplies | `trim`, CI |
+| comparator_delay | <= 1.5 ns | **4.91 ns**, a lower bound (units unresolved in the 5 ns window); kick in hold 14.4 mV | ss | `delay`, CI |
+| power | <= 3 mW | 0.657 mW: VDDA 0.227, VDDD 0.426, references 0.004; the controller not simulated (d_cosim draws nothing) | tt | `power` (one run) |
+| code_errors_speed (project row) | 0 | **6** of 64 samples off by more than 1 code | tt | `power` (one run) |
+| dnl_500 (stretch) | <= 0.5 LSB | 0.5000 (met at the limit) | tt | `ramp500`, CI |
+| sndr, model_agreement | >= 22.8 dB, <= 0.25 LSB | not built (model) | - | - |
 | logic_bench, logic_reset | 0 | not built (bench around the model, reset test) | - | - |
 | flow_routed, flow_setup, flow_hold, flow_derate | 0, >= 0, >= 0, >= 5 % | not built (flow script) | - | - |
 
-Other corners (ramp bench, schematic, the same CI run; function errors / missing codes / DNL):
-tt samples 1 and 2 0 / 0 / 0.25 and 0 / 0 / 0.19; ff samples 1 and 2 0 / 0 / 0.19 and 0 / 0 /
-0.31; sf samples 1 and 2 0 / 0 / 0.19 and 0 / 0 / 0.125; fs samples 1 and 2 0 / 0 / 0.19 and 0 / 0 / 0.25; ss samples 1 and
-2 1 / 0 / 0.50 and 1 / 0 / 0.56: there the search ends with TRIM_FAIL, units 13 to 15 frozen on
-H FINE 0 (and, in sample 1, unit 2 on N FINE 0), so codes 12 to 14 are narrow. Trim bench over
-the six mismatch samples at each corner and supply: threshold_error is met everywhere but ss at
-1.14 V (1.22 to 1.55 LSB; largest elsewhere 0.217 LSB, ff 1.26 V), trim_converges everywhere but
-ss 1.14 V (4 range-end hits a sample) and one ss 1.20 V sample (1 hit).
+Bold figures miss their limit and stand in `signoff/pending`. "One run" rows are single
+`signoff sim` runs on commit 874a167's tree (no mismatch sample); CI runs them over the mismatch
+set too.
 
-Block figures at tt (`th_boot`, `encoder` benches; schematic): track time constant 91 ps
-(1.75 GHz) with 0.4 pF of bank load, gate drive >= 1.119 V (0.93 VDDA) over 0.48..0.72 V,
-pedestal -1.2 mV varying 0.04 mV over the range, droop 0.002 mV over 2 ns, held samples of a
-coherent full-scale 119.14 MHz sine HD2 -60.2 dBc and HD3 -85.5 dBc; encoder and outdrv: no wrong
-code over 0..15 and bubbles, register to B valid 0.76 ns (1.05 ns at ss). The T/H clock follows
-the register clock by 187 ps at tt (255 and 272 ps in the ss samples, 135 and 141 ps in the ff
-samples; `ramp`, CI run on commit 81f53c8).
+Block figures (th_boot bench, re-sized cell, 0.8 pF standing for the bank, one run a corner on a
+copy of the tree, outside CI):
 
-The other corners and the mismatch samples are run by CI (`signoff run`); their figures and the
-rows still unmet are in `signoff/pending` with their reasons.
+| figure | tt | ss | ff | sf | fs | limit |
+|---|---|---|---|---|---|---|
+| gate drive (x VDDA) | 0.928 | 0.921 | 0.923 | 0.927 | 0.927 | >= 0.9 |
+| pedestal (mV) | +0.23 | +3.32 | -5.13 | -2.36 | +2.53 | <= 7.5 |
+| pedestal variation over the input (mV) | 0.10 | 0.10 | 0.46 | 0.11 | 0.13 | <= 1.5 |
+| track bandwidth (GHz) | 1.243 | 1.064 | 1.396 | 1.366 | 1.122 | >= 1 |
+| HD3 of held samples (dBc) | -81.1 | -88.9 | -85.9 | -80.0 | -82.1 | <= -40 |
+| largest device voltage (V) | 1.261 | 1.286 | 1.312 | 1.306 | 1.244 | <= 1.32 |
+
+Comparator candidate (benches/unit_study/candidate/, outside CI; design notes, item 23): at tt in
+the whole circuit 0 function errors, no missing code, DNL 0.19 LSB, power 2.78 mW, 0 code errors
+at speed; 1.85 ns at ss on the delay bench; its open figures are in signoff/pending
+(comparator_rework).
 
 ## Sign-off
 
 The project needs `signoff`, the workplace's sign-off tool (`signoff help`), installed on the
 machine image with ngspice 45 (d_cosim with Icarus), Icarus Verilog and the IHP SG13G2 kit under
 `$PDK_ROOT`. The project writes no check of its own for what `signoff` judges. Only a run whose
-last line is `SIGNOFF PASS` is signed off; today's verdict is SIGNOFF OPEN: every item that fails
-stands in `signoff/pending` (CI run on commit 81f53c8: function_typical, missing_codes, dnl and
-power met, the planted fault caught by function_typical, 12 rows open; `check: 737 passed, 0
-failed`). In that run the lock was not compared: the clone had no ../shared beside it.
+last line is `SIGNOFF PASS` is signed off. Every item that fails stands in
+`signoff/pending`, so the expected verdict is SIGNOFF OPEN. The CI run on commit 874a167 (a clean
+clone with ../shared beside it, empty HOME) had not ended when this was written: its ramp,
+ramp500, trim and delay runs above had ended, the fs and sf sample 2 ramps, the power run and the
+planted fault's ramp had not. Commit e5d0778 then moved the planted fault from function_typical
+(a whole-circuit ramp) to comparator_delay (one delay run at ss); that configuration has not been
+through CI. Its patched delay bench was run by hand (4.92 ns at ss, a lower bound), and the fault
+stands pending (`saltiq:faults`) while the landed bank misses comparator_delay without it.
 
 ## Running
 
@@ -95,31 +101,39 @@ failed`). In that run the lock was not compared: the clone had no ../shared besi
   `check: N passed, N failed`.
 - `make sim`: the main job, the ramp bench at typical, with its figures.
 - `make corners`: the ramp bench at every corner, one run each (outside CI).
+- `make steps`: the trim bench's full step table at tt and ff 1.26 V (outside CI).
 - `make top`: regenerates `cells/saltiq.sp` from `scripts/gen_saltiq.tcl`.
+- `tclsh benches/unit_study/run.tcl ...`: the comparator candidate's study decks (outside CI).
 
-Run times (8-core machine, one thread a run): one ramp run at tt took 36:44 wall time with a peak
-of 230 MB of resident memory (GNU time; ngspice on a copy of the run folder that `signoff sim
-signoff/saltiq.toml ramp --corner tt --samples 0` writes, with the committed deck settings, while
-five to eight other whole-circuit runs shared the machine); the other corners took 36 to 40
-minutes alongside it. CI's wall time: 6294 s (1:44:54, 87 % of CI's 7200 s limit; `.ci/run` on a clean clone of
-commit 81f53c8 with an empty HOME, while five of those runs shared the machine for its first 12
-minutes): 76 minutes for the specification rows in two waves of runs, then 29 minutes for the
-planted fault's ramp, which signoff runs after them. Both are far
-over the plan's 8 minutes a ramp run and 30 minutes for CI (design review DR10): the whole
-circuit has about 1,900 PSP devices, the ramp row needs 2 us of transient, and CI has 14
-whole-circuit runs (design notes, item 18).
+Run times (8-core machine, one thread a run, schematic):
+
+| run | simulated | wall time | conditions |
+|---|---|---|---|
+| ramp at tt, landed bank | search to ~470 ns, then 307 clocks | ~45 min | eight CI runs and up to four others at once |
+| power at tt, landed bank | ~750 ns | 20 min | six runs at once |
+| trim at ss 1.14 V, landed bank | - | 44 s | six runs at once |
+| delay at ss | six 6.5 ns transients | ~3 to 5 min | five to eight runs at once |
+| ramp at tt, comparator candidate (first cut's deck, 2062 ns) | 2062 ns | 61 min | five to eight runs at once |
+| trim at ss 1.14 V, comparator candidate | - | 5.4 min | eight runs at once |
+
+CI: two waves of whole-circuit runs (13 of them, 11 ramps, ramp500, power) of ~40 to 45 minutes
+each, 90 trim runs of about a minute, and the delay and fault runs of a few minutes: an estimate
+of 80 to 90 minutes on 8 cores for commit e5d0778, ~650 core-minutes, against the 30 minutes and
+200 core-minutes of the plan (signoff/pending, ci_time; design notes, items 18 and 32).
 
 ## Files
 
 - `cells/` one block a file: th_boot, ladder, tiq_unit, tiq_bank, encoder, outdrv, the top
   `saltiq.sp` (generated by `scripts/gen_saltiq.tcl`, committed with it) and
   `trim_ctrl_cosim.inc` (the controller's d_cosim glue).
-- `rtl/trim_ctrl.sv` the start-up search; `tb/trim_ctrl_tb.sv` its self-checking Icarus bench.
+- `rtl/trim_ctrl.sv` the start-up search, `rtl/trim_ctrl.sdc` its constraints;
+  `tb/trim_ctrl_tb.sv` its self-checking Icarus bench.
 - `benches/` ngspice decks (ramp, ramp500, power, delay, th_boot, encoder), the trim bench
-  (`trim.tcl`) and the ramp's measurement (`ramp_post.tcl`, `scripts/adc_measure.tcl`).
-- `tests/` the measurement's tests (`test_measure.tcl`, inputs in `tests/cases/`), the planted
-  fault (`tests/faults/`), and `tests/misses.txt` (listed misses, none today).
-- `signoff/` the configuration, the locked limits copy and the pending list.
-- `docs/review.md` the review table (DR1 to DR12); `docs/design-notes.md` failures met, causes
-  and fixes; `docs/model.md` the model's description (not built); `doc/design_review.rst` the
-  cases of the second review that held for the plan.
+  (`trim.tcl`), the measurements (`ramp_post.tcl`, `power_post.tcl`, `scripts/adc_measure.tcl`),
+  and `unit_study/` (the comparator candidate and its study decks).
+- `tests/` the measurements' tests (`test_measure.tcl`, inputs in `tests/cases/`, written by
+  `tests/cases/make_cases.tcl`), the planted fault (`tests/faults/`), and `tests/misses.txt`
+  (listed misses, none today).
+- `signoff/` the configuration, the locked limits copies and the pending list.
+- `doc/` the review table (`design_review.rst`), the design notes (`design-notes.md`, failures
+  met, causes and fixes) and the model's description (`model.md`, not built).
