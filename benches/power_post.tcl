@@ -12,11 +12,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts adc_measure.tcl]
 
-if {![info exists ::env(SIGNOFF_DIR)]} {
-    puts stderr "power_post: SIGNOFF_DIR is not set"
-    exit 1
-}
-set dir $::env(SIGNOFF_DIR)
+set dir [adc::run_dir power_post]
 
 if {[catch {
     set p [adc::deck_params [file join $dir run.sp] {pw_nsamp pw_lead pw_vlo pw_lsb vddd}]

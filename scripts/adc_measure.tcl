@@ -328,3 +328,13 @@ proc adc::code_errors {codes ideal limit} {
     }
     return [list $n $worst $at]
 }
+
+# The run folder of a post script ($SIGNOFF_DIR); WHO names the script in the error. A post
+# run without it stops with exit 1.
+proc adc::run_dir {who} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        puts stderr "$who: SIGNOFF_DIR is not set"
+        exit 1
+    }
+    return $::env(SIGNOFF_DIR)
+}
