@@ -45,22 +45,20 @@ runs the same deck at one corner. Whole-circuit decks: gear, reltol 5e-3, 50 ps 
 | row (specification) | limit | figure | corner | run |
 |---|---|---|---|---|
 | function_typical | 0 errors | 0: search done, not failed; codes 0..15 present; no step down | tt | `ramp`, CI |
-| function | 0 errors | 0 at tt, ff, sf (samples 1, 2); **1 at ss** (both samples: TRIM_FAIL, units 12-15 out of reach) | all | `ramp`, CI |
-| missing_codes | 0 | 0 in every sample run so far | all | `ramp`, CI |
-| dnl | <= 0.6 LSB | tt 0.3125 (samples 0.1875, 0.1875); ff 0.25, 0.3125; sf 0.125; ss 0.50, **0.5625** | all | `ramp`, CI |
-| threshold_error | <= 0.25 LSB | worst over 6 samples, clocked re-read: **ss 1.55** (1.14 V), **0.78**, **0.92**; **ff 1.38** (1.26 V), 0.35, 0.25 (1.14 V); **sf 0.95**, 0.35, 0.42; **tt 0.35**, 0.25, **0.45**; fs 0.22, 0.22, **0.35** (LSB, at 1.14 / 1.20 / 1.26 V unless said) | all, 3 supplies | `trim`, CI |
+| function | 0 errors | 0 at tt, ff, sf, fs (samples 1, 2); **1 at ss** (both samples: TRIM_FAIL, units 12-15 out of reach) | all | `ramp`, CI |
+| missing_codes | 0 | 0 in all 10 sample runs | all | `ramp`, CI |
+| dnl | <= 0.6 LSB | tt 0.3125 (samples 0.1875, 0.1875); ff 0.25, 0.3125; sf 0.125, 0.1875; fs 0.375, 0.375; ss 0.50, 0.5625 | all | `ramp`, CI |
+| threshold_error | <= 0.25 LSB | worst of 6 samples with the clocked re-read, at 1.14 / 1.20 / 1.26 V (LSB): ss **1.55 / 0.78 / 0.92**, ff 0.25 / **0.35 / 1.38**, sf **0.95 / 0.35 / 0.42**, tt **0.35** / 0.25 / **0.45**, fs 0.22 / 0.22 / **0.35** | all, 3 supplies | `trim`, CI |
 | trim_converges | 0 | **26** range-end hits over the 6 samples at ss 1.14 V, **6** at ss 1.20 V; 0 elsewhere | all, 3 supplies | `trim`, CI |
 | comparator_delay | <= 1.5 ns | **4.91 ns**, a lower bound (units unresolved in the 5 ns window); kick in hold 14.4 mV | ss | `delay`, CI |
-| power | <= 3 mW | 0.657 mW: VDDA 0.227, VDDD 0.426, references 0.004; the controller not simulated (d_cosim draws nothing) | tt | `power` (one run) |
-| code_errors_speed (project row) | 0 | **6** of 64 samples off by more than 1 code | tt | `power` (one run) |
+| power | <= 3 mW | 0.657 mW: VDDA 0.227, VDDD 0.426, references 0.004; the controller not simulated (d_cosim draws nothing) | tt | `power`, CI |
+| code_errors_speed (project row) | 0 | **6** of 64 samples off by more than 1 code (worst -2) | tt | `power`, CI |
 | dnl_500 (stretch) | <= 0.5 LSB | 0.5000 (met at the limit) | tt | `ramp500`, CI |
 | sndr, model_agreement | >= 22.8 dB, <= 0.25 LSB | not built (model) | - | - |
 | logic_bench, logic_reset | 0 | not built (bench around the model, reset test) | - | - |
 | flow_routed, flow_setup, flow_hold, flow_derate | 0, >= 0, >= 0, >= 5 % | not built (flow script) | - | - |
 
-Bold figures miss their limit and stand in `signoff/pending`. "One run" rows are single
-`signoff sim` runs on commit 874a167's tree (no mismatch sample); CI runs them over the mismatch
-set too.
+Bold figures miss their limit and stand in `signoff/pending`.
 
 Block figures (th_boot bench, re-sized cell, 0.8 pF standing for the bank, one run a corner on a
 copy of the tree, outside CI):
@@ -86,9 +84,9 @@ machine image with ngspice 45 (d_cosim with Icarus), Icarus Verilog and the IHP 
 `$PDK_ROOT`. The project writes no check of its own for what `signoff` judges. Only a run whose
 last line is `SIGNOFF PASS` is signed off. Every item that fails stands in
 `signoff/pending`, so the expected verdict is SIGNOFF OPEN. The CI run on commit 874a167 (a clean
-clone with ../shared beside it, empty HOME) had not ended when this was written: its ramp,
-ramp500, trim and delay runs above had ended, the fs and sf sample 2 ramps, the power run and the
-planted fault's ramp had not. Commit e5d0778 then moved the planted fault from function_typical
+clone with ../shared beside it, empty HOME) had not ended when this was written: every
+specification run above had ended, each miss on the pending list; the planted fault's ramp, which
+signoff runs last, had not. Commit e5d0778 then moved the planted fault from function_typical
 (a whole-circuit ramp) to comparator_delay (one delay run at ss); that configuration has not been
 through CI. Its patched delay bench was run by hand (4.92 ns at ss, a lower bound), and the fault
 stands pending (`saltiq:faults`) while the landed bank misses comparator_delay without it.
