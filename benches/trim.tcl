@@ -148,8 +148,12 @@ proc circuit {pwl} {
     return $d
 }
 
+# Writes deck NAME (LINES, then the control block's end), runs it, and returns its wall time in
+# seconds.
 proc run_deck {name lines out} {
     global dir
+    lappend lines "quit" ".endc" ".end"
+    set t0 [clock milliseconds]
     file delete -force $out
     set deck [file join $dir $name.sp]
     set fh [open $deck w]
@@ -161,6 +165,7 @@ proc run_deck {name lines out} {
         fail "ngspice failed on $name ($msg), see $log"
     }
     if {![file exists $out]} { fail "ngspice wrote no $out, see $log" }
+    return [expr {([clock milliseconds] - $t0) / 1000.0}]
 }
 
 proc read_result {out} {
@@ -208,12 +213,7 @@ lappend d "alter vtrim dc = 0"
 lappend d "alter vtrimb dc = \$&vdd"
 lappend d {*}[sweep untrimmed vh $vu_lo $vu_hi $vu_step]
 lappend d "echo end >> $out"
-lappend d "quit"
-lappend d ".endc"
-lappend d ".end"
-set t0 [clock milliseconds]
-run_deck trimA $d $out
-set tA [expr {([clock milliseconds] - $t0) / 1000.0}]
+set tA [run_deck trimA $d $out]
 foreach line [read_result $out] {
     set w [regexp -all -inline {\S+} $line]
     switch -- [lindex $w 0] {
@@ -275,12 +275,7 @@ lappend d "tran 100p [format %.4e [expr {$nw * $tclk}]]"
 set vt {}
 for {set k 1} {$k <= $nu} {incr k} { lappend vt v(T$k) }
 lappend d "wrdata $out [join $vt]"
-lappend d "quit"
-lappend d ".endc"
-lappend d ".end"
-set t0 [clock milliseconds]
-run_deck trimB $d $out
-set tB [expr {([clock milliseconds] - $t0) / 1000.0}]
+set tB [run_deck trimB $d $out]
 if {[catch {set rows [adc::read_wrdata $out $nu]} msg]} { fail "run B record: $msg" }
 set lagmax 0
 for {set k 1} {$k <= $nu} {incr k} {
@@ -403,12 +398,7 @@ lappend d "alter vtrim dc = 0"
 lappend d "alter vtrimb dc = \$&vdd"
 lappend d {*}[sweep trimmed vh $vh_lo $vh_hi $vh_step]
 lappend d "echo end >> $out"
-lappend d "quit"
-lappend d ".endc"
-lappend d ".end"
-set t0 [clock milliseconds]
-run_deck trimC $d $out
-set tC [expr {([clock milliseconds] - $t0) / 1000.0}]
+set tC [run_deck trimC $d $out]
 foreach line [read_result $out] {
     set w [regexp -all -inline {\S+} $line]
     lassign $w tag k v
