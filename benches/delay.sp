@@ -7,9 +7,9 @@
 * source (benches/delay_codes.inc), set with alter.
 * 1. Trim: the search of rtl/trim_ctrl.sv in TRIM connection, read at DC operating points:
 *    global code g = 0..191 = 64 x range + FINE, range H (C1 = C2 = 1), N (C1 = 1, C2 = 0),
-*    L (C1 = C2 = 0); unit k freezes on code g at the first g whose read and the next read are
-*    both OUT = 1; a unit never frozen ends on g = 191. One DC sweep of g (benches/delay_codes.inc)
-*    gives every unit's read at every g, and the rule is applied to each unit's reads: at DC a
+*    L (C1 = C2 = 0); the controller's walk and bisection (rtl/trim_ctrl.sv) give each unit's
+*    code; a unit the walk never arms ends on g = 191. One DC sweep of g (benches/delay_codes.inc)
+*    gives every unit's read at every g, and the passes are applied to each unit's reads: at DC a
 *    frozen unit's held code cannot change another unit's read (the units share only the ideal
 *    bench supplies and the ladder, which the TRIM muxes load with gates alone), so this gives
 *    the codes of benches/trim.tcl's loop of operating points, at a few Newton iterations a code
@@ -149,16 +149,56 @@ while k < 16
   let k = k + 1
 end
 dc vgx 0 191 1
-* reads r(g) = OUT > VDDA/2; the freeze code is the first g with r(g) = r(g+1) = 1
+* reads r(g) = OUT > VDDA/2, then the controller's two passes on them: the walk (codes 3, 7,
+* .. 191, a range's last code read four times: in DC a pair of its own) arms a unit on two
+* consecutive walk reads of 1 in one range, the second the window's top;
+* five probes bisect the window from 31 codes below it (not below its range's first code) up
+* to it: a probe reading 1 becomes the top, else the floor is the probe + 1
 let k = 1
 while k < 16
   let rd = floor(v(t$&k)/vdd + 0.5)
-  let both = rd[0,190]*rd[1,191]
-  let first = vecmin(gi + 1000*(1 - both))
-  if first < 999
-    let code[k] = first
-  else
+  let wtop = -1
+  let w = 7
+  while w < 192
+    if wtop < 0
+      if rd[w-4] > 0.5
+        if rd[w] > 0.5
+          if floor((w-4)/64) > floor(w/64) - 0.5
+            let wtop = w
+          end
+        end
+      end
+    end
+    if wtop < 0
+      if w - 64*floor(w/64) > 62.5
+        if rd[w] > 0.5
+          let wtop = w
+        end
+      end
+    end
+    let w = w + 4
+  end
+  if wtop < 0
     let code[k] = 191
+  else
+    let wlo = wtop - 31
+    let wbase = 64*floor(wtop/64)
+    if wlo < wbase
+      let wlo = wbase
+    end
+    let p = 0
+    while p < 5
+      if wlo < wtop
+        let m = floor((wlo + wtop)/2)
+        if rd[m] > 0.5
+          let wtop = m
+        else
+          let wlo = m + 1
+        end
+      end
+      let p = p + 1
+    end
+    let code[k] = wlo
   end
   let rg = floor(code[k]/64)
   let fi = code[k] - 64*rg

@@ -34,7 +34,7 @@ RIN  vin_src VIN 50
 .save v(clk) v(xdut.vh) v(d0) v(d1) v(d2) v(d3) v(vin_end)
 .control
 echo "source: schematic (whole circuit on transistors; trim_ctrl in Icarus through d_cosim)"
-* tstop is only a bound (an ff search runs ~190 clocks); the run stops at vin_end
+* tstop is only a bound (a search runs at most 88 clocks); the run stops at vin_end
 stop when v(vin_end) > 0
 tran 0.25n 1200n 0 50p
 meas tran t_done when v(trim_done)=0.6 rise=1

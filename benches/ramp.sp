@@ -48,7 +48,7 @@ RIN  vin_src VIN 50
 .save v(xdut.c1_15) v(xdut.c2_15) v(xdut.f15_0) v(xdut.f15_1) v(xdut.f15_2) v(xdut.f15_3) v(xdut.f15_4) v(xdut.f15_5)
 .control
 echo "source: schematic (whole circuit on transistors; trim_ctrl in Icarus through d_cosim)"
-* the search ends between ~100 clocks (tt) and ~190 (ff, into L) after reset; tstop is only a
+* the search ends at most 88 clocks after reset (~75 at tt; rtl/trim_ctrl.sv); tstop is only a
 * bound, the run stops at vin_end
 stop when v(vin_end) > 0
 tran 0.25n 2200n 0 50p

@@ -3,21 +3,27 @@
 # Three ngspice runs in $SIGNOFF_DIR, each on the ladder (VREFP 0.72 V, VREFN 0.48 V, both
 # offset together by VOFF, 0 unless swept) and tiq_bank, VDDA = {vdd}, every code line a
 # source of 0 or {vdd}:
-#  A  the search of rtl/trim_ctrl.sv on DC reads: a global step s = 0..191 (range H for s < 64,
-#     then N, then L; FINE = s mod 64), every unit at the global code; unit k freezes on code s
-#     at the first s with reads r(s) = 1 and r(s+1) = 1. In DC the units are independent (no
-#     gate current: the taps do not move with the codes), so one DC sweep of the global code
-#     (the code lines decoded from one swept bench source) gives every unit's reads at every
-#     code: the same freeze codes as the controller's loop of operating points, and the DR5
-#     check (every unit reads 0 at H FINE 0 and 1 at L FINE 63: its tap in range). Then the
-#     untrimmed thresholds, every unit at (N, FINE 32), from one DC sweep of the common input
-#     VH in ADC connection.
-#  B  the clocked re-read (R3, RV2): one transient with the controller's timing, one code a
-#     clock at 250 MHz (30 ps edges on the code lines), each unit stepping from 3 codes before
-#     its DC freeze code to 8 after; its output is read at each register edge (just before the
-#     next rising edge) and the same two-read rule gives the clocked freeze code, which is the
-#     unit's trimmed code. A unit that does not freeze in the window keeps the window's last
-#     code (its error then a lower bound, and said so).
+#  A  the search of rtl/trim_ctrl.sv on DC reads r(s), global code s = 0..191 (range H for
+#     s < 64, then N, then L; FINE = s mod 64). In DC the units are independent (no gate current:
+#     the taps do not move with the codes), so one DC sweep of the global code (the code lines
+#     decoded from one swept bench source) gives every unit's reads at every code, and the
+#     controller's two passes are applied to them here: the walk (codes 3, 7, .. 191, each
+#     range's last code for four clocks; a unit arms on two consecutive walk reads of 1 in one
+#     range, the second is its window's top hi) and the
+#     bisection of the window max(hi - 31, first code of hi's range) .. hi in five probes: the
+#     DC code. Also the DR5 check (every unit reads 0 at H FINE 0 and 1 at L FINE 63: its tap
+#     in range). Then the untrimmed thresholds, every unit at (N, FINE 32), from one DC sweep
+#     of the common input VH in ADC connection.
+#  B  the clocked re-read (R3, RV2): one transient of the bisection at the controller's timing
+#     (250 MHz, 30 ps edges on the code lines): each unit holds its window's top for two clocks,
+#     then takes its probe codes for six clocks each and is read where the controller reads it,
+#     at the register edges after four and five clocks (just before them); a probe reads 1 only
+#     if both reads are 1. The probes are the DC path's; where a clocked decision differs, the
+#     path is rebuilt from that probe on and the transient is run again (up to four runs). The
+#     code the consistent path ends on is the unit's trimmed code; a unit still inconsistent
+#     after the last run keeps its last path's code, and is said so. The walk is not re-read:
+#     its lag (1 to 7 codes at one code a clock, the first cut) only moves the window, and the
+#     review prints the margin the window leaves below each crossing.
 #  C  thresholds: TRIM connection, one DC sweep of VOFF per code set (every unit at its clocked
 #     code + j, j = -2..2), each unit's threshold = its tap + VOFF at its output's crossing: the
 #     local fine steps at the freeze point and the search's lag in mV. With TRIM_STEP_TABLE=1 in
@@ -59,11 +65,16 @@ set vh_step 0.0005
 set vu_lo 0.380
 set vu_hi 0.820
 set vu_step 0.001
-# clocked re-read: the controller's clock, the window before and after the DC freeze code
+# the controller (rtl/trim_ctrl.sv): clock, walk codes, window, probes and their reads
 set tclk 4e-9
-set wb 3
-set wa 8
-set nw [expr {$wb + $wa}]
+set g_first 3
+set stride 4
+set dwell 4
+set win 32
+set nprobe 5
+set pclk 6
+set lead 2
+set nruns 4
 # local thresholds: codes c - jl .. c + jl around each unit's clocked freeze code c; VOFF
 # sweeps of 0.2 mV (interpolated crossings)
 set jl 2
@@ -192,6 +203,48 @@ proc sweep {tag src lo hi step} {
     return $d
 }
 
+# The walk on reads r (a list over codes 0..191): {armed hi lo}; a unit never armed holds L63.
+# Walk codes g_first, + stride, .. 191, each range's last code dwell times; in DC its reads
+# there are equal, so a dwell is a pair of reads of that code.
+proc walk {r} {
+    global g_first stride win nsteps dwell
+    set seq {}
+    for {set w $g_first} {$w < $nsteps} {incr w $stride} {
+        lappend seq $w
+        if {$w % 64 == 63} { for {set i 1} {$i < $dwell} {incr i} { lappend seq $w } }
+    }
+    for {set i 1} {$i < [llength $seq]} {incr i} {
+        set w [lindex $seq $i]
+        set wp [lindex $seq [expr {$i - 1}]]
+        if {[lindex $r $wp] && [lindex $r $w] && $wp / 64 == $w / 64} {
+            set base [expr {64 * ($w / 64)}]
+            return [list 1 $w [expr {max($w - ($win - 1), $base)}]]
+        }
+    }
+    return [list 0 [expr {$nsteps - 1}] [expr {$nsteps - 1}]]
+}
+# The bisection of lo..hi as rtl/trim_ctrl.sv runs it: a probe at the window's middle (rounded
+# down) reads 1 -> hi = probe, else lo = probe + 1; nprobe probes, a window of one code holds.
+# Decisions come from FORCED (a list, probe by probe, where given) and then from reads r.
+# Returns {code0 dec0 code1 dec1 .. final}: each probe's code and decision (- when the window
+# had closed), then the code it ends on.
+proc bisect {r lo hi forced} {
+    global nprobe
+    set path {}
+    for {set p 0} {$p < $nprobe} {incr p} {
+        set m [expr {($lo + $hi) >> 1}]
+        if {$lo < $hi} {
+            set d [expr {$p < [llength $forced] ? [lindex $forced $p] : [lindex $r $m]}]
+            if {$d} { set hi $m } else { set lo [expr {$m + 1}] }
+        } else {
+            set d -
+        }
+        lappend path $m $d
+    }
+    lappend path $lo
+    return $path
+}
+
 # ---------------------------------------------------------------- A: the DC search
 set out [file join $dir trimA_out.txt]
 set reads [file join $dir trimA_reads.txt]
@@ -227,16 +280,10 @@ for {set k 1} {$k <= $nu} {incr k} {
     set r {}
     foreach row $rows { lappend r [expr {[lindex $row $k] > $vdd / 2.0}] }
     set res(dcreads,$k) $r
-    # the controller's rule: freeze on the first of two consecutive reads of 1
-    set res(frz,$k) 0
-    set res(dc,$k) [expr {$nsteps - 1}]
-    for {set s 0} {$s < $nsteps - 1} {incr s} {
-        if {[lindex $r $s] && [lindex $r [expr {$s + 1}]]} {
-            set res(frz,$k) 1
-            set res(dc,$k) $s
-            break
-        }
-    }
+    # the controller's passes on the DC reads
+    lassign [walk $r] res(frz,$k) res(hi,$k) res(lo,$k)
+    set res(path,$k) [bisect $r $res(lo,$k) $res(hi,$k) {}]
+    set res(dc,$k) [lindex $res(path,$k) end]
     set res(rs0,$k) [lindex $r 0]
     set res(rl63,$k) [lindex $r end]
     if {![info exists res(uthr,$k)]} { fail "unit $k: no untrimmed threshold from run A" }
@@ -244,64 +291,95 @@ for {set k 1} {$k <= $nu} {incr k} {
 }
 
 # ---------------------------------------------------------------- B: the clocked re-read
-# Unit k steps through codes base .. base + nw - 1, one a clock: code j from j * tclk (30 ps
-# edges), read at (j + 1) * tclk - 10 ps. Units never frozen in run A hold their last code.
-set pwl {}
-for {set k 1} {$k <= $nu} {incr k} {
-    set base [expr {$res(frz,$k) ? max(0, $res(dc,$k) - $wb) : $res(dc,$k)}]
-    set res(base,$k) $base
-    set pts [lrepeat 8 {}]
-    set prev [code_levels $base]
-    for {set i 0} {$i < 8} {incr i} { lset pts $i [list 0 [lindex $prev $i]] }
-    for {set j 1} {$j < $nw} {incr j} {
-        set s [expr {$res(frz,$k) ? min($nsteps - 1, $base + $j) : $base}]
-        set lv [code_levels $s]
-        set t [expr {$j * $tclk}]
-        for {set i 0} {$i < 8} {incr i} {
-            if {[lindex $lv $i] != [lindex $prev $i]} {
-                lset pts $i [concat [lindex $pts $i] [list [format %.4e $t] [lindex $prev $i] \
-                    [format %.4e [expr {$t + 30e-12}]] [lindex $lv $i]]]
+# Unit k holds hi (L63 when never armed) from 0, takes probe p's code at (lead + pclk p) tclk
+# (30 ps edges) and is read at pclk - 2 and pclk - 1 clocks after it, 10 ps before the edge.
+proc run_b {name} {
+    global nu res tclk lead pclk nprobe dir vdd
+    set pwl {}
+    for {set k 1} {$k <= $nu} {incr k} {
+        set pts [lrepeat 8 {}]
+        set prev [code_levels $res(hi,$k)]
+        for {set i 0} {$i < 8} {incr i} { lset pts $i [list 0 [lindex $prev $i]] }
+        for {set p 0} {$p < $nprobe} {incr p} {
+            set lv [code_levels [lindex $res(path,$k) [expr {2 * $p}]]]
+            set t [expr {($lead + $pclk * $p) * $tclk}]
+            for {set i 0} {$i < 8} {incr i} {
+                if {[lindex $lv $i] != [lindex $prev $i]} {
+                    lset pts $i [concat [lindex $pts $i] [list [format %.4e $t] [lindex $prev $i] \
+                        [format %.4e [expr {$t + 30e-12}]] [lindex $lv $i]]]
+                }
             }
+            set prev $lv
         }
-        set prev $lv
+        dict set pwl $k $pts
     }
-    dict set pwl $k $pts
+    set out [file join $dir ${name}_reads.txt]
+    set d [circuit $pwl]
+    lappend d ".control"
+    lappend d "set num_threads=1"
+    lappend d "tran 100p [format %.4e [expr {($lead + $pclk * $nprobe) * $tclk}]]"
+    set vt {}
+    for {set k 1} {$k <= $nu} {incr k} { lappend vt v(T$k) }
+    lappend d "wrdata $out [join $vt]"
+    set t [run_deck $name $d $out]
+    if {[catch {set rows [adc::read_wrdata $out $nu]} msg]} { fail "run $name record: $msg" }
+    # clocked decisions, probe by probe
+    for {set k 1} {$k <= $nu} {incr k} {
+        set res(cdec,$k) {}
+        for {set p 0} {$p < $nprobe} {incr p} {
+            set t0 [expr {($lead + $pclk * $p) * $tclk}]
+            set dd 1
+            foreach c [list [expr {$pclk - 2}] [expr {$pclk - 1}]] {
+                if {[catch {adc::value_at $rows $k [expr {$t0 + $c * $tclk - 10e-12}]} v]} { fail "run $name: $v" }
+                if {$v <= $vdd / 2.0} { set dd 0 }
+            }
+            lappend res(cdec,$k) $dd
+        }
+    }
+    return $t
 }
-set out [file join $dir trimB_reads.txt]
-set d [circuit $pwl]
-lappend d ".control"
-lappend d "set num_threads=1"
-lappend d "tran 100p [format %.4e [expr {$nw * $tclk}]]"
-set vt {}
-for {set k 1} {$k <= $nu} {incr k} { lappend vt v(T$k) }
-lappend d "wrdata $out [join $vt]"
-set tB [run_deck trimB $d $out]
-if {[catch {set rows [adc::read_wrdata $out $nu]} msg]} { fail "run B record: $msg" }
+set tB 0
 set lagmax 0
-for {set k 1} {$k <= $nu} {incr k} {
-    set reads {}
-    for {set j 0} {$j < $nw} {incr j} {
-        if {[catch {adc::value_at $rows $k [expr {($j + 1) * $tclk - 10e-12}]} v]} { fail "run B: $v" }
-        lappend reads [expr {$v > $vdd / 2.0}]
-    }
-    set res(reads,$k) [join $reads ""]
-    set res(clk,$k) $res(dc,$k)
-    set res(inwin,$k) 1
-    if {$res(frz,$k)} {
-        set res(inwin,$k) 0
-        set res(clk,$k) [expr {min($nsteps - 1, $res(base,$k) + $nw - 1)}]
-        for {set j 0} {$j < $nw - 1} {incr j} {
-            if {[lindex $reads $j] && [lindex $reads [expr {$j + 1}]]} {
-                set res(clk,$k) [expr {$res(base,$k) + $j}]
-                set res(inwin,$k) 1
-                # frozen on the window's first code (above H FINE 0): an earlier freeze is unseen
-                if {$j == 0 && $res(base,$k) > 0} { set res(atstart,$k) 1 }
-                break
-            }
+for {set k 1} {$k <= $nu} {incr k} { set res(inwin,$k) 0 }
+for {set run 1} {$run <= $nruns} {incr run} {
+    set tB [expr {$tB + [run_b trimB$run]}]
+    set res(runsB) $run
+    set again 0
+    for {set k 1} {$k <= $nu} {incr k} {
+        # the first probe whose clocked decision differs from the path's
+        set forced {}
+        set differ 0
+        for {set p 0} {$p < $nprobe} {incr p} {
+            set pd [lindex $res(path,$k) [expr {2 * $p + 1}]]
+            if {$pd eq "-"} { break }
+            set cd [lindex $res(cdec,$k) $p]
+            lappend forced $cd
+            if {$cd != $pd} { set differ 1; break }
+        }
+        set res(inwin,$k) [expr {!$differ}]
+        if {$differ && $run < $nruns} {
+            set res(path,$k) [bisect $res(dcreads,$k) $res(lo,$k) $res(hi,$k) $forced]
+            set again 1
         }
     }
+    if {!$again} { break }
+}
+set wmargin 999
+for {set k 1} {$k <= $nu} {incr k} {
+    set res(clk,$k) [lindex $res(path,$k) end]
     set res(lag,$k) [expr {$res(clk,$k) - $res(dc,$k)}]
     if {abs($res(lag,$k)) > abs($lagmax)} { set lagmax $res(lag,$k) }
+    set pr {}
+    for {set p 0} {$p < $nprobe} {incr p} {
+        set pd [lindex $res(path,$k) [expr {2 * $p + 1}]]
+        if {$pd eq "-"} { break }
+        lappend pr "[code_name [lindex $res(path,$k) [expr {2 * $p}]]]:[lindex $res(cdec,$k) $p]"
+    }
+    set res(reads,$k) [join $pr " "]
+    # codes of window below the DC code: room for the walk's lag in the whole circuit
+    if {$res(frz,$k) && $res(lo,$k) > 64 * ($res(hi,$k) / 64)} {
+        set wmargin [expr {min($wmargin, $res(dc,$k) - $res(lo,$k))}]
+    }
 }
 
 # ---------------------------------------------------------------- C: thresholds
@@ -467,7 +545,7 @@ for {set k 1} {$k <= $nu} {incr k} {
     set review($k) [format "trim.review unit %2d DC %s clocked %s (lag %+d codes, %s mV)%s%s reads H0=%d L63=%d%s L(k)=%.1f mV tap=%.2f mV trimmed=%.2f mV (%+.3f LSB) step into freeze %s mV untrimmed=%.2f mV (%+.1f mV)" \
         $k [code_name $res(dc,$k)] [code_name $code] $res(lag,$k) \
         [expr {$lagmv eq "n/a" ? "n/a" : [format %+.2f $lagmv]}] \
-        [expr {$res(inwin,$k) ? ([info exists res(atstart,$k)] ? " AT-WINDOW-START" : "") : " NOT-FROZEN-IN-WINDOW"}] [expr {$hit ? " RANGE-END" : ""}] \
+        [expr {$res(inwin,$k) ? "" : " NOT-SETTLED"}] [expr {$hit ? " RANGE-END" : ""}] \
         $res(rs0,$k) $res(rl63,$k) [expr {$okdr5 ? "" : " DR5-FAIL"}] [expr {$lk*1e3}] \
         [expr {$res(tap,$k)*1e3}] [expr {$res(thr,$k)*1e3}] [expr {($res(thr,$k)-$lk)/$lsb}] \
         [expr {$fstep eq "" ? "n/a" : [format %.2f $fstep]}] \
@@ -481,7 +559,7 @@ for {set k 1} {$k <= $nu} {incr k} {
         set x $res($j,$k)
         if {$x == -1} { append l " --" } else { append l [format " %.2f" [expr {($res(tap,$k) + $x) * 1e3}]] }
     }
-    puts "$l; clocked reads from [code_name $res(base,$k)]: $res(reads,$k)"
+    puts "$l; window [code_name $res(lo,$k)]..[code_name $res(hi,$k)], clocked probes: $res(reads,$k)"
     if {$k == 8 || $k == 1 || $k == 15} {
         # the DC reads of the search, a character a code, H00..L63
         puts [format "trim.dcreads unit %2d H00..L63: %s" $k [join $res(dcreads,$k) ""]]
@@ -520,8 +598,10 @@ if {$table} {
 puts [format "trim.review tap error max %.3f mV (ladder as loaded, TRIM mode)" $tapmax]
 puts [format "trim.review largest fine step within %d codes of the freeze %.3f mV (%s); largest step up %.3f mV" \
     $jl $stepmax $stepmax_at $upmax]
-puts [format "trim.review run times: DC search and untrimmed sweep %.1f s, clocked re-read %.1f s, thresholds %.1f s" $tA $tB $tC]
-if {$nowin} { puts "trim.review $nowin unit(s) did not freeze within $wa codes of the DC freeze in the clocked re-read: the window's last code is kept, their error a lower bound" }
+puts [format "trim.review run times: DC search and untrimmed sweep %.1f s, clocked re-read %.1f s (%d run(s)), thresholds %.1f s" $tA $tB $res(runsB) $tC]
+if {$nowin} { puts "trim.review $nowin unit(s) with a clocked decision still differing after $nruns runs of the re-read: the last path's code is kept" }
+puts [expr {$wmargin == 999 ? "trim.review window margin: every window starts on its range's first code" : \
+    "trim.review window margin: at least $wmargin code(s) of window below a DC code (room for the walk's lag)"}]
 puts [format "lag_codes_max = %d" $lagmax]
 puts [format "lag_mv_max = %.4f" $lagmv_max]
 puts [format "step_max_mv = %.4f" $stepmax]

@@ -146,11 +146,11 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
    * - R3 dc-trim-bench-too-kind
      - a DC search misses the lag of a search read once a clock
      - high
-     - trim bench re-reads the last codes before each freeze with a transient at the
-       controller's timing, and takes the freeze code from it
+     - trim bench re-reads the controller's bisection probes with a transient at its timing
+       (rebuilding the path where a clocked decision differs) and takes the code from it
      - threshold_error
-     - landed bank ff 1.26 V: 0.317 LSB with the clocked read (0.217 DC); lag up to 4 codes at
-       ss 1.14 V. Open (RV2)
+     - landed bank ff 1.26 V, sample 0: 0.317 LSB with the one-code walk read once a clock;
+       0.150 LSB with the two passes (design notes, item 37; six samples: README)
    * - R4 ideal-delay-hides-controller-race
      - the Q bridges' ideal 200 ps delay kept q from being read one code early
      - medium
@@ -197,22 +197,29 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
    * - RV2 search-lag-unbudgeted
      - a unit read once a clock stops late by its resolve overdrive
      - high
-     - budgeted, or a settle pass at the end of the search: not built yet
-     - threshold_error with the clocked re-read
-     - lag up to 4 codes (landed bank, ss 1.14 V), 7 codes (candidate, ss 1.14 V). Open
+     - trim_ctrl in two passes: a walk of 4 codes a clock that only brackets (4 clocks on each
+       range's last code), then a bisection of 5 probes, each decided on two reads after 4 and
+       5 clocks of settling (design notes, items 37, 38)
+     - threshold_error with the clocked re-read; the controller bench's lagging comparator
+       (case D)
+     - landed bank, sample 0: clocked codes within 1 to 2 codes of DC, err_max_lsb tt 0.05, ff
+       1.26 V 0.15, sf 1.14 V 0.083, fs 1.26 V 0.183 (ss: R2); case D passes (the one-code walk
+       ends 4 codes late there). Six samples: README. Candidate not rerun
    * - RV3 power-over-at-tt
      - 15 x 120 uA plus the rest is 3.1 mW
      - high
      - <= 100 uA a unit over the sine
      - power row
-     - landed bank: CI (README); candidate 2.78 mW at tt, units 8 and 15 at 127 and 151 uA
+     - landed bank: CI (README); candidate r1 2.78 mW at tt; r3 every unit 71 to 90 uA at tt
+       (study deck; design notes, item 43)
    * - RV4 kickback-on-hold-node
      - a 100 fF outer unit kicks VH by ~9.5 mV
      - high
      - candidate: a MIM from the first stage's output back to X
      - delay bench's ``delay.kick_mv``
-     - candidate 6.18 mV at ss against 1.5 mV, mostly the T/H's turn-off seen through the muxes'
-       RC (design notes, item 36). Open
+     - candidate r3 5.69 mV at ss against 1.5 mV; with no unit flipping the T/H's turn-off alone
+       gives 3.1 to 5.6 mV (th_boot's); the units' own kick <= 0.42 mV (design notes, item 43).
+       Open (th_boot's turn-off)
    * - RV5 ci-budget-over
      - the bench table sums to ~225 core-minutes before faults
      - medium

@@ -1,27 +1,43 @@
 // trim_ctrl - start-up threshold search for the 15 TIQ comparators of Saltiq.
 //
-// One global step counter walks the coarse ranges H, N, L in that order with FINE 0..63 in
-// each, one step a clock: global code g = 64 * range + fine, g = 0..191.
+// Codes: global code g = 64 * range + fine, g = 0..191, ranges H, N, L in that order:
 //   H: c1 = c2 = 1;  N: c1 = 1, c2 = 0;  L: c1 = c2 = 0;  fine[6k+5:6k] = unit k's FINE.
-// The threshold falls as g rises, so a unit reads 0 until its threshold has passed its tap.
+// The threshold falls as g rises within a range (ranges overlap: N 0 sits above H 63), so a
+// unit reads 0 until its threshold has passed below its tap.
 //
-// Pipeline: the code applied at edge n is registered by the encoder (q) at n+1, retimed at
-// the falling edge after it (qr), and decided here at n+2, so two global codes are kept: p1
-// (the code that qr belongs to) and p2 (the one before it). A unit freezes on the code of its
-// first of two consecutive reads of 1: when qr = 1 now and its previous read was 1, it freezes
-// on p2 and is set back to that code.
-// The search ends when every unit is frozen, or when the read of the last code (L, FINE 63)
-// has been judged: then done = 1 and trim = 0. fail = 1 if a unit froze on FINE 0 of a
-// range, or never froze (it then holds L FINE 63).
-// Worst case: 192 steps + 2 clocks from the release of reset to done.
+// Two passes.
+//  1. Walk: every unit on one global code that steps by STRIDE codes a clock, g = 3, 7, .. 191,
+//     and stays DWELL clocks on each range's last code (63, 127, 191): a unit whose threshold
+//     passes its tap only in a range's last codes still gets two settled reads there (a unit that
+//     misses a range's end goes on into the next range, where the overlap may already be below
+//     its tap: FINE 0). A unit arms on two consecutive walk reads of 1 in one range (one read
+//     of noise can't arm it; a read that lags from a range's end into the next range, where the
+//     threshold steps back up, can't pair with it).
+//  2. Settled bisection, every unit at once on its own code: the first code read as 1 in the
+//     window lo..hi, hi = the code of the second read of 1 (a noisy first read can't put the
+//     crossing above the window), lo = hi - (WIN - 1) but not below the first code of hi's range.
+//     Each probe is applied for PROBE_CLK clocks and decided on the last two register reads,
+//     taken after PROBE_CLK - 2 and PROBE_CLK - 1 clocks of settling: 1 only if both read 1.
+//     NPROBE = log2(WIN) probes end every window; a unit whose window has closed holds its code.
+// Why: read once a clock, a unit needs the overdrive that resolves it within a clock, so a walk
+// of one code a clock stops 1 to 7 codes late at ss (the search's lag). The walk only has to
+// bracket the crossing (its lag stays inside the window); the decisions that set the code are
+// read after several clocks of settling. Length: <= 58 walk clocks + NPROBE * PROBE_CLK (88),
+// against 192 + 2 for a walk of one code a clock.
+// Pipeline: the code applied at edge n is registered by the encoder (q) at n+1, retimed here at
+// the falling edge after it (qr), and seen at n+2. p1 is the walk code that qr belongs to, p2 the
+// one before it.
+// The walk ends when every unit is armed or its last read of L FINE 63 is judged; the search ends
+// when the last probe is decided: done = 1 and trim = 0. fail = 1 if a unit ends on FINE 0 of a range
+// (overlap broken, or tap above the range) or never armed (tap below the range; it then holds
+// L FINE 63).
 // Reset is asynchronous, active low; every output is defined while it is held.
 //
 // Interface timing: q comes from the encoder's register, clocked by the register clock, of
 // which clk (the gated controller clock) is a delayed copy. q is retimed here on the falling
 // edge of clk, half a cycle after the register took it, and only the retimed copy is used: the
 // skew between the two clocks and the register's clock-to-q then have half a cycle of setup and
-// half a cycle of hold margin (constraint in rtl/trim_ctrl.sdc), and no delay on the q path is
-// needed for a correct read.
+// half a cycle of hold margin (constraint in rtl/trim_ctrl.sdc).
 
 `timescale 1ns/1ps
 
@@ -37,31 +53,58 @@ module trim_ctrl (
     output logic        fail
 );
     localparam int NU = 15;
-    localparam logic [7:0] G_LAST = 8'd191;    // L, FINE 63
+    localparam logic [7:0] G_LAST   = 8'd191;   // L, FINE 63
+    localparam logic [7:0] STRIDE   = 8'd4;     // walk step: 48 walk codes
+    localparam logic [7:0] G_FIRST  = 8'd3;     // walk codes 3, 7, .. 191
+    localparam logic [7:0] WIN      = 8'd32;    // window: the walk's lag is <= ~16 codes
+    localparam int         NPROBE   = 5;        // log2(WIN)
+    localparam int         PROBE_CLK = 6;       // reads after 4 and 5 clocks of settling
+    localparam logic [1:0] DWELL_M1 = 2'd3;     // DWELL = 4 clocks: reads after 3 and 4
 
-    logic [7:0]  g;                 // global code applied now
-    logic [7:0]  p1, p2;            // code that q belongs to, and the code before it
+    typedef enum logic [1:0] {WALK, BISECT, IDLE} phase_t;
+    phase_t phase;
+
+    logic [7:0]  g;                 // walk code applied now
+    logic [7:0]  g_nx;              // walk code applied next
+    logic [1:0]  dcnt;              // clocks g has been on a range's last code, minus one
+    logic [1:0]  nlast;             // reads of L FINE 63 judged
+    logic [7:0]  p1, p2;            // walk code that qr belongs to, and the one before it
     logic        v1, v2;            // p1, p2 hold codes that were applied for a whole clock
-    logic [NU-1:0] frozen;
-    logic [NU-1:0] prev;            // unit's previous read (of code p2)
+    logic [NU-1:0] armed;
+    logic [NU-1:0] prev;            // previous read (walk: of p2; bisection: the read before)
     logic [7:0]  ucode [NU];        // code applied to each unit
-    logic        running;
+    logic [7:0]  lo [NU];
+    logic [7:0]  hi [NU];
+    logic [2:0]  pidx;              // probe number
+    logic [2:0]  pclk;              // clocks since the probe was applied, minus one
     logic [NU-1:0] qr;              // q retimed on the falling edge of clk
 
-    // per-unit freeze decision and FINE 0 flag
-    logic [NU-1:0] frz_now;         // freezes at this edge
-    logic [NU-1:0] fine0;           // frozen, or freezing, on FINE 0 of a range
-    logic [NU-1:0] frozen_nx;
-    logic          last_read;       // q belongs to L FINE 63
-    logic          p2_fine0;
+    logic [NU-1:0] arm_now;
+    logic [NU-1:0] armed_nx;
+    logic          walk_end;
+    logic          last_read;
+    logic [7:0]  hi_nx [NU];
+    logic [7:0]  lo_win [NU];       // window floor for a unit that arms at hi_nx
 
-    assign p2_fine0  = (p2[5:0] == 6'd0);
-    assign frozen_nx = frozen | frz_now;
-    assign last_read = running && v1 && (p1 == G_LAST);
+    // the middle of a window, rounded down (9-bit sum: codes reach 191)
+    function automatic logic [7:0] mid(input logic [7:0] l, input logic [7:0] h);
+        logic [8:0] s;
+        s = {1'b0, l} + {1'b0, h};
+        return s[8:1];
+    endfunction
+
+    assign last_read = v1 && (p1 == G_LAST) && (nlast == DWELL_M1);
+    assign g_nx      = ((g[5:0] == 6'd63) && (dcnt != DWELL_M1)) || (g == G_LAST) ? g : g + STRIDE;
+    assign armed_nx  = armed | arm_now;
+    assign walk_end  = (phase == WALK) && ((&armed_nx) || last_read);
 
     for (genvar k = 0; k < NU; k++) begin : g_unit
-        assign frz_now[k] = running && v1 && v2 && !frozen[k] && qr[k] && prev[k];
-        assign fine0[k]   = (frz_now[k] && p2_fine0) || (frozen[k] && (ucode[k][5:0] == 6'd0));
+        assign arm_now[k] = (phase == WALK) && v1 && v2 && !armed[k] && qr[k] && prev[k] &&
+                            (p1[7:6] == p2[7:6]);
+        assign hi_nx[k]   = arm_now[k] ? p1 : hi[k];
+        // window floor: hi - (WIN - 1), not below the first code of hi's range
+        assign lo_win[k]  = (hi_nx[k] - {hi_nx[k][7:6], 6'd0} >= WIN - 8'd1) ?
+                            hi_nx[k] - (WIN - 8'd1) : {hi_nx[k][7:6], 6'd0};
         // code -> trim lines: range = ucode[7:6] (0 H, 1 N, 2 L), FINE = ucode[5:0]
         assign c1[k]          = (ucode[k][7:6] != 2'd2);
         assign c2[k]          = (ucode[k][7:6] == 2'd0);
@@ -75,39 +118,95 @@ module trim_ctrl (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            g       <= 8'd0;
-            p1      <= 8'd0;
-            p2      <= 8'd0;
-            v1      <= 1'b0;
-            v2      <= 1'b0;
-            frozen  <= '0;
-            prev    <= '0;
-            running <= 1'b1;
-            trim    <= 1'b1;
-            done    <= 1'b0;
-            fail    <= 1'b0;
-            for (int k = 0; k < NU; k++) ucode[k] <= 8'd0;
-        end else if (running) begin
-            // the global code steps up to L FINE 63 and stays there
-            if (g != G_LAST) g <= g + 8'd1;
-            p1 <= g;
-            p2 <= p1;
-            v1 <= 1'b1;
-            v2 <= v1;
-            frozen <= frozen_nx;
+            phase <= WALK;
+            g     <= G_FIRST;
+            dcnt  <= 2'd0;
+            nlast <= 2'd0;
+            p1    <= 8'd0;
+            p2    <= 8'd0;
+            v1    <= 1'b0;
+            v2    <= 1'b0;
+            armed <= '0;
+            prev  <= '0;
+            pidx  <= 3'd0;
+            pclk  <= 3'd0;
+            trim  <= 1'b1;
+            done  <= 1'b0;
+            fail  <= 1'b0;
             for (int k = 0; k < NU; k++) begin
-                if (v1 && !frozen[k]) prev[k] <= qr[k];
-                if (frz_now[k])
-                    ucode[k] <= p2;                       // set back to the first read of 1
-                else if (!frozen[k])
-                    ucode[k] <= (g != G_LAST) ? g + 8'd1 : G_LAST;
+                ucode[k] <= G_FIRST;
+                lo[k]    <= 8'd0;
+                hi[k]    <= 8'd0;
             end
-            if ((&frozen_nx) || last_read) begin
-                running <= 1'b0;
-                trim    <= 1'b0;
-                done    <= 1'b1;
-                fail    <= (|fine0) || !(&frozen_nx);
+        end else begin
+            case (phase)
+            WALK: begin
+                g     <= g_nx;
+                dcnt  <= ((g[5:0] == 6'd63) && (dcnt != DWELL_M1)) ? dcnt + 2'd1 : 2'd0;
+                if (v1 && (p1 == G_LAST) && (nlast != DWELL_M1)) nlast <= nlast + 2'd1;
+                p1 <= g;
+                p2 <= p1;
+                v1 <= 1'b1;
+                v2 <= v1;
+                armed <= armed_nx;
+                for (int k = 0; k < NU; k++) begin
+                    if (v1 && !armed[k]) prev[k] <= qr[k];
+                    hi[k] <= hi_nx[k];
+                    if (arm_now[k])
+                        ucode[k] <= p1;                   // holds the window's top
+                    else if (!armed[k])
+                        ucode[k] <= g_nx;
+                end
+                if (walk_end) begin
+                    // first probe of every window; a unit the walk never armed
+                    // holds L FINE 63 (a window of one code) and fails the search at its end
+                    phase <= BISECT;
+                    pidx  <= 3'd0;
+                    pclk  <= 3'd0;
+                    for (int k = 0; k < NU; k++) begin
+                        if (armed_nx[k]) begin
+                            lo[k]    <= lo_win[k];
+                            ucode[k] <= mid(lo_win[k], hi_nx[k]);
+                        end else begin
+                            lo[k]    <= G_LAST;
+                            hi[k]    <= G_LAST;
+                            ucode[k] <= G_LAST;
+                        end
+                    end
+                end
             end
+            BISECT: begin
+                pclk <= pclk + 3'd1;
+                if (pclk == 3'(PROBE_CLK - 2)) prev <= qr;          // the first of the two reads
+                if (pclk == 3'(PROBE_CLK - 1)) begin
+                    // decide: the probe's code reads 1 only if both reads are 1
+                    logic [7:0] l, h;
+                    logic       f0;
+                    f0 = 1'b0;
+                    pclk <= 3'd0;
+                    pidx <= pidx + 3'd1;
+                    for (int k = 0; k < NU; k++) begin
+                        l = lo[k];
+                        h = hi[k];
+                        if (l < h) begin
+                            if (qr[k] && prev[k]) h = ucode[k];
+                            else                  l = ucode[k] + 8'd1;
+                        end
+                        lo[k] <= l;
+                        hi[k] <= h;
+                        ucode[k] <= mid(l, h);                       // l when l = h
+                        if (l[5:0] == 6'd0) f0 = 1'b1;
+                    end
+                    if (pidx == 3'(NPROBE - 1)) begin
+                        phase <= IDLE;
+                        trim  <= 1'b0;
+                        done  <= 1'b1;
+                        fail  <= f0 || !(&armed);                    // FINE 0, or never armed
+                    end
+                end
+            end
+            default: ;                                                // IDLE: hold the result
+            endcase
         end
     end
 

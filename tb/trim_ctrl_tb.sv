@@ -2,17 +2,23 @@
 //
 // Each unit has a behavioural comparator: threshold(code) in microvolts against its own tap,
 // read through a register on clk as the encoder's DFF does (q = registered output), so the
-// code applied at edge n is read at n+1 and decided by the controller at n+2.
+// code applied at edge n is read at n+1 and decided by the controller at n+2. With lag on, a
+// unit whose overdrive is under LAG_UV keeps its previous output until the code has been
+// applied for LAG_CLK clocks (a comparator that resolves small overdrives slowly).
 // Threshold model (uV, relative to the unit's nominal level L(k)):
 //   thr = (1 - range) * 55000 + 31500 - 1000 * FINE,  range 0 H, 1 N, 2 L
 // ranges 63 mV wide, 1 mV a step, overlapping by 8 mV; N FINE 32 sits 0.5 mV under L(k).
 // The output is 1 when tap > thr (the threshold has passed below the tap).
-// Three searches, each after a reset:
-//   A: all taps in range, one noisy read before a crossing: fail = 0, done before the end.
-//   B: A with unit 13's tap below the L range: it never freezes, holds L 63, fail = 1.
-//   C: A with unit 5's tap above the H range: it freezes on H FINE 0, fail = 1.
-// Expected codes are written out below (exp_code) and also found by a reference search over
-// the same reads; both must agree with the controller.
+// Four searches, each after a reset:
+//   A: all taps in range, one noisy read of 1 on the walk code before unit 4's crossing:
+//      fail = 0; every unit ends on the first code whose threshold is below its tap.
+//   B: A with unit 13's tap below the L range: it never arms, holds L 63, fail = 1.
+//   C: A with unit 5's tap above the H range: it ends on H FINE 0, fail = 1.
+//   D: A with lag (LAG_CLK = 3 clocks under 4 mV of overdrive): the walk arms late, the
+//      settled bisection still ends every unit on A's codes.
+// Expected codes are written out below (exp_code), the first code read as 1 by a noiseless,
+// lagless comparator (a reference search over the same reads); both must agree with the
+// controller, and so must the number of clocks to done for A, B and C.
 
 `timescale 1ns/1ps
 
@@ -68,45 +74,82 @@ module trim_ctrl_tb;
         return 64 * r + fine[6*k +: 6];
     endfunction
 
-    // comparator register (the encoder's DFF)
+    // comparator with optional lag, then its register (the encoder's DFF)
+    localparam int LAG_UV  = 4000;
+    localparam int LAG_CLK = 3;
+    bit lag_on;
     logic [14:0] cmp;
+    int held [NU];                               // clocks the present code has been applied
+    int last_code [NU];
     bit bad_range;
     always_comb begin
         for (int k = 0; k < NU; k++) cmp[k] = read_ideal(k, unit_code(k));
     end
-    always_ff @(posedge clk or negedge rst_n) begin
+    function automatic int abs_i(input int x);
+        return x < 0 ? -x : x;
+    endfunction
+    // the comparator's output as the register takes it: held counts the clocks the present code
+    // has been applied, 1 at the first register edge after it changed
+    function automatic bit cmp_out(input int k);
+        if (unit_code(k) != last_code[k]) begin
+            last_code[k] = unit_code(k);
+            held[k] = 0;
+        end
+        held[k]++;
+        return (!lag_on || abs_i(delta[k] - thr_uv(unit_code(k))) >= LAG_UV ||
+                held[k] >= LAG_CLK) ? cmp[k] : q[k];
+    endfunction
+    always_ff @(posedge clk or negedge rst_n) begin : reg_q
+        bit out;
         if (!rst_n) q <= '0;
         else begin
             for (int k = 0; k < NU; k++) begin
                 if (unit_code(k) >= 192) bad_range = 1'b1;
+                out = cmp_out(k);
                 if (!noise_used && k == noise_unit && unit_code(k) == noise_code) begin
-                    q[k] <= 1'b1;
+                    out = 1'b1;
                     noise_used = 1'b1;
-                end else
-                    q[k] <= cmp[k];
+                end
+                q[k] <= out;
             end
         end
     end
 
-    // reference search: first code s with reads of 1 at s and s+1, else none (-1)
+    // reference: the first code read as 1 by the noiseless comparator, within the window the
+    // walk brackets (walk codes 3, 7, .. 191, each range's last code 4 times; two consecutive walk
+    // reads of 1 in one range; window 32 codes below the second, not below its range's first
+    // code); -1 if the
+    // walk never arms the unit
     function automatic int ref_code(input int k);
-        bit r0, r1;
-        for (int s = 0; s < 191; s++) begin
-            r0 = read_ideal(k, s) || (k == noise_unit && s == noise_code);
-            r1 = read_ideal(k, s + 1) || (k == noise_unit && s + 1 == noise_code);
-            if (r0 && r1) return s;
+        int hi, lo, n;
+        int seq [64];
+        n = 0;
+        for (int w = 3; w <= 191; w += 4) begin
+            seq[n++] = w;
+            if (w % 64 == 63) repeat (3) seq[n++] = w;
         end
-        return -1;
+        hi = -1;
+        for (int i = 1; i < n; i++)
+            if (read_ideal(k, seq[i - 1]) && read_ideal(k, seq[i]) && seq[i - 1] / 64 == seq[i] / 64) begin
+                hi = seq[i];
+                break;
+            end
+        if (hi < 0) return -1;
+        lo = hi - 31;
+        if (lo < (hi / 64) * 64) lo = (hi / 64) * 64;
+        for (int s = lo; s <= hi; s++)
+            if (read_ideal(k, s)) return s;
+        return hi;
     endfunction
 
     // search A: offsets (uV) and their expected codes
     //   delta  0      -> N 32 (31500 - 1000 f < 0 at f = 32)          = 96
     //   delta  5000   -> N 27                                          = 91
     //   delta -5000   -> N 37                                          = 101
-    //   delta  10000  -> N 22, noisy read of 1 at N 18 is not frozen  = 86
+    //   delta  10000  -> N 22, noisy read of 1 at N 19 (walk code 83)  = 86
     //   delta  60000  -> H 27                                          = 27
     //   delta -40000  -> L 17                                          = 145
-    //   delta  24000  -> reads 1 at H 63, 0 at N 0; N 8                = 72
+    //   delta  24000  -> reads 1 at H 63 only in H (read 4 times): H 63 = 63
     //   delta  32000  -> H 55 (86500 - 1000 f < 32000 at f = 55)       = 55
     //   delta -20000  -> N 52                                          = 116
     //   delta  15000  -> N 17                                          = 81
@@ -117,7 +160,7 @@ module trim_ctrl_tb;
     //   delta  8000   -> N 24                                          = 88
     int a_delta [NU] = '{0, 5000, -5000, 10000, 60000, -40000, 24000, 32000,
                          -20000, 15000, -12000, 45000, -60000, 2500, 8000};
-    int a_code  [NU] = '{96, 91, 101, 86, 27, 145, 72, 55, 116, 81, 108, 42, 165, 94, 88};
+    int a_code  [NU] = '{96, 91, 101, 86, 27, 145, 63, 55, 116, 81, 108, 42, 165, 94, 88};
 
     int exp_code [NU];
     int cycles;
@@ -161,7 +204,7 @@ module trim_ctrl_tb;
         end
         $display("%s: done after %0d clocks, fail = %b", name, cycles, fail);
         check(done === 1'b1, {name, ": done"});
-        check(cycles <= 3 * 64 + 3, {name, ": search longer than 3 x 64 + 3 clocks"});
+        check(cycles <= 58 + 5 * 6, {name, ": search longer than 58 + 5 x 6 clocks"});
         check(trim === 1'b0, {name, ": trim low at the end"});
         check(fail === exp_fail, $sformatf("%s: fail = %b, expected %b", name, fail, exp_fail));
         check(!bad_range, {name, ": c1 = 0 with c2 = 1"});
@@ -183,25 +226,43 @@ module trim_ctrl_tb;
 
     initial begin
         noise_unit = 3;                          // unit 4 (delta 10 mV)
-        noise_code = 64 + 18;                    // N 18: four steps before its crossing at N 22
+        noise_code = 64 + 19;                    // N 19: the walk code before its crossing at N 22
+        lag_on = 1'b0;
 
-        // A: all in range
+        // A: all in range. The last unit to arm is unit 13 (walk reads of 1 at L 39 and L 43):
+        // the walk's i-th code (from 0; 63 and 127 4 times) is judged at edge i + 2, L 43 = 171
+        // is the 48th, so at edge 50; five probes of 6 clocks: done at edge 80
         load_a();
         run_search("A", 1'b0);
-        check(cycles == 165 + 3, $sformatf("A: done after %0d clocks, expected 168", cycles));
+        check(cycles == 80, $sformatf("A: done after %0d clocks, expected 80", cycles));
 
         // B: unit 13 below the L range (L 63 threshold is -86.5 mV)
         load_a();
         delta[12] = -100000;
         exp_code[12] = 191;
         run_search("B", 1'b1);
-        check(cycles == 191 + 2, $sformatf("B: done after %0d clocks, expected 193", cycles));
+        // the walk's fourth read of L 63 (its 56th code) is judged at edge 58, then five probes
+        check(cycles == 88, $sformatf("B: done after %0d clocks, expected 88", cycles));
 
         // C: unit 5 above the H range (H 0 threshold is +86.5 mV): freezes on H FINE 0
         load_a();
         delta[4] = 100000;
         exp_code[4] = 0;
         run_search("C", 1'b1);
+        check(cycles == 80, $sformatf("C: done after %0d clocks, expected 80", cycles));
+
+        // E: A with unit 2's tap 25 mV up: its threshold passes it at H 62 (86500 - 62000 < 25000),
+        // in H's last walk step: the walk's reads of H 63 arm it there, H 62
+        load_a();
+        delta[1] = 25000;
+        exp_code[1] = 62;
+        run_search("E", 1'b0);
+
+        // D: A with a slow comparator at small overdrive
+        load_a();
+        lag_on = 1'b1;
+        run_search("D", 1'b0);
+        lag_on = 1'b0;
 
         $display("trim_ctrl_tb: %0d passed, %0d failed", passed, failed);
         $finish(0);                              // the count stays the last line

@@ -9,8 +9,10 @@
 # and tiq_bank are taken from candidate/ instead (or the files in UNIT and BANK). CODES: 15 global codes (g = 64
 # range + FINE, as printed by the delay bench). RUNS: a list of {unit dir} (dir 1 rising from
 # 0.48 V, -1 falling from 0.72 V); each unit's threshold is first measured by a DC sweep of the
-# references in TRIM connection at the given codes, then the step goes 1 LSB past it.
-# SAVE: extra nodes to write (wrdata) for each run. Folder: build/us/NAME.
+# references in TRIM connection at the given codes, then the step goes 1 LSB past it. A run
+# {unit dir VFIN VFAR} steps from VFAR to VFIN (volts) instead: VFAR = VFIN is a run with no step,
+# in which no unit flips (the T/H's own turn-off on VH through the muxes).
+# SAVE: extra nodes to write (wrdata w_RUN_UNIT_EDGE, RUN counted from 0) for each run. Folder: build/us/NAME.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 lassign $argv runsp name codes runs save
@@ -69,12 +71,14 @@ foreach u $us {
 lappend out "destroy all"
 set n 0
 foreach r $runs {
-    lassign $r u d
+    lassign $r u d vfin vfar
     set vf [expr {$d > 0 ? 0.48 : 0.72}]; set edge [expr {$d > 0 ? "rise" : "fall"}]
-    lappend out "let vt = \$thv$u + ($d)*lsb" "let vmid = ($vf + vt)/2" \
+    if {$vfar ne ""} { set vf $vfar }
+    set vt [expr {$vfin ne "" ? $vfin : "\$thv$u + ($d)*lsb"}]
+    lappend out "let vt = $vt" "let vmid = ($vf + vt)/2" \
         "alterparam vfar = $vf" "alterparam vfin = \$&vt" "reset"
     foreach l [setcodes $codes] { lappend out [string map {"*vdd" "*\$&vdd"} $l] }
-    lappend out "tran 20p 6.5n" \
+    lappend out "tran 20p 6.5n" "let t_vh = 0" \
         "meas tran t_vh when v(vh)=\$&vmid cross=last from=1.45n to=2.5n" \
         "let t_out = 6.5e-9" \
         "meas tran t_out when v(t$u)=\$vh2 $edge=1 from=1.5n to=6.5n" \
@@ -86,7 +90,7 @@ foreach r $runs {
         "meas tran vhmin min v(vh) from=\$&t_ref to=6.5n" \
         "let kick = 1000*max(vhmax - vh0, vh0 - vhmin)" \
         "echo \"RES unit $u $edge tpd \$&tpd ns kick \$&kick mV vh0 \$&vh0 tref \$&t_ref\""
-    if {$save ne ""} { lappend out "wrdata w_${u}_$edge [join $save { }]" }
+    if {$save ne ""} { lappend out "wrdata w_${n}_${u}_$edge [join $save { }]" }
     lappend out "destroy all"
     incr n
 }

@@ -5,13 +5,15 @@ IHP SG13G2 at 1.2 V (1.14 to 1.26 V, 0 to 70 C). Full scale is 0.48 to 0.72 V si
 (LSB 15 mV). Its comparators are threshold-inverter quantisers (TIQ): each of the 15 is a
 ratio-sized CMOS inverter whose switching threshold is its code level, with a short inverter gain
 chain. A start-up search (trim_ctrl) trims every threshold onto its tap of an rppd ladder with
-switched PMOS coarse legs (ranges H, N, L) and a 6-bit fine bank.
+switched PMOS coarse legs (ranges H, N, L) and a 6-bit fine bank: a walk of 4 codes a clock
+brackets each unit's code, then a bisection whose probes settle for 4 and 5 clocks decides it.
 
 Status: the whole circuit on transistors (schematic, no layout) with the first cut's comparator
-bank. A reworked comparator (TIQ at L = 0.13 um, switched parallel fine legs) stands as a
-candidate in `benches/unit_study/candidate/`: it converts at tt in the whole circuit, but with it
-CI would not fit its time (doc/design-notes.md, item 32). The model, the logic flow and the layout
-are not built yet. Everything not met or not built stands in `signoff/pending`, which CI prints.
+bank and the two-pass search. A reworked comparator (TIQ at L = 0.13 um, switched parallel fine
+legs) stands as a candidate in `benches/unit_study/candidate/`: it converted at tt in the whole
+circuit (first round), but with it CI would not fit its time (doc/design-notes.md, items 32, 39).
+The model, the logic flow and the layout are not built yet. Everything not met or not built
+stands in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -25,7 +27,7 @@ are not built yet. Everything not met or not built stands in `signoff/pending`, 
          └────────┘  kit inverters on VDDA ┤ TRIM, C1, C2, FINE per unit     Q1..Q15 │
                                    ┌────────────────────┐                            │
  RST_N ───────────────────────────►│ trim_ctrl (SV)     │◄───────────────────────────┘
-                                   │ H→N→L, FINE 0..63  │──► TRIM_DONE, TRIM_FAIL
+                                   │ walk, bisection    │──► TRIM_DONE, TRIM_FAIL
                                    └────────────────────┘
 ```
 
@@ -107,9 +109,11 @@ Run times (8-core machine, one thread a run, schematic):
 
 | run | simulated | wall time | conditions |
 |---|---|---|---|
-| ramp at tt, landed bank | search to ~470 ns, then 307 clocks | ~45 min | eight CI runs and up to four others at once |
+| ramp at tt, landed bank, one-code walk | search to ~470 ns, then 307 clocks | ~45 min | eight CI runs and up to four others at once |
+| ramp at each corner, landed bank, two-pass search | search to 261 (ss) .. 392 (ff) ns, then 307 clocks | 21 to 23 min | five ramps and two other runs at once |
+| trim at tt 1.20 V, landed bank, two-pass search | - | ~85 s (clocked re-read run twice, 49 s) | about eight runs at once |
 | power at tt, landed bank | ~750 ns | 20 min | six runs at once |
-| trim at ss 1.14 V, landed bank | - | 44 s | six runs at once |
+| trim at ss 1.14 V, landed bank, one-code walk | - | 44 s | six runs at once |
 | delay at ss | six 6.5 ns transients | ~3 to 5 min | five to eight runs at once |
 | ramp at tt, comparator candidate (first cut's deck, 2062 ns) | 2062 ns | 61 min | five to eight runs at once |
 | trim at ss 1.14 V, comparator candidate | - | 5.4 min | eight runs at once |

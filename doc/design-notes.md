@@ -86,6 +86,20 @@ Items are numbered in the order they were found, under the block they belong to.
     PMOS of units 1-4 x0.6 to x0.9. The delay bench's kick figure is mostly the T/H's turn-off seen
     through the muxes' RC, not a unit flipping: open.
 
+43. **Round 3 of the candidate: units 5-15 drew 109 to 195 uA at tt** (RV3, study deck `power`
+    with current probes, each unit at its tt code over the full-scale sine; r2). Cause: the TIQ
+    kept conducting far from its threshold, into the fine legs, the 1 um clamps (60-75 uA of
+    160-195 uA in units 11 and 15) and G1. Fix (r3, the committed candidate): the TIQ of units
+    5-15 scaled by s = 0.4 to 0.7 (long devices / s, fine ratios kept), clamps 0.15/2 um there,
+    the PMOS then raised x1.08 to x1.54 (units 8-15) to keep their ff freeze points in L on steps
+    <= 2.5 mV (units 8, 9: 3.3, 3.1 mV): 71 to 90 uA at tt, the bank ~1.13 mA against ~1.87;
+    delay bench at ss 1.448 ns (unit 1 falling; r2 1.474). Open: the first stage's step
+    overshoot at ff rose (units 8, 11, 15: 34, 55, 73 % against 18, 20, 35 %; the MIM to X adds
+    to it, unit 15 63 % at 1.5 um, 82 % at 3.2 um). Kick (RV4): the same run with no step, in
+    which no unit flips, moves VH by 3.1 to 5.6 mV at ss: the delay bench's kick_mv (r3 5.69
+    mV) is mostly th_boot's turn-off; the units' own flip kick is <= 0.42 mV (study estimate,
+    before the PMOS raise). Not rerun on r3: sf, fs, mismatch, the trim bench, the whole circuit.
+
 Study figures of the candidate (schematic, one run each, outside CI; the project's benches run on
 copies of the tree with the candidate in cells/; "r1" the first round, "r2" the committed one):
 
@@ -125,6 +139,45 @@ supply ends; the current and input capacitance; the whole circuit.
     controller reset every 8 codes. Fix: one kit inverter per line on VDDA next to the bank (the
     controller's output stage; d_cosim gives the complements): VSS within +/-0.2 V, counting
     through (the 120 buf_1 of the first cut had done this at twice the device count).
+
+37. **The search's lag (RV2): a walk of one code a clock decides on reads that have had one
+    clock to settle** (item 33). Fix: rtl/trim_ctrl.sv in two passes. The walk steps 4 codes a
+    clock and only brackets: a unit arms on two consecutive walk reads of 1 within one range.
+    Then every unit bisects its window (31 codes below the arming code, not below its range's
+    first code) in 5 probes of 6 clocks, each decided on two reads taken after 4 and 5 clocks.
+    The trim bench re-reads the probes with the controller's timing and rebuilds a path where a
+    clocked decision differs. Search: ~80 clocks at tt (TRIM_DONE at 309 ns against 469 ns for
+    the one-code walk), at most 88 (one-code walk: up to 194). Controller bench: a comparator that needs 3 clocks
+    under 4 mV of overdrive ends every unit on its code; the one-code walk ends 4 codes late
+    there (case D). Sample 0, landed bank, schematic:
+
+    | run | tt | ss | ff | sf | fs |
+    |---|---|---|---|---|---|
+    | trim: clocked err_max_lsb | 0.05 | 1.417 (R2) | 0.15 at 1.26 V | 0.183 at 1.14 V | 0.15; 0.183 at 1.26 V |
+    | ramp: function errors, DNL (LSB) | 0, 0.1875 | 1 (R2), 0.4375 | 0, 0.25 | 0, 0.125 | 0, 0.5 |
+    | ramp: TRIM_DONE (ns from the start) | 309 | 261 | 392 | 333 | 297 |
+
+    At ff unit 8 ends on N62 (the one-code walk ended it on N63, item 33). Clocked and DC codes
+    are within 1 to 2 codes, on either side: a unit that read 1 at the probe above may still
+    read 1 a code lower after 5 clocks. In the whole circuit the fs ramp's codes match the trim
+    bench's (units 7, 8: H60, N08 against H60, N07), yet code 7 reads +0.5 LSB against the
+    +0.15 LSB the trim bench's thresholds give: the rest is the landed bank's dynamic error
+    (R1).
+38. **The 4-code walk skipped a range's last codes** (delay bench at ss, first cut of item 37):
+    unit 1 ended on N FINE 0 (a fail) where the one-code walk froze it on H62: a pair of walk
+    reads spans 4 codes, and the next range starts above the tap. Fix: the walk stays 4 clocks
+    on each range's last code (63, 127, 191); unit 1 ends on H62 again.
+41. **A lagging read paired across a range's end** (ramp, first cut of item 37, no dwell, sample
+    0): ff DNL 0.75 LSB (unit 7 on L03, unit 8 on L19; the trim bench puts them on N58 and N62),
+    sf 0.625 LSB (units 2-4 on L03). A unit whose read of N63 lagged by a clock read 1 on the next
+    walk code, L03, where the threshold had stepped back up above its tap; that pair armed it
+    with L03 as the window's top, which the bisection never re-reads. Fix: pairs only within a
+    range, and the dwell of item 38.
+42. **Probes approached from the window's floor lag** (trim bench, sample 0, a study): one clock
+    on the floor before each probe, so that a stale output can only read 0, put the landed
+    bank's clocked codes 3 to 5 codes late (tt 0.283, ff 1.26 V 0.417 LSB): its units need more
+    than 4 clocks to resolve a small overdrive from a far 0. Not kept; the probes follow each
+    other (item 37).
 
 ## The whole circuit
 
@@ -212,20 +265,70 @@ supply ends; the current and input capacitance; the whole circuit.
     minutes with the landed bank) and CI runs the trim bench 90 times; a whole-circuit run
     simulates ~30 ns a minute (power deck at tt: 830 ns in 27 minutes), so a ramp run takes
     ~60 minutes at tt and ~70 at ff, and CI has 13 of them. Estimate ~1,000 core-minutes,
-    over CI's 120 minutes on 8 cores. Cause: every DC point of the trim search needs gmin
-    stepping with the candidate (the first stage's clamps and shunt), and the 50 ps step limit
-    sets most whole-circuit steps (item 18). Tried for the trim bench's DC sweep: without
-    `noopiter`, and with itl2 = 400 (with and without gminsteps = 3): 5.0 to 5.5 minutes each, no
-    gain. Fix: open (signoff/pending, comparator_rework and ci_time).
+    over CI's 120 minutes on 8 cores. Causes: in the trim bench, each fine leg's inner nodes
+    float (leakage only) while its bit switch is off, and every code change re-solves them
+    (~185 Newton iterations a code against ~4 for a step of the input; 142 s of the 163 s of run
+    A at ss); in the whole circuit, the device count (item 39). Tried for the trim bench's DC
+    sweep: without `noopiter`, and with itl2 = 400 (with and without gminsteps = 3): 5.0 to 5.5
+    minutes each, no gain; rshunt = 1e9: 17 s, but 36 of 2,880 reads move (units up to 4 codes
+    apart: 1 nA on a floating node is as large as a top unit's current at ss), 1e11 and 1e12 as
+    slow as none; smooth code lines: 77 s. A locator (the shunted sweep) plus exact reads in a
+    window of codes around each unit gave the same figures at ss in 41 s for run A (a study on a
+    copy, for the one-code walk; not landed: the search changed, item 37). Fix: open
+    (signoff/pending, comparator_rework and ci_time).
 33. **The clocked trim read misses threshold_error** (trim bench with the clocked re-read, R3).
     Read once a clock at the register edge, as the controller reads, units freeze 1 to 7 codes
     after their DC freeze code: landed bank at ff 1.26 V 0.317 LSB (unit 8 on N63, a 3.6 mV
     step), candidate at ss 1.14 V 1.758 LSB (unit 7 not frozen in the re-read's window). Cause:
-    the search's lag (RV2) plus fine steps over 2.5 mV. Fix: open (faster units at small
-    overdrive, or a settle pass at the end of the search).
+    the search's lag (RV2) plus fine steps over 2.5 mV. Fix: the controller's two passes
+    (item 37).
 34. **The fixed 900 ns wait before the ramp cost ~430 ns a run at tt.** Fix: the ramp and the
     power sine start on TRIM_DONE (a bench timer gated by it), `stop when` ends the ramp run three
     clocks after its last sample, and the post finds the sample instants in the record.
 35. **Breakpoints in place of the 50 ps step limit were slower** (a copy of the ramp run, 600 ns at
     tt): breakpoints 100 to 400 ps after each clock edge and no limit took over 16 minutes against
     15:20 with the limit; each breakpoint restarts the step small at first order.
+39. **A whole-circuit run can't reach the 10-minute budget by simulator settings** (R6, RV5).
+    Cuts of the ramp run to 600 ns at tt, five runs at once (`build/`, not committed):
+
+    | bank | step limit | result | time |
+    |---|---|---|---|
+    | landed | 50 ps (CI) | ran | 558 s |
+    | landed | 75 ps | ran | 581 s |
+    | landed | 100 ps | ran | 515 s |
+    | candidate | 50 ps | ran | 755 s |
+    | candidate | 75 ps | ran | not timed (machine shared) |
+    | candidate | 100 ps | stopped at 516 ns, timestep too small | - |
+    | candidate | none | stopped at 189 ns, timestep too small | - |
+    | candidate | 200 ps, reltol 1e-3 | stopped, timestep too small | - |
+
+    Cause: the per-step cost. 1,665 MOS devices (encoder 806 of kit cells, trim-line inverters
+    242, landed bank 390; the candidate's bank 690), ~3.3 Newton iterations a step, ~40 ps a step,
+    device evaluation ~90 % of the time: ~0.9 s a simulated ns with five runs at once, and a ramp
+    run simulates the search plus 304 clocks. With items 18, 34 and 35 these are the attempts on
+    record. What is left is the simulated length: the search (item 37: ~75 clocks at tt in place
+    of 117, at most 88 in place of 192) and the ramp's 304 clocks. Open (signoff/pending, ci_time).
+
+## Crossings (outside CI, once each)
+
+40. **Each block's shortest bench at the crossings** (landed design, sample 0, `signoff sim ...
+    --corner C --at vdd=V --at vddd=V`; passives crossed on copies of the run folder with the
+    header's res/cap libraries swapped, ngspice run directly; folders under `build/`, not
+    committed). th_boot limits from its block budget, trim and delay from the specification.
+
+    | bench | ss 1.14 V 0 C | ff 1.14 V 70 C | fs 1.14 V 70 C | ss, bcs res/cap | ff 1.26 V, wcs res/cap |
+    |---|---|---|---|---|---|
+    | th_boot: gate drive (x VDDA), bandwidth (GHz), vmax_dev (V) | 0.921, 1.064, 1.286 | 0.921, 1.323, 1.194 | 0.923, 1.084, 1.185 | 0.918, 1.277, 1.286 | 0.933, 1.162, 1.306 |
+    | th_boot: pedestal, its variation (mV) | +3.32, 0.10 | -3.60, 0.27 | +2.74, 0.11 | -1.52, 0.05 | +1.21, 0.19 |
+    | encoder: errors, tcq_b_ns | 0, 1.05 | 0, 0.67 | 0, 0.88 | 0, 1.05 | 0, 0.56 |
+    | trim, one-code walk: err_max_lsb, range-end hits | **1.417, 5** | 0.250, 0 | 0.183, 0 | **1.717, 6** | **2.117, 0** |
+    | delay: tpd_max_ns, kick_mv | 4.91 (CI) | **4.913**, **11.8** | - | - | - |
+
+    Misses: trim at ss, and worse with bcs passives (lower rppd: every untrimmed threshold ~4 mV
+    lower, unit 11 joins units 12-15 on H FINE 0): R2, the landed bank's reach, fixed by the
+    candidate. Trim at ff with wcs passives: unit 8's DC freeze moved to N62 and, read once a
+    clock, it ran off N into L05 (+2.117 LSB): RV2; with item 37 the same crossing reads 0.217
+    LSB, unit 8 on N62 (run on a copy of that folder). Delay: R1, the landed bank, fixed by the
+    candidate. th_boot at ss: the first
+    track after the supply ramp has -0.44 V of gate drive (the boost capacitor starts empty),
+    1.038 V from the second; no row covers it. The other crossings were not rerun with item 37.
