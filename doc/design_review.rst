@@ -149,8 +149,9 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
      - trim bench re-reads the controller's bisection probes with a transient at its timing
        (rebuilding the path where a clocked decision differs) and takes the code from it
      - threshold_error
-     - landed bank ff 1.26 V, sample 0: 0.317 LSB with the one-code walk read once a clock;
-       0.150 LSB with the two passes (design notes, item 37; six samples: README)
+     - threshold_error over six samples (CI, commit 2b328c3): met everywhere but ss 1.14 V
+       (R2) and tt 1.26 V (0.283 LSB, a one-code lag on 3.7 mV steps); the one-code walk missed
+       at 11 of 15 corner-supplies
    * - R4 ideal-delay-hides-controller-race
      - the Q bridges' ideal 200 ps delay kept q from being read one code early
      - medium
@@ -172,8 +173,9 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
      - ramp starts on TRIM_DONE and stops at its end; trim-line inverters in place of buffers;
        delay bench in one short run
      - CI's wall time and core-minutes
-     - CI: see README. Open: a whole-circuit run still takes ~30-40 minutes (signoff/pending,
-       ci_time)
+     - CI on commit 2b328c3: 3110 s, ~480 core-minutes (README; the two-pass search shortened
+       every whole-circuit run). Open: a whole-circuit run still takes ~21-44 minutes
+       (signoff/pending, ci_time; design notes, item 39)
    * - R7 figures-move-with-tolerance
      - DNL 0.19 LSB at reltol 5e-3, 0.375 LSB at 1e-3
      - medium
@@ -203,8 +205,8 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
      - threshold_error with the clocked re-read; the controller bench's lagging comparator
        (case D)
      - landed bank, sample 0: clocked codes within 1 to 2 codes of DC, err_max_lsb tt 0.05, ff
-       1.26 V 0.15, sf 1.14 V 0.083, fs 1.26 V 0.183 (ss: R2); case D passes (the one-code walk
-       ends 4 codes late there). Six samples: README. Candidate not rerun
+       1.26 V 0.15, sf 1.14 V 0.183, fs 1.26 V 0.183 (ss: R2); case D passes (the one-code walk
+       ends 4 codes late there). Six samples (CI): README. Candidate not rerun
    * - RV3 power-over-at-tt
      - 15 x 120 uA plus the rest is 3.1 mW
      - high

@@ -41,21 +41,22 @@ D[3:0] read 0 until TRIM_DONE.
 
 All figures are schematic (transistors and kit cells; trim_ctrl in Icarus through ngspice's
 d_cosim). "CI" is `signoff run signoff/saltiq.toml` inside `.ci/run` on a clean clone of commit
-874a167 with an empty HOME; `signoff sim signoff/saltiq.toml BENCH --corner C --samples 0`
-runs the same deck at one corner. Whole-circuit decks: gear, reltol 5e-3, 50 ps step limit.
+2b328c3 with an empty HOME (SIGNOFF OPEN, `check: 763 passed, 0 failed`, 3110 s);
+`signoff sim signoff/saltiq.toml BENCH --corner C --samples 0` runs the same deck at one corner.
+Whole-circuit decks: gear, reltol 5e-3, 50 ps step limit. Search: the two-pass trim_ctrl.
 
 | row (specification) | limit | figure | corner | run |
 |---|---|---|---|---|
 | function_typical | 0 errors | 0: search done, not failed; codes 0..15 present; no step down | tt | `ramp`, CI |
 | function | 0 errors | 0 at tt, ff, sf, fs (samples 1, 2); **1 at ss** (both samples: TRIM_FAIL, units 12-15 out of reach) | all | `ramp`, CI |
-| missing_codes | 0 | 0 in all 10 sample runs | all | `ramp`, CI |
-| dnl | <= 0.6 LSB | tt 0.3125 (samples 0.1875, 0.1875); ff 0.25, 0.3125; sf 0.125, 0.1875; fs 0.375, 0.375; ss 0.50, 0.5625 | all | `ramp`, CI |
-| threshold_error | <= 0.25 LSB | worst of 6 samples with the clocked re-read, at 1.14 / 1.20 / 1.26 V (LSB): ss **1.55 / 0.78 / 0.92**, ff 0.25 / **0.35 / 1.38**, sf **0.95 / 0.35 / 0.42**, tt **0.35** / 0.25 / **0.45**, fs 0.22 / 0.22 / **0.35** | all, 3 supplies | `trim`, CI |
-| trim_converges | 0 | **26** range-end hits over the 6 samples at ss 1.14 V, **6** at ss 1.20 V; 0 elsewhere | all, 3 supplies | `trim`, CI |
+| missing_codes | 0 | 0 in all 11 runs | all | `ramp`, CI |
+| dnl | <= 0.6 LSB | tt 0.1875 (samples 0.25, 0.1875); ff 0.3125, 0.125; sf 0.1875, 0.1875; fs 0.4375, 0.375; ss 0.50, **0.625** | all | `ramp`, CI |
+| threshold_error | <= 0.25 LSB | worst of 6 samples at 1.14 / 1.20 / 1.26 V (LSB): ss **1.55** / 0.25 / 0.25, ff 0.15 / 0.217 / 0.217, sf 0.217 / 0.217 / 0.25, tt 0.216 / 0.117 / **0.283**, fs 0.117 / 0.15 / 0.183 | all, 3 supplies | `trim`, CI |
+| trim_converges | 0 | **24** range-end hits over the 6 samples at ss 1.14 V, **2** at ss 1.20 V; 0 elsewhere | all, 3 supplies | `trim`, CI |
 | comparator_delay | <= 1.5 ns | **4.91 ns**, a lower bound (units unresolved in the 5 ns window); kick in hold 14.4 mV | ss | `delay`, CI |
-| power | <= 3 mW | 0.657 mW: VDDA 0.227, VDDD 0.426, references 0.004; the controller not simulated (d_cosim draws nothing) | tt | `power`, CI |
-| code_errors_speed (project row) | 0 | **6** of 64 samples off by more than 1 code (worst -2) | tt | `power`, CI |
-| dnl_500 (stretch) | <= 0.5 LSB | 0.5000 (met at the limit) | tt | `ramp500`, CI |
+| power | <= 3 mW | 0.655 mW; the controller not simulated (d_cosim draws nothing) | tt | `power`, CI |
+| code_errors_speed (project row) | 0 | **6** of 64 samples off by more than 1 code | tt | `power`, CI |
+| dnl_500 (stretch) | <= 0.5 LSB | 0.1875 | tt | `ramp500`, CI |
 | sndr, model_agreement | >= 22.8 dB, <= 0.25 LSB | not built (model) | - | - |
 | logic_bench, logic_reset | 0 | not built (bench around the model, reset test) | - | - |
 | flow_routed, flow_setup, flow_hold, flow_derate | 0, >= 0, >= 0, >= 5 % | not built (flow script) | - | - |
@@ -85,13 +86,10 @@ The project needs `signoff`, the workplace's sign-off tool (`signoff help`), ins
 machine image with ngspice 45 (d_cosim with Icarus), Icarus Verilog and the IHP SG13G2 kit under
 `$PDK_ROOT`. The project writes no check of its own for what `signoff` judges. Only a run whose
 last line is `SIGNOFF PASS` is signed off. Every item that fails stands in
-`signoff/pending`, so the expected verdict is SIGNOFF OPEN. The CI run on commit 874a167 (a clean
-clone with ../shared beside it, empty HOME) had not ended when this was written: every
-specification run above had ended, each miss on the pending list; the planted fault's ramp, which
-signoff runs last, had not. Commit e5d0778 then moved the planted fault from function_typical
-(a whole-circuit ramp) to comparator_delay (one delay run at ss); that configuration has not been
-through CI. Its patched delay bench was run by hand (4.92 ns at ss, a lower bound), and the fault
-stands pending (`saltiq:faults`) while the landed bank misses comparator_delay without it.
+`signoff/pending`, so the expected verdict is SIGNOFF OPEN. The CI run on commit 2b328c3 (a clean
+clone with ../shared beside it, empty HOME) ended SIGNOFF OPEN: every miss is on the pending
+list, including the planted fault (`saltiq:faults`), which can't catch anything while the landed
+bank misses comparator_delay without it (the patched delay run took 1.8 minutes).
 
 ## Running
 
@@ -118,10 +116,11 @@ Run times (8-core machine, one thread a run, schematic):
 | ramp at tt, comparator candidate (first cut's deck, 2062 ns) | 2062 ns | 61 min | five to eight runs at once |
 | trim at ss 1.14 V, comparator candidate | - | 5.4 min | eight runs at once |
 
-CI: two waves of whole-circuit runs (13 of them, 11 ramps, ramp500, power) of ~40 to 45 minutes
-each, 90 trim runs of about a minute, and the delay and fault runs of a few minutes: an estimate
-of 80 to 90 minutes on 8 cores for commit e5d0778, ~650 core-minutes, against the 30 minutes and
-200 core-minutes of the plan (signoff/pending, ci_time; design notes, items 18 and 32).
+CI on commit 2b328c3 (8 cores, empty HOME): 3110 s wall. Core-minutes, from each run folder's
+first and last file: ramp 11 runs 310 (longest 44 min), power 50, ramp500 38, trim 90 runs 77
+(longest 1.4 min), delay 2, fault 2: ~480 core-minutes, against the 200 of the plan and the
+240 that 120 minutes on 2 cores allow (signoff/pending, ci_time; design notes, items 18, 37, 39).
+The CI of commit 11cc929 (one-code walk) took 6121 s.
 
 ## Files
 

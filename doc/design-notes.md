@@ -163,6 +163,9 @@ supply ends; the current and input capacitance; the whole circuit.
     bench's (units 7, 8: H60, N08 against H60, N07), yet code 7 reads +0.5 LSB against the
     +0.15 LSB the trim bench's thresholds give: the rest is the landed bank's dynamic error
     (R1).
+    CI on commit 2b328c3, six samples: threshold_error met at every corner and supply but ss
+    1.14 V (R2) and tt 1.26 V (0.283 LSB: units 14, 15 one code past their DC code on 3.7 mV
+    steps high in N); CI's wall time 3110 s against 6121 s with the one-code walk.
 38. **The 4-code walk skipped a range's last codes** (delay bench at ss, first cut of item 37):
     unit 1 ended on N FINE 0 (a fail) where the one-code walk froze it on H62: a pair of walk
     reads spans 4 codes, and the next range starts above the tap. Fix: the walk stays 4 clocks
