@@ -9,16 +9,17 @@
 //   thr = (1 - range) * 55000 + 31500 - 1000 * FINE,  range 0 H, 1 N, 2 L
 // ranges 63 mV wide, 1 mV a step, overlapping by 8 mV; N FINE 32 sits 0.5 mV under L(k).
 // The output is 1 when tap > thr (the threshold has passed below the tap).
-// Four searches, each after a reset:
+// Five searches, each after a reset:
 //   A: all taps in range, one noisy read of 1 on the walk code before unit 4's crossing:
 //      fail = 0; every unit ends on the first code whose threshold is below its tap.
 //   B: A with unit 13's tap below the L range: it never arms, holds L 63, fail = 1.
 //   C: A with unit 5's tap above the H range: it ends on H FINE 0, fail = 1.
+//   E: A with unit 2's tap 25 mV up: it crosses at H 62, in H's last walk step, and ends there.
 //   D: A with lag (LAG_CLK = 3 clocks under 4 mV of overdrive): the walk arms late, the
 //      settled bisection still ends every unit on A's codes.
 // Expected codes are written out below (exp_code), the first code read as 1 by a noiseless,
 // lagless comparator (a reference search over the same reads); both must agree with the
-// controller, and so must the number of clocks to done for A, B and C.
+// controller, and so must the number of clocks to done for A, B, C and E.
 
 `timescale 1ns/1ps
 
@@ -118,8 +119,7 @@ module trim_ctrl_tb;
     // reference: the first code read as 1 by the noiseless comparator, within the window the
     // walk brackets (walk codes 3, 7, .. 191, each range's last code 4 times; two consecutive walk
     // reads of 1 in one range; window 32 codes below the second, not below its range's first
-    // code); -1 if the
-    // walk never arms the unit
+    // code); -1 if the walk never arms the unit
     function automatic int ref_code(input int k);
         int hi, lo, n;
         int seq [64];
