@@ -19,7 +19,7 @@
 //      settled bisection still ends every unit on A's codes.
 // Expected codes are written out below (exp_code), the first code read as 1 by a noiseless,
 // lagless comparator (a reference search over the same reads); both must agree with the
-// controller, and so must the number of clocks to done for A, B, C and E.
+// controller, and so must the number of clocks to done for A, B and C.
 
 `timescale 1ns/1ps
 
