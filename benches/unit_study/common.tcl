@@ -1,6 +1,6 @@
 # common.tcl - shared by the study deck writers (power.tcl, resolve.tcl, stab.tcl, codes.tcl)
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-set unit [file join $root benches unit_study candidate tiq_unit.sp]
+set unit [file join $root cells tiq_unit.sp]
 
 # The unit's code lines C1 C2 F0..F5 for global code g = 64 x range + FINE, as node names
 # (HI = VDDA, 0 = ground).
@@ -12,7 +12,7 @@ proc code_nodes {code} {
     return $n
 }
 
-# First lines of a one-unit deck: title, corner, the candidate unit, PARAMS (a .param line),
+# First lines of a one-unit deck: title, corner, the unit, PARAMS (a .param line),
 # VDD/2 for the measures, supplies and a tap at mid-scale.
 proc deck_head {title params} {
     global unit

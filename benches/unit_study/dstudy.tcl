@@ -1,12 +1,12 @@
 # dstudy.tcl - one or a few transients of the delay bench's circuit (benches/delay.sp: th_boot,
-# whole bank, ladder, encoder DFFs), units at fixed trim codes, with the candidate bank
+# whole bank, ladder, encoder DFFs), units at fixed trim codes
 # (outside CI; a study of resolve time and kick in hold)
 #
 #   tclsh dstudy.tcl RUNSP NAME "CODES" "RUNS" [SAVE]
 #
 # RUNSP: a run.sp written by `signoff sim signoff/saltiq.toml delay --corner C` (its header sets
 # the corner; its cells.spice beside it gives th_boot, ladder, encoder and kit cells); tiq_unit
-# and tiq_bank are taken from candidate/ instead (or the files in UNIT and BANK). CODES: 15 global codes (g = 64
+# and tiq_bank are taken from cells/ (or from the files in UNIT and BANK). CODES: 15 global codes (g = 64
 # range + FINE, as printed by the delay bench). RUNS: a list of {unit dir} (dir 1 rising from
 # 0.48 V, -1 falling from 0.72 V); each unit's threshold is first measured by a DC sweep of the
 # references in TRIM connection at the given codes, then the step goes 1 LSB past it. A run
@@ -33,8 +33,8 @@ set out {}; set skip 0
 foreach l [slurp $runsp] {
     if {[string match ".include cells.spice" $l]} {
         # BANK / UNIT in the environment: other netlists of tiq_bank / tiq_unit (variants under study)
-        set bank [expr {[info exists ::env(BANK)] ? $::env(BANK) : "$root/benches/unit_study/candidate/tiq_bank.sp"}]
-        set unit [expr {[info exists ::env(UNIT)] ? $::env(UNIT) : "$root/benches/unit_study/candidate/tiq_unit.sp"}]
+        set bank [expr {[info exists ::env(BANK)] ? $::env(BANK) : "$root/cells/tiq_bank.sp"}]
+        set unit [expr {[info exists ::env(UNIT)] ? $::env(UNIT) : "$root/cells/tiq_unit.sp"}]
         lappend out $l ".include $unit" ".include $bank"
         continue
     }

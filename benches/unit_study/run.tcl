@@ -7,7 +7,7 @@
 #   tclsh run.tcl sens    CORNER NAME                               plain-TIQ sensitivity
 #
 # CORNER is tt, ss, ff, sf or fs (corner_CORNER.inc: models, temperature, supply); PARAMS are
-# tiq_unit instance parameters (a unit's lines of candidate/tiq_bank.sp); CODE is the global trim
+# tiq_unit instance parameters (a unit's lines of cells/tiq_bank.sp); CODE is the global trim
 # code g = 64 range + FINE. The run folder is build/us/NAME_CORNER; the deck's result lines are
 # printed. One ngspice process, one thread.
 set here [file dirname [file normalize [info script]]]

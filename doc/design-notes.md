@@ -100,6 +100,29 @@ Items are numbered in the order they were found, under the block they belong to.
     mV) is mostly th_boot's turn-off; the units' own flip kick is <= 0.42 mV (study estimate,
     before the PMOS raise). Not rerun on r3: sf, fs, mismatch, the trim bench, the whole circuit.
 
+44. **Off fine legs floated** (trim bench at ss 1.14 V, round 3). With the bit switch at the VSS
+    end, an off leg's nodes between X's device and the switch floated: the DC reads re-solved them
+    at every code (run A 157 s) and in the clocked re-read they settled from where they had
+    floated (units 12-15 up to 14 codes off their DC code, 2.72 LSB). First fix, the switch on
+    Y's side: run A 63 s, but Y carried the switches' drains and unit 1 fell in 1.91 ns at ss
+    (delay bench). Fix: the switch between the input device and the long devices, which hold an
+    off leg's large node at VSS: run A 20 to 61 s, DC codes within one code of before, unit 1
+    falling 1.52 ns.
+45. **The kick MIM made units oscillate in TRIM mode** (trim bench after item 44: units 1-2 lag
+    -10/+6 codes at ss; at ff and tt most units NOT-SETTLED, 0.99 and 1.24 LSB, the re-read
+    720-920 s). Cause: G1 swings 3 to 4 times as far as Y, so a MIM matched to Y's Cgd is net
+    positive feedback onto X, which in TRIM mode sits behind the 0.3 um TRIM mux: unit 1 at ss
+    ran at ~8 ns a period near its threshold. Fix: the kit's smallest MIM (1.14 um) in units
+    3-15 (half the side stopped it; x0.7 left a late edge); units 1-2 keep 2 um, whose positive
+    feedback speeds their falling decision (unit 1 at ss 1.96 ns at 1.14 um), with a 2 um TRIM
+    mux so that the kick dies before the unit answers it. Step study (each unit one code each
+    side of its DC code, 60 ns, ss/tt/ff): last edge within 7 ns of the code change in units 1-2.
+    Trim bench after the fix: every clocked code within 2 codes of its DC code, one re-read at
+    tt and ff, 90 to 130 s a run.
+46. **The candidate became the product's bank** (cells/tiq_unit.sp, cells/tiq_bank.sp) with
+    items 44 and 45; item 32's trim-bench time is closed by them. Its CI figures are in the
+    README; the table below is the study history.
+
 Study figures of the candidate (schematic, one run each, outside CI; the project's benches run on
 copies of the tree with the candidate in cells/; "r1" the first round, "r2" the committed one):
 
@@ -277,8 +300,9 @@ supply ends; the current and input capacitance; the whole circuit.
     apart: 1 nA on a floating node is as large as a top unit's current at ss), 1e11 and 1e12 as
     slow as none; smooth code lines: 77 s. A locator (the shunted sweep) plus exact reads in a
     window of codes around each unit gave the same figures at ss in 41 s for run A (a study on a
-    copy, for the one-code walk; not landed: the search changed, item 37). Fix: open
-    (signoff/pending, comparator_rework and ci_time).
+    copy, for the one-code walk; not landed: the search changed, item 37). Fix for the trim
+    bench: the leg's switch on Y's side (item 44) and the MIM (item 45): 90 to 130 s a run. The
+    whole circuit's cost stays open (signoff/pending, ci_time).
 33. **The clocked trim read misses threshold_error** (trim bench with the clocked re-read, R3).
     Read once a clock at the register edge, as the controller reads, units freeze 1 to 7 codes
     after their DC freeze code: landed bank at ff 1.26 V 0.317 LSB (unit 8 on N63, a 3.6 mV
