@@ -32,8 +32,10 @@
 *   with their TRIM-side mux at 2 um (0.3 um elsewhere): X, held harder, lets the kick die
 *   before the unit answers it (they settle within 7 ns of a code change at ss, tt and ff).
 * G2 1.8/0.9 um in units 1-2 and 1.2/0.6 um in units 14-15 (the slowest decisions at ss: unit 1
-*   falling 1.73 -> 1.57 ns with G2 1.8/0.9); 0.6/0.3 um elsewhere (power). Unit 1's G1 2/1.5 um
-*   (trip lower, nearer where Y starts after a fall from 0.72 V): 1.57 -> 1.48 ns falling.
+*   falling 1.73 -> 1.57 ns with G2 1.8/0.9); 0.6/0.3 um elsewhere (power). Unit 1's G1 2/2 um
+*   (trip lower, nearer where Y starts after a fall from 0.72 V): 1.57 -> 1.48 ns falling at
+*   2/1.5 um (first-cut legs); with the legs of design notes item 44, 1.52 ns at 2/1.5 and
+*   1.48 ns at 2/2 um (MIM 2.4 um, G2 2.4/1.2 um and a 1 um TRIM mux each gave 1.51-1.52 ns).
 * The PMOS/NMOS ratio rises with k: the threshold moves ~32 (ss) to ~75 (ff) mV per e-fold of
 * the ratio; fingers of <= 2.5 um.
 * Units 1-11: TIQ NMOS at 0.13 um; PMOS in L, N, H = 1, 3, 4 x wp (wc1 = 2 wp, wc2 = wp), for
@@ -70,10 +72,10 @@
 + F15_0 F15_1 F15_2 F15_3 F15_4 F15_5
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + VDDA VSS
-* unit 1 (L(1) = 495 mV): TIQ 1.5u/0.13u n, 0.359u p; coarse 0.359u, 0.72u; fine wf 0.15u, ld 1.2u, ldh 12u; mux n 8u, p 12u; shunt rppd l 80u; MIM 2u x 2u, TRIM mux 2u; G1 2u/1.5u; G2 1.8u/0.9u
+* unit 1 (L(1) = 495 mV): TIQ 1.5u/0.13u n, 0.359u p; coarse 0.359u, 0.72u; fine wf 0.15u, ld 1.2u, ldh 12u; mux n 8u, p 12u; shunt rppd l 80u; MIM 2u x 2u, TRIM mux 2u; G1 2u/2u; G2 1.8u/0.9u
 XU1 VH TAP1 TRIM TRIMB C1_1 C2_1 F1_0 F1_1 F1_2 F1_3 F1_4 F1_5 T1 VDDA VSS tiq_unit
 + wn=1.5u lnm=0.13u wp=0.359u ngp=1 wc1=0.359u ngc1=1 wc2=0.72u ngc2=1 wf=0.15u ld=1.2u ldh=12u
-+ wma=8u nga=4 wmb=12u ngb=5 wg1p=2u wg1n=1.5u wk=1u wcn=2u wmt=2u lrf=80u wg2p=1.8u wg2n=0.9u
++ wma=8u nga=4 wmb=12u ngb=5 wg1p=2u wg1n=2u wk=1u wcn=2u wmt=2u lrf=80u wg2p=1.8u wg2n=0.9u
 * unit 2 (L(2) = 510 mV): TIQ 1.32u/0.13u n, 0.5u p; coarse 0.5u, 1u; fine wf 0.15u, ld 2u, ldh 12u; mux n 8u, p 12u; shunt rppd l 80u; MIM 2u x 2u, TRIM mux 2u; G2 1.8u/0.9u
 XU2 VH TAP2 TRIM TRIMB C1_2 C2_2 F2_0 F2_1 F2_2 F2_3 F2_4 F2_5 T2 VDDA VSS tiq_unit
 + wn=1.32u lnm=0.13u wp=0.5u ngp=1 wc1=0.5u ngc1=1 wc2=1u ngc2=1 wf=0.15u ld=2u ldh=12u
