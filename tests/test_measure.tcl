@@ -1,11 +1,12 @@
 # test_measure.tcl - short tests of the project's measurements (scripts/adc_measure.tcl,
-# benches/ramp_post.tcl, benches/power_post.tcl) on inputs with known answers
+# scripts/step_measure.tcl, benches/ramp_post.tcl, benches/power_post.tcl) on inputs with known answers
 # in tests/cases/. Prints one line a case and ends on 'measure: N passed, N failed';
 # exits 1 when any case failed.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases]
 source [file join $root scripts adc_measure.tcl]
+source [file join $root scripts step_measure.tcl]
 
 set passed 0
 set failed 0
@@ -167,6 +168,62 @@ foreach dir {power_no_record power_not_done power_short no_such_run} {
     lassign [post $dir power_post.tcl] rc out
     check power_post.fails.$dir [expr {$rc != 0 && [figure $out code_errors] eq ""}] $out
 }
+
+# --- step overshoot (scripts/step_measure.tcl) on second-order responses written by
+# tests/cases/make_step_cases.tcl: step at 1 ns, window to 5.95 ns. Known overshoot
+# 100 exp(-pi zeta / sqrt(1 - zeta^2)): 16.30 % at zeta 0.5, 4.32 % at 1/sqrt(2). A tolerance
+# of 0.1 point catches a factor of 2, a swapped sign (a falling step read as rising gives 0)
+# and a final value taken at the wrong end.
+proc overshoot {name {tstep 1e-9} {tend 5.95e-9}} {
+    return [step::overshoot_pct [step::read_response [file join $::cases $name]] $tstep $tend]
+}
+set os16 [expr {100 * exp(-acos(-1) * 0.5 / sqrt(0.75))}]
+set os4 [expr {100 * exp(-acos(-1))}]
+set o [overshoot step_zeta050_rise.txt]
+check step.zeta050_rise [near $o $os16 0.1] $o
+set o [overshoot step_zeta071_rise.txt]
+check step.zeta071_rise [near $o $os4 0.1] $o
+set o [overshoot step_zeta071_fall.txt]
+check step.zeta071_fall [near $o $os4 0.1] $o
+set o [overshoot step_zeta050_fall.txt]
+check step.zeta050_fall [near $o $os16 0.1] $o
+set o [overshoot step_zeta200_rise.txt]
+check step.overdamped_zero [near $o 0.0 1e-6] $o
+set rows [step::read_response [file join $cases step_zeta071_fall.txt]]
+lassign [step::levels $rows 1e-9 5.95e-9] v0 vf s
+check step.fall_levels [expr {[near $v0 0.58 1e-9] && [near $s -0.0005 1e-7]}] "$v0 $s"
+set rows [step::read_response [file join $cases step_zeta050_rise.txt]]
+check step.settled_tail [expr {[step::tail_pct $rows 1e-9 5e-9 5.95e-9] < 0.1}] [step::tail_pct $rows 1e-9 5e-9 5.95e-9]
+set rows [step::read_response [file join $cases step_zeta002_rise.txt]]
+check step.ringing_tail [expr {[step::tail_pct $rows 1e-9 5e-9 5.95e-9] > 50}] [step::tail_pct $rows 1e-9 5e-9 5.95e-9]
+
+# --- the worst of two units, given in either order, and its name
+set a [overshoot step_zeta071_rise.txt]
+set b [overshoot step_zeta050_fall.txt]
+lassign [step::worst [list "unit 3 rising" $a "unit 9 falling" $b]] w at
+check worst_step.second [expr {[near $w $os16 0.1] && $at eq "unit 9 falling"}] "$w $at"
+lassign [step::worst [list "unit 9 falling" $b "unit 3 rising" $a]] w at
+check worst_step.first [expr {[near $w $os16 0.1] && $at eq "unit 9 falling"}] "$w $at"
+lassign [step::worst {"unit 1" 5.0 "unit 2" 5.0}] w at
+check worst_step.first_of_equals [expr {$at eq "unit 1"}] $at
+
+# --- empty, short, garbled or missing responses, windows outside the record and a step that
+# never moves must fail
+check fails.step_empty [throws {step::overshoot_pct {} 1e-9 5.95e-9}]
+check fails.step_short [throws {overshoot step_short.txt}]
+check fails.step_short_rows [throws {step::overshoot_pct {{0 0.57} {1e-9 0.57} {2e-9 0.572}} 1e-9 2e-9}]
+foreach f {step_garbled step_odd_row step_backwards} {
+    check fails.$f [throws {overshoot $f.txt}]
+}
+check fails.step_no_file [throws {overshoot no_such_file.txt}]
+check fails.step_flat [throws {overshoot step_flat.txt}]
+check fails.step_window_past_end [throws {overshoot step_zeta050_rise.txt 1e-9 7e-9}]
+check fails.step_window_before_start [throws {overshoot step_zeta050_rise.txt -1e-9 5.95e-9}]
+check fails.step_window_reversed [throws {overshoot step_zeta050_rise.txt 5e-9 1e-9}]
+check fails.step_garbled_row [throws {step::overshoot_pct {{0 0.57} {1e-9 0.57} {2e-9 x} {3e-9 0.572} {4e-9 0.572}} 1e-9 4e-9}]
+check fails.step_not_pairs [throws {step::overshoot_pct {{0 0.57 1} {1e-9 0.57} {2e-9 0.572} {3e-9 0.572}} 1e-9 3e-9}]
+check fails.step_worst_empty [throws {step::worst {}}]
+check fails.step_worst_garbled [throws {step::worst {"unit 1" x}}]
 
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

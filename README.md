@@ -56,6 +56,7 @@ Whole-circuit decks: gear, reltol 5e-3, 50 ps step limit. Search: the two-pass t
 | comparator_delay | <= 1.5 ns | **4.91 ns**, a lower bound (units unresolved in the 5 ns window); kick in hold 14.4 mV | ss | `delay`, CI |
 | power | <= 3 mW | 0.655 mW; the controller not simulated (d_cosim draws nothing) | tt | `power`, CI |
 | code_errors_speed (project row) | 0 | **6** of 64 samples off by more than 1 code | tt | `power`, CI |
+| first_stage_overshoot (project row) | <= 25 % | G1 after a +/-0.3 mV step at its trip, worst of 15 units: ss **25.57** (unit 12 rising), ff **49.57** (unit 12 falling) | ss, ff | `stab`, `signoff sim` |
 | dnl_500 (stretch) | <= 0.5 LSB | 0.1875 | tt | `ramp500`, CI |
 | sndr, model_agreement | >= 22.8 dB, <= 0.25 LSB | not built (model) | - | - |
 | logic_bench, logic_reset | 0 | not built (bench around the model, reset test) | - | - |
@@ -113,6 +114,7 @@ Run times (8-core machine, one thread a run, schematic):
 | power at tt, landed bank | ~750 ns | 20 min | six runs at once |
 | trim at ss 1.14 V, landed bank, one-code walk | - | 44 s | six runs at once |
 | delay at ss | six 6.5 ns transients | ~3 to 5 min | five to eight runs at once |
+| stab at ss, ff | two DC sweeps, one 10 ns transient of 30 units | 76 s, 67 s | two runs at once |
 | ramp at tt, comparator candidate (first cut's deck, 2062 ns) | 2062 ns | 61 min | five to eight runs at once |
 | trim at ss 1.14 V, comparator candidate | - | 5.4 min | eight runs at once |
 
@@ -130,10 +132,10 @@ The CI of commit 11cc929 (one-code walk) took 6121 s.
 - `rtl/trim_ctrl.sv` the start-up search, `rtl/trim_ctrl.sdc` its constraints;
   `tb/trim_ctrl_tb.sv` its self-checking Icarus bench.
 - `benches/` ngspice decks (ramp, ramp500, power, delay, th_boot, encoder), the trim bench
-  (`trim.tcl`), the measurements (`ramp_post.tcl`, `power_post.tcl`, `scripts/adc_measure.tcl`),
+  (`trim.tcl`), the first stage's step bench (`stab.tcl`, with `scripts/step_measure.tcl`), the measurements (`ramp_post.tcl`, `power_post.tcl`, `scripts/adc_measure.tcl`),
   and `unit_study/` (the comparator candidate and its study decks).
 - `tests/` the measurements' tests (`test_measure.tcl`, inputs in `tests/cases/`, written by
-  `tests/cases/make_cases.tcl`), the planted fault (`tests/faults/`), and `tests/misses.txt`
+  `tests/cases/make_cases.tcl` and `make_step_cases.tcl`), the planted fault (`tests/faults/`), and `tests/misses.txt`
   (listed misses, none today).
 - `signoff/` the configuration, the locked limits copies and the pending list.
 - `doc/` the review table (`design_review.rst`), the design notes (`design-notes.md`, failures
