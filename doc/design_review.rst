@@ -6,9 +6,9 @@ second reading review of the plan (S1 to S3), the review of the first whole-circ
 R8) and the review of the revised comparator plan (RV1 to RV5). Each row gives the failing case,
 its severity, the fix or the reason for none, the test or run that answers it, and its result.
 Figures are schematic (no layout exists). "CI" is ``signoff run signoff/saltiq.toml`` inside
-``.ci/run`` on a clean clone of the commit named in the README's results; "candidate" is the
-comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tree outside CI
-(``doc/design-notes.md``, items 23-36), not yet the product's bank.
+``.ci/run`` on a clean clone of commit 77abfdb (CI run 1, the reworked bank; README); "first
+cut" is the bank it replaced (CI on commit 2b328c3); "sample 0" runs are single runs without
+mismatch (``signoff sim ... --samples 0``) on the same cells.
 
 .. list-table::
    :header-rows: 1
@@ -23,52 +23,49 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
    * - DR1 fine-legs-lose-weight
      - binary fine legs behind one minimum switch lose weight at the carries; a range spans ~30 mV
      - high
-     - landed bank: series string, segment and switch scaled together; candidate: bit b is 2^b
-       identical fingers (design notes, item 26)
+     - bit b is 2^b identical fingers (design notes, item 26); the bit switch between the input
+       device and the long devices (item 44)
      - trim bench: step up and largest step near the freeze (``trim.step_up_mv``,
-       ``trim.step_max_mv``); full table with ``TRIM_STEP_TABLE=1`` at tt
-     - landed bank, tt: no step up, largest step 2.9 mV (unit 14, N62->N63, full table). CI on
-       commit 874a167: ``trim.step_up_mv`` up to 12.3 mV (sf 1.14 V, sample 6, unit 12 frozen on
-       H63, so the +/-2-code window reaches N0: whether that is the range boundary is not settled).
-       Open (DR2)
+       ``trim.step_max_mv``); full table with ``TRIM_STEP_TABLE=1``
+     - sample 0: no step up, largest step near the freeze 2.1 mV (ss 1.14 V). CI: with mismatch
+       steps up of ~1 mV and carries of up to 7.5 mV (item 48). Open (signoff/pending, dnl,
+       threshold_error, trim_step_table)
    * - DR2 first-step-too-large
      - FINE 0->1 steps 3.3 to 5 mV at ff: threshold_error fails there
      - high
-     - candidate: weak H legs, fine weight decoded by range (item 27)
+     - weak H legs, fine weight decoded by range (item 27); units 12-15 freeze near L40 at ff
+       (item 36)
      - threshold_error at ff, 1.14 and 1.26 V
-     - landed bank: 3.6 mV step at ff 1.26 V (unit 8, N62->N63), 0.317 LSB with the clocked read;
-       candidate ff 1.26 V 2 samples 0.315 LSB (first round), 0.187 LSB (second round; DC search).
-       Open for the landed bank, signoff/pending
+     - CI: ff 0.31 / 0.25 / 0.22 LSB at 1.14 / 1.20 / 1.26 V over six samples; sample 0 at ff
+       1.26 V 0.19 LSB. Open at ff 1.14 V (mismatch at the carries, item 48)
    * - DR3 L-range-narrow
      - an NMOS coarse leg halves L's span; reach ~140 mV against ~195 mV
      - high
-     - coarse legs on the PMOS side only; reach sized per unit at the crossings (candidate)
-     - trim bench at the crossings; trim_converges
-     - landed bank: 5 range-end hits at ss 1.14 V (units 12-15); candidate: 0 hits at tt, ss 1.14
-       V, ff 1.26 V, sf, fs, and ss/ff with 2 samples (DC search). Open (landed bank)
+     - coarse legs on the PMOS side only; reach sized per unit at the crossings
+     - trim bench at every corner and supply; trim_converges
+     - CI: 0 range-end hits except ss 1.26 V (6: units 1-2 on L63, untrimmed +33 to +41 mV; ss
+       1.26 V was not a crossing, item 48). Open
    * - DR4 untrimmed-at-range-top
      - bare inverter sized onto L(k): ~80 % of units end in H, ~3 mW
      - medium
-     - N FINE 32 on L(k) at tt; power counted in the trimmed state
+     - N FINE 32 near L(k) at tt; power counted in the trimmed state
      - trim bench (untrimmed thresholds); power row
-     - landed bank: untrimmed within +/-1.2 mV of L(k) at tt; power 0.657 mW at tt (power bench,
-       one run on commit 874a167's tree). Candidate:
-       -10 to +30 mV at tt, 2.78 mW at tt (power bench)
+     - sample 0 at tt: units freeze at N13-N44 (every unit in N); power at tt 1.95 mW (CI)
    * - DR5 polarities-and-ports
      - two gain inverters invert OUT; active-high PMOS coarse switch; bubble-corrected bits
      - high
      - three inversions; own active-low coarse drive; Q1..Q15 before correction
      - function_typical; trim bench's check of H FINE 0 and L FINE 63 reads (``trim.dr5_errors``)
-     - function_typical: 0 errors (CI run on commit 874a167); dr5_errors 0 at tt and ff, 4 at ss 1.14 V (units 12-15 read
-       1 at H FINE 0: out of reach, R2)
+     - function_typical: 0 errors (CI); dr5_errors 0 in 85 of the 90 trim runs, 1 or 2 at ss
+       1.26 V (units 1-2 read 0 at L FINE 63: out of reach, DR3)
    * - DR6 mux-and-input-load
      - a near-threshold mux and 50 fF inputs make a 0.5 ns pole
      - high
-     - candidate: two-sided mux 4-8 / 12-16 um; input 40-130 fF (architecture now allows 100 fF
+     - two-sided ADC mux 8/12 to 12/24 um per unit; input 40-130 fF (architecture allows 100 fF
        for an outer unit)
      - comparator_delay at ss; the model's mux pole
-     - landed bank: CI (README), not met; candidate 1.474 ns at ss (delay bench, second round). Ron
-       x C_in not measured; the model is not built
+     - CI: comparator_delay 1.48 ns at ss: met. Ron x C_in not measured (signoff/pending,
+       input_capacitance); the model is not built
    * - DR7 delay-bench-too-kind
      - a source holding the overdrive refills the hold node's kickback
      - medium
@@ -89,7 +86,7 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
      - medium
      - segments 3 x 11.3 um (33.9 um2)
      - trim bench over the mismatch set prints the tap error
-     - largest tap error over the 90 runs 0.288 mV (CI run on commit 874a167), against 0.3 mV: met
+     - largest tap error over the 90 runs 0.288 mV (CI), against 0.3 mV: met
    * - DR10 ci-time
      - four faults and a slow search push CI past its time
      - high
@@ -121,7 +118,7 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
      - one kit inverter per trim line on VDDA next to the bank (the controller's output stage),
        in place of the first cut's buffers
      - none run: the gates' high level is VDDA by construction
-     - no simulation (none needed for the landed bank, whose gates swing to VDDA)
+     - no simulation (none needed: the fine and coarse gates swing to VDDA by construction)
    * - S3 linear sampler in the SNDR model
      - the model's hold node makes no harmonics
      - low
@@ -132,26 +129,27 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
    * - R1 comparator-too-slow
      - 24.9 ns or more to resolve 1 LSB at tt and ss
      - high
-     - candidate comparator (items 23-29)
+     - reworked comparator: TIQ at L = 0.13 um, switched parallel fine legs, clamped and shunted
+       first stage (design notes, items 23-29, 36, 43-46)
      - comparator_delay at ss, units at their trimmed codes
-     - landed bank: CI (README), not met; candidate 1.474 ns (unit 1 fall; second round), 0.72 to
-       1.31 ns for the other five cases: met on the schematic, not yet the product's bank
+     - CI: 1.48 ns (unit 1 falling; 0.72 to 0.91 ns in the other five cases): met. First cut:
+       4.91 ns, a lower bound
    * - R2 top-units-out-of-reach-at-ss
      - units 12-15 freeze on H FINE 0 at ss 1.14 V 0 C
      - high
-     - candidate: reach sized at the crossings (0.15/4 um TIQ NMOS, H PMOS ~8 wp)
+     - reach sized at the crossings (0.15/8 um TIQ NMOS in units 12-15, H PMOS legs)
      - trim bench at ss 1.14 V and ff 1.26 V; function, threshold_error, trim_converges
-     - landed bank: open (5 hits at ss 1.14 V); candidate: 0 hits, 0.075 LSB at ss 1.14 V (DC
-       search), 1.758 LSB with the clocked read (R3)
+     - CI: 0 range-end hits at ss 1.14 V over six samples, function met at ss (both samples):
+       met. New miss at ss 1.26 V for units 1-2 (DR3)
    * - R3 dc-trim-bench-too-kind
      - a DC search misses the lag of a search read once a clock
      - high
      - trim bench re-reads the controller's bisection probes with a transient at its timing
        (rebuilding the path where a clocked decision differs) and takes the code from it
      - threshold_error
-     - threshold_error over six samples (CI, commit 2b328c3): met everywhere but ss 1.14 V
-       (R2) and tt 1.26 V (0.283 LSB, a one-code lag on 3.7 mV steps); the one-code walk missed
-       at 11 of 15 corner-supplies
+     - sample 0 (tt, ss 1.14 V, ff 1.26 V): every clocked code within 2 codes of its DC code
+       (after items 44, 45). CI: units 1-2 at tt 1.26 V sample 1 read 4 and 6 codes late (their
+       larger kick MIM); threshold_error open (item 48)
    * - R4 ideal-delay-hides-controller-race
      - the Q bridges' ideal 200 ps delay kept q from being read one code early
      - medium
@@ -171,31 +169,30 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
      - CI took 6294 s of 7200 s on 8 cores
      - high
      - ramp starts on TRIM_DONE and stops at its end; trim-line inverters in place of buffers;
-       delay bench in one short run
+       delay bench in one short run; fine legs that do not float (trim bench ~2 min a run)
      - CI's wall time and core-minutes
-     - CI on commit 2b328c3: 3110 s, ~480 core-minutes (README; the two-pass search shortened
-       every whole-circuit run). Open: a whole-circuit run still takes ~21-44 minutes
-       (signoff/pending, ci_time; design notes, item 39)
+     - CI run 1: 4968 s, ~578 core-minutes (README). Open (signoff/pending, ci_time;
+       design notes, item 39)
    * - R7 figures-move-with-tolerance
      - DNL 0.19 LSB at reltol 5e-3, 0.375 LSB at 1e-3
      - medium
-     - compare the tt ramp's decisions at both tolerances after the comparator is fast
-     - two tt ramp runs
-     - not run: the fast comparator is not the product's yet (signoff/pending, ramp_tolerance)
+     - compare the tt ramp's decisions at both tolerances with the reworked bank
+     - two tt ramp runs (CI run 1's and one at reltol 1e-3 on a copy)
+     - 5 of 288 decisions differ, each one sample (0.06 LSB) at an edge; dnl 0.125 LSB at both;
+       TRIM_DONE within 0.03 ns: settled, CI keeps 5e-3 (README)
    * - R8 speed-unchecked-in-whole-circuit
      - the power bench's codes were never compared with its input
      - medium
      - the power bench counts samples off the held input's ideal code by more than 1
        (``power.code_errors``, project row code_errors_speed)
      - code_errors_speed at tt
-     - landed bank: 6 of 64 samples at tt (power bench, one run; pending); candidate 0 at tt
+     - CI: 0 of 64 samples at tt (first cut: 6)
    * - RV1 top-unit-reach-at-ff
      - one binary bank gives ~x18 over three ranges against x40-50 needed
      - high
-     - candidate: fine legs weak in H, strong in N and L (range-decoded)
+     - fine legs weak in H, strong in N and L (range-decoded)
      - trim bench at ff 1.26 V and ss 1.14 V
-     - candidate: 0 range-end hits at both; ff 1.26 V with 2 samples 0.315 LSB (first round, steps
-       3-5 mV in L16-L32), 0.187 LSB (second round, units 12-15 freeze near L40)
+     - CI: 0 range-end hits at both over six samples; threshold_error ff 1.26 V 0.22 LSB: met
    * - RV2 search-lag-unbudgeted
      - a unit read once a clock stops late by its resolve overdrive
      - high
@@ -204,27 +201,25 @@ comparator rework in ``benches/unit_study/candidate/``, run on a copy of the tre
        5 clocks of settling (design notes, items 37, 38)
      - threshold_error with the clocked re-read; the controller bench's lagging comparator
        (case D)
-     - landed bank, sample 0: clocked codes within 1 to 2 codes of DC, err_max_lsb tt 0.05, ff
-       1.26 V 0.15, sf 1.14 V 0.183, fs 1.26 V 0.183 (ss: R2); case D passes (the one-code walk
-       ends 4 codes late there). Six samples (CI): README. Candidate not rerun
+     - sample 0: clocked codes within 2 codes of DC (tt, ss 1.14 V, ff 1.26 V); case D passes.
+       CI: the lag of units 1-2 at tt 1.26 V sample 1 (R3). Open with threshold_error
    * - RV3 power-over-at-tt
      - 15 x 120 uA plus the rest is 3.1 mW
      - high
-     - <= 100 uA a unit over the sine
+     - <= 100 uA a unit over the sine: TIQ of units 5-15 scaled down (item 43)
      - power row
-     - landed bank: CI (README); candidate r1 2.78 mW at tt; r3 every unit 71 to 90 uA at tt
-       (study deck; design notes, item 43)
+     - CI: 1.95 mW at tt: met. Per-unit mean current 71 to 90 uA at tt in the third round's
+       study deck; not re-measured after items 44-45
    * - RV4 kickback-on-hold-node
      - a 100 fF outer unit kicks VH by ~9.5 mV
      - high
-     - candidate: a MIM from the first stage's output back to X
+     - a MIM from the first stage's output back to X; at the kit's minimum (1.14 um) in units
+       3-15, since the matched MIM made units oscillate in TRIM mode (item 45)
      - delay bench's ``delay.kick_mv``
-     - candidate r3 5.69 mV at ss against 1.5 mV; with no unit flipping the T/H's turn-off alone
-       gives 3.1 to 5.6 mV (th_boot's); the units' own kick <= 0.42 mV (design notes, item 43).
-       Open (th_boot's turn-off)
+     - CI: 9.94 mV at ss (unit 15 rising) against 1.5 mV. Open (signoff/pending, kick_in_hold)
    * - RV5 ci-budget-over
      - the bench table sums to ~225 core-minutes before faults
      - medium
-     - the delay bench runs all six cases in one run (~3 minutes)
+     - the delay bench runs all six cases in one run (~4 minutes); the fault is one delay run
      - CI core-minutes
-     - CI: see README. Open (ci_time)
+     - CI run 1: ~578 core-minutes. Open (ci_time)

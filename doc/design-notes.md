@@ -123,6 +123,25 @@ Items are numbered in the order they were found, under the block they belong to.
     items 44 and 45; item 32's trim-bench time is closed by them. Its CI figures are in the
     README; the table below is the study history.
 
+47. **The first stage overshoots more than the project's 25 %** (stab bench, G1 after a +/-0.3 mV
+    step at its trip; row first_stage_overshoot): ss 25.6 % (unit 12 rising), ff 49.6 % (unit
+    12 falling); units 5-15 at ff 21 to 50 %, units 1-4 at most 13.4 %. Cause not analysed; it
+    grew with item 43's scale-down of the TIQ in units 5-15 (study deck at ff, units 8, 11, 15:
+    34, 55, 73 % against 18, 20, 35 % at full scale). Y's own overshoot (up to 92 %) is not judged: it peaks through the shunt's
+    feed-forward without ringing back. Open (signoff/pending).
+
+48. **With mismatch the reworked bank misses dnl, threshold_error and one missing code** (CI run
+    1 on commit 77abfdb; sample 0 meets them). Trim bench local thresholds show steps of up to
+    7.5 mV at the binary carries (ss 1.14 V sample 6, unit 5, N31->N32) and steps up of ~1 mV
+    (unit 2, unit 7); DNL up to 1.0 LSB at ss, sf, fs; code 2 missing at sf sample 1. Cause (by
+    the figures, not yet shown by a single-device run): each fine leg's input device is 2^b
+    fingers of 0.15/0.13 um run near weak inversion, where a threshold spread of tens of mV
+    (minimum area) spreads a finger's current by up to ~2x, so the binary weights break at the
+    carries. Also at ss 1.26 V units 1-2 could not reach down (L63 above their taps in five of
+    six samples; untrimmed +33 to +41 mV): ss 1.26 V was not among the crossings the reach was
+    sized at. Fix: open (larger leg input devices against their input load; reach of units 1-2
+    at ss 1.26 V), signoff/pending.
+
 Study figures of the candidate (schematic, one run each, outside CI; the project's benches run on
 copies of the tree with the candidate in cells/; "r1" the first round, "r2" the committed one):
 
