@@ -27,7 +27,8 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
        device and the long devices (item 44)
      - trim bench: step up and largest step near the freeze (``trim.step_up_mv``,
        ``trim.step_max_mv``); full table with ``TRIM_STEP_TABLE=1``
-     - sample 0: no step up, largest step near the freeze 2.1 mV (ss 1.14 V). CI: with mismatch
+     - sample 0: no step up; largest step near the freeze 2.1 (ss 1.14 V), 2.2 (tt), 3.9 mV (ff
+       1.26 V). CI: with mismatch
        steps up of ~1 mV and carries of up to 7.5 mV (item 48). Open (signoff/pending, dnl,
        threshold_error, trim_step_table)
    * - DR2 first-step-too-large

@@ -54,7 +54,7 @@ two-pass trim_ctrl. Samples 1-6 carry the kit's mismatch, sample 0 none.
 | threshold_error | <= 0.25 LSB | worst of 6 samples at 1.14 / 1.20 / 1.26 V (LSB): tt **0.35 / 0.35 / 0.65**, ss **0.47 / 0.32 / 0.39**, ff **0.31** / 0.25 / 0.22, sf **0.38 / 0.68 / 0.38**, fs **0.37** / 0.19 / **0.28**; sample 0: tt 0.10, ss 1.14 V 0.12, ff 1.26 V 0.19 | all, 3 supplies | `trim`, CI; sample 0 one run each |
 | trim_converges | 0 | **6** range-end hits at ss 1.26 V (units 1-2); 0 elsewhere | all, 3 supplies | `trim`, CI |
 | comparator_delay | <= 1.5 ns | 1.48 ns (unit 1 falling); kick in hold 9.94 mV | ss | `delay`, CI |
-| power | <= 3 mW | 1.95 | tt | `power`, CI |
+| power | <= 3 mW | 1.95 mW; the controller not simulated (d_cosim draws nothing) | tt | `power`, CI |
 | code_errors_speed (project row) | 0 | 0 of 64 samples off by more than 1 code | tt | `power`, CI |
 | first_stage_overshoot (project row) | <= 25 % | ss **25.57** (unit 12), ff **49.57** (unit 12) | ss, ff | `stab`, CI |
 | dnl_500 (stretch) | <= 0.5 LSB | 0.125 | tt | `ramp500`, CI |

@@ -114,11 +114,13 @@ Items are numbered in the order they were found, under the block they belong to.
     positive feedback onto X, which in TRIM mode sits behind the 0.3 um TRIM mux: unit 1 at ss
     ran at ~8 ns a period near its threshold. Fix: the kit's smallest MIM (1.14 um) in units
     3-15 (half the side stopped it; x0.7 left a late edge); units 1-2 keep 2 um, whose positive
-    feedback speeds their falling decision (unit 1 at ss 1.96 ns at 1.14 um), with a 2 um TRIM
+    feedback speeds their falling decision (unit 1 at ss 1.96 ns at 1.14 um, with item 44's first
+    fix), with a 2 um TRIM
     mux so that the kick dies before the unit answers it. Step study (each unit one code each
     side of its DC code, 60 ns, ss/tt/ff): last edge within 7 ns of the code change in units 1-2.
-    Trim bench after the fix: every clocked code within 2 codes of its DC code, one re-read at
-    tt and ff, 90 to 130 s a run.
+    Trim bench after the fix, sample 0: every clocked code within 2 codes of its DC code, one
+    re-read at tt and ff, 90 to 130 s a run. With mismatch (CI run 1) units 1-2 still read 4 and
+    6 codes late at tt 1.26 V sample 1: open (item 48).
 46. **The candidate became the product's bank** (cells/tiq_unit.sp, cells/tiq_bank.sp) with
     items 44 and 45; item 32's trim-bench time is closed by them. Its CI figures are in the
     README; the table below is the study history.
@@ -127,8 +129,9 @@ Items are numbered in the order they were found, under the block they belong to.
     step at its trip; row first_stage_overshoot): ss 25.6 % (unit 12 rising), ff 49.6 % (unit
     12 falling); units 5-15 at ff 21 to 50 %, units 1-4 at most 13.4 %. Cause not analysed; it
     grew with item 43's scale-down of the TIQ in units 5-15 (study deck at ff, units 8, 11, 15:
-    34, 55, 73 % against 18, 20, 35 % at full scale). Y's own overshoot (up to 92 %) is not judged: it peaks through the shunt's
-    feed-forward without ringing back. Open (signoff/pending).
+    34, 55, 73 % against 18, 20, 35 % at full scale). Y's own overshoot (up to 92 %) is not
+    judged: it peaks through the shunt's feed-forward without ringing back. Open
+    (signoff/pending).
 
 48. **With mismatch the reworked bank misses dnl, threshold_error and one missing code** (CI run
     1 on commit 77abfdb; sample 0 meets them). Trim bench local thresholds show steps of up to
@@ -320,7 +323,8 @@ supply ends; the current and input capacitance; the whole circuit.
     slow as none; smooth code lines: 77 s. A locator (the shunted sweep) plus exact reads in a
     window of codes around each unit gave the same figures at ss in 41 s for run A (a study on a
     copy, for the one-code walk; not landed: the search changed, item 37). Fix for the trim
-    bench: the leg's switch on Y's side (item 44) and the MIM (item 45): 90 to 130 s a run. The
+    bench: the leg's switch between its input device and long devices (item 44) and the MIM
+    (item 45): 90 to 130 s a run at sample 0, ~2.2 minutes on average in CI run 1. The
     whole circuit's cost stays open (signoff/pending, ci_time).
 33. **The clocked trim read misses threshold_error** (trim bench with the clocked re-read, R3).
     Read once a clock at the register edge, as the controller reads, units freeze 1 to 7 codes
