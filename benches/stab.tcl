@@ -36,6 +36,7 @@ set dir $::env(SIGNOFF_DIR)
 set vdd $::env(SIGNOFF_VDD)
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts adc_measure.tcl]
+source [file join $root scripts ngspice_run.tcl]
 source [file join $root scripts step_measure.tcl]
 set bank [file join $root cells tiq_bank.sp]
 if {![file exists $bank]} { fail "missing $bank" }
@@ -134,23 +135,10 @@ proc circuit {units} {
 }
 
 # Writes deck NAME (LINES, then the control block's end), runs it, and returns its wall time in
-# seconds; OUT must exist afterwards.
+# seconds (scripts/ngspice_run.tcl); a failed run or a missing OUT ends the bench.
 proc run_deck {name lines out} {
-    global dir
-    lappend lines "quit" ".endc" ".end"
-    set t0 [clock milliseconds]
-    file delete -force $out
-    set deck [file join $dir $name.sp]
-    set fh [open $deck w]
-    puts $fh "* stab - $name (written by benches/stab.tcl)"
-    puts $fh [join $lines \n]
-    close $fh
-    set log [file join $dir ${name}_ngspice.log]
-    if {[catch {exec ngspice -b $deck >& $log} msg]} {
-        fail "ngspice failed on $name ($msg), see $log"
-    }
-    if {![file exists $out]} { fail "ngspice wrote no $out, see $log" }
-    return [expr {([clock milliseconds] - $t0) / 1000.0}]
+    if {[catch {ngrun::deck $::dir benches/stab.tcl $name $lines $out} t]} { fail $t }
+    return $t
 }
 
 # One DC sweep of VS; each unit's input is VS + off(k). Returns each unit's G1 crossing of

@@ -11,6 +11,8 @@
 # Every procedure throws an error on an empty, short or garbled input, on a window outside the
 # record and on a step that never moves: a response that can't be measured is never a zero.
 
+source [file join [file dirname [info script]] adc_measure.tcl]
+
 namespace eval step {}
 
 # Is s a finite real number?
@@ -36,21 +38,11 @@ proc step::check_rows {rows {nmin 4}} {
     return $n
 }
 
-# v at instant t, linearly interpolated; t must lie inside the rows.
+# v at instant t, linearly interpolated (adc::value_at on the {t v} rows); t must lie inside the
+# rows.
 proc step::value_at {rows t} {
-    set lo 0
-    set hi [expr {[llength $rows] - 1}]
-    if {$t < [lindex $rows $lo 0] || $t > [lindex $rows $hi 0]} {
-        error "step: instant $t lies outside the response"
-    }
-    while {$hi - $lo > 1} {
-        set mid [expr {($lo + $hi) / 2}]
-        if {[lindex $rows $mid 0] <= $t} { set lo $mid } else { set hi $mid }
-    }
-    lassign [lindex $rows $lo] t0 v0
-    lassign [lindex $rows [expr {min($lo + 1, [llength $rows] - 1)}]] t1 v1
-    if {$t1 == $t0} { return $v0 }
-    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+    if {[catch {adc::value_at $rows 1 $t} v]} { error "step: instant $t lies outside the response" }
+    return $v
 }
 
 # {v0 vf step vmax vmin npts}: the levels and extremes of the window tstep..tend. The record
