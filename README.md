@@ -136,8 +136,9 @@ minutes on 2 cores allow (signoff/pending, ci_time; design notes, items 18, 37, 
   `tb/trim_ctrl_tb.sv` its self-checking Icarus bench.
 - `benches/` ngspice decks (ramp, ramp500, power, delay, th_boot, encoder), the trim bench
   (`trim.tcl`), the first stage's step bench (`stab.tcl`), the measurements (`ramp_post.tcl`,
-  `power_post.tcl`, `scripts/adc_measure.tcl`, `scripts/step_measure.tcl`), and `unit_study/`
-  (the comparator's study decks).
+  `power_post.tcl`, `scripts/adc_measure.tcl`, `scripts/step_measure.tcl`), the command
+  benches' deck writer (`scripts/ngspice_run.tcl`), and `unit_study/` (the comparator's study
+  decks).
 - `tests/` the measurements' tests (`test_measure.tcl`, inputs in `tests/cases/`, written by
   `tests/cases/make_cases.tcl` and `make_step_cases.tcl`), the planted fault (`tests/faults/`),
   and `tests/misses.txt` (listed misses, none today).
