@@ -136,13 +136,14 @@ Items are numbered in the order they were found, under the block they belong to.
 48. **With mismatch the reworked bank misses dnl, threshold_error and one missing code** (CI run
     1 on commit 77abfdb; sample 0 meets them). Trim bench local thresholds show steps of up to
     7.5 mV at the binary carries (ss 1.14 V sample 6, unit 5, N31->N32) and steps up of ~1 mV
-    (unit 2, unit 7); DNL up to 1.0 LSB at ss, sf, fs; code 2 missing at sf sample 1. Cause (by
-    the figures, not yet shown by a single-device run): each fine leg's input device is 2^b
-    fingers of 0.15/0.13 um run near weak inversion, where a threshold spread of tens of mV
-    (minimum area) spreads a finger's current by up to ~2x, so the binary weights break at the
-    carries. Also at ss 1.26 V units 1-2 could not reach down (L63 above their taps in five of
-    six samples; untrimmed +33 to +41 mV): ss 1.26 V was not among the crossings the reach was
-    sized at. Fix: open (larger leg input devices against their input load; reach of units 1-2
+    (unit 2, unit 7); DNL up to 1.0 LSB at ss, sf, fs; code 2 missing at sf sample 1. Cause: each
+    fine leg's input device is 2^b fingers of 0.15/0.13 um run near weak inversion. A
+    single-device run (tt mismatch models, 40 instances each, Vgs 0.5 V, Vds 0.6 V): one finger
+    1.33 uA with sigma 45 %, one 32-finger device sigma 8 % (the 1/sqrt(area) law). At the
+    31 -> 32 carry the step is one finger's current with a sigma of ~3.6 fingers (that law over
+    the six bits), so the binary weights break at the carries. Also at ss 1.26 V units 1-2
+    could not reach down (L63 above their taps in five of six samples; untrimmed +33 to +41 mV):
+    ss 1.26 V was not among the crossings the reach was sized at. Fix: open (larger leg input devices against their input load; reach of units 1-2
     at ss 1.26 V), signoff/pending.
 
 Study figures of the candidate (schematic, one run each, outside CI; the project's benches run on
