@@ -5,8 +5,11 @@
 # source of 0 or {vdd}:
 #  A  the search of rtl/trim_ctrl.sv on DC reads r(s), global code s = 0..191 (range H for
 #     s < 64, then N, then L; FINE = s mod 64). In DC the units are independent (no gate current:
-#     the taps do not move with the codes), so one DC sweep of the global code (the code lines
-#     decoded from one swept bench source) gives every unit's reads at every code, and the
+#     the taps do not move with the codes), so a DC sweep of the global code (the code lines
+#     decoded from one swept bench source, each range in Gray order: one line flips a step)
+#     gives every unit's reads at every code of a range, one range a sweep in the walk's order
+#     until every unit has armed (a range the walk never reaches is not read; TRIM_STEP_TABLE=1
+#     reads all three), and the
 #     controller's two passes are applied to them here: the walk (codes 3, 7, .. 191, each
 #     range's last code for four clocks; a unit arms on two consecutive walk reads of 1 in one
 #     range, the second is its window's top hi) and the
@@ -76,6 +79,7 @@ set nprobe 5
 set pclk 6
 set lead 2
 set nruns 4
+set tmaxB 250p
 # local thresholds: codes c - jl .. c + jl around each unit's clocked freeze code c; VOFF
 # sweeps of 0.2 mV (interpolated crossings)
 set jl 2
@@ -108,6 +112,29 @@ proc set_code {k s} {
     return $out
 }
 
+# Run A's sweep order: index n = 0..191 reads global code sweep_code(n), the codes of each range
+# in Gray order (H and L from FINE 0, N backwards from FINE 32, so that a range change flips only
+# the coarse lines): every step of the sweep flips one code line. Newton then starts each point
+# from a neighbour that differs in one leg, where a step of the binary count (up to six legs at
+# once) often failed into gmin stepping (ss 1.14 V: 43 of 192 points, ~77 iterations a point in
+# binary order against ~42 in this one); the reads are the same.
+proc sweep_code {n} {
+    set rg [expr {$n / 64}]
+    set x [expr {$n % 64}]
+    return [expr {64 * $rg + (($x ^ ($x >> 1)) ^ ($rg == 1 ? 32 : 0))}]
+}
+proc sweep_index {s} {
+    for {set n 0} {$n < $::nsteps} {incr n} { if {[sweep_code $n] == $s} { return $n } }
+    fail "no sweep index for code $s"
+}
+# bit b of the sweep index floor(v(vs)), and bit b of its Gray code (b < 5), as B-source expressions
+proc nbit {b} {
+    return "(floor(v(vs) / [expr {1 << $b}]) - 2 * floor(v(vs) / [expr {2 << $b}]))"
+}
+proc gray_bit {b} {
+    return "abs([nbit $b] - [nbit [expr {$b + 1}]])"
+}
+
 # the circuit; pwl: dict unit -> list of 8 PWL point lists (run B), "decoded" for code lines
 # decoded from the bench source VS (volts = global code s, run A), empty for DC sources
 proc circuit {pwl} {
@@ -133,11 +160,12 @@ proc circuit {pwl} {
         for {set b 0} {$b < 6} {incr b} { lappend nodes F${k}_$b }
         foreach src [dict get $::srcnames $k] node $nodes i {0 1 2 3 4 5 6 7} {
             if {$pwl eq "decoded"} {
-                # C1 below L, C2 in H only, F_b = bit b of s (s mod 64 has the same bits)
+                # sweep index n = floor(v(vs)) -> code sweep_code(n): C1 below L, C2 in H only;
+                # FINE = gray(x), x = n mod 64, with bit 5 inverted in N: bit b of gray(x) is
+                # bit b XOR bit b+1 of x (of n, whose low six bits are x's)
                 set e [lindex [list "v(vs) < 127.5 ? 1 : 0" "v(vs) < 63.5 ? 1 : 0" \
-                    "floor(v(vs)) - 2 * floor(v(vs) / 2)" "floor(v(vs) / 2) - 2 * floor(v(vs) / 4)" \
-                    "floor(v(vs) / 4) - 2 * floor(v(vs) / 8)" "floor(v(vs) / 8) - 2 * floor(v(vs) / 16)" \
-                    "floor(v(vs) / 16) - 2 * floor(v(vs) / 32)" "floor(v(vs) / 32) - 2 * floor(v(vs) / 64)"] $i]
+                    [gray_bit 0] [gray_bit 1] [gray_bit 2] [gray_bit 3] [gray_bit 4] \
+                    "abs([nbit 5] - (v(vs) > 63.5 \&\& v(vs) < 127.5 ? 1 : 0))"] $i]
                 lappend d "B[string range $src 1 end] $node 0 V = {vdd} * ($e)"
             } elseif {[dict exists $pwl $k]} {
                 lappend d "[string toupper $src] $node 0 PWL([lindex [dict get $pwl $k] $i])"
@@ -234,43 +262,109 @@ proc bisect {r lo hi forced} {
 }
 
 # ---------------------------------------------------------------- A: the DC search
+# One range a sweep, in the order the walk meets them (H, N, L); the deck stops sweeping once
+# every unit has armed (two walk reads of 1 in one range: a pair of consecutive walk codes, or
+# the range's last code, where the walk dwells), since the walk, the window and every probe
+# (and every probe the re-read may rebuild) of an armed unit lie in its arming range. A range
+# left out reads "-" here; L FINE 63 (DR5) is then read on its own. TRIM_STEP_TABLE=1 sweeps
+# all three ranges.
 set out [file join $dir trimA_out.txt]
-set reads [file join $dir trimA_reads.txt]
-file delete -force $reads
+set readsf {}
+for {set rg 0} {$rg < 3} {incr rg} {
+    lappend readsf [file join $dir trimA_reads[lindex {H N L} $rg].txt]
+    file delete -force [lindex $readsf end]
+}
 set d [circuit decoded]
 lappend d ".control"
 lappend d "set num_threads=1"
 lappend d "let vdd = $vdd"
 lappend d "let vhalf = vdd/2"
-# the global code s at s + 0.25 V (clear of the decoders' steps)
-lappend d "dc vs 0.25 [expr {$nsteps - 0.75}] 1"
 set vt {}
-for {set k 1} {$k <= $nu} {incr k} { lappend vt v(T$k) }
-lappend d "wrdata $reads [join $vt]"
-lappend d "destroy all"
+for {set k 1} {$k <= $nu} {incr k} { lappend vt v(T$k) ; lappend d "set armed$k = 0" }
+lappend d "set swept2 = 0"
+# walk codes of one range, with their sweep indices within the range
+proc walk_idx {rg c} { return [expr {[sweep_index [expr {64 * $rg + $c}]] - 64 * $rg}] }
+set vth [expr {$vdd / 2.0}]
+set ind ""
+for {set rg 0} {$rg < 3} {incr rg} {
+    # the sweep index n at n + 0.25 V (clear of the decoders' steps)
+    lappend d "${ind}dc vs [expr {64 * $rg + 0.25}] [expr {64 * $rg + 63.25}] 1"
+    lappend d "${ind}wrdata [lindex $readsf $rg] [join $vt]"
+    if {$rg == 2} { lappend d "${ind}set swept2 = 1"; break }
+    lappend d "${ind}let nfree = 0"
+    for {set k 1} {$k <= $nu} {incr k} {
+        lappend d "${ind}let arm = v(T$k)\[[walk_idx $rg 63]\] gt $vth"
+        for {set c $g_first} {$c + $stride < 64} {incr c $stride} {
+            lappend d "${ind}let arm = arm or ((v(T$k)\[[walk_idx $rg $c]\] gt $vth) and (v(T$k)\[[walk_idx $rg [expr {$c + $stride}]]\] gt $vth))"
+        }
+        lappend d "${ind}if arm > 0.5" "${ind}  set armed$k = 1" "${ind}end"
+        lappend d "${ind}if \$armed$k = 0" "${ind}  let nfree = nfree + 1" "${ind}end"
+    }
+    lappend d [expr {$table ? "${ind}if 1" : "${ind}if nfree > 0.5"}]
+    append ind "  "
+    lappend d "${ind}destroy all"
+}
+for {set rg 0} {$rg < 2} {incr rg} {
+    set ind [string range $ind 2 end]
+    lappend d "${ind}end"
+}
+lappend d "if \$swept2 = 0"
+lappend d "  dc vs [expr {[sweep_index [expr {$nsteps - 1}]] + 0.25}] [expr {[sweep_index [expr {$nsteps - 1}]] + 0.25}] 1"
+for {set k 1} {$k <= $nu} {incr k} {
+    lappend d "  let y = v(T$k)" "  echo l63 $k \$&y >> $out"
+}
+lappend d "  destroy all"
+lappend d "end"
 # untrimmed thresholds, ADC connection: every unit at (N, FINE 32)
-lappend d "alter vs dc = 96.25"
+lappend d "alter vs dc = [expr {[sweep_index 96] + 0.25}]"
 lappend d "alter vtrim dc = 0"
 lappend d "alter vtrimb dc = \$&vdd"
 lappend d {*}[sweep untrimmed vh $vu_lo $vu_hi $vu_step]
 lappend d "echo end >> $out"
 set tA [run_deck trimA $d $out]
+set l63 {}
 foreach line [read_result $out] {
     set w [regexp -all -inline {\S+} $line]
     switch -- [lindex $w 0] {
         untrimmed { set res(uthr,[lindex $w 1]) [lindex $w 2] }
+        l63 {
+            if {![adc::is_number [lindex $w 2]]} { fail "run A: no L63 read in '$line'" }
+            dict set l63 [lindex $w 1] [lindex $w 2]
+        }
         default { fail "garbled line in run A: $line" }
     }
 }
-if {[catch {set rows [adc::read_wrdata $reads $nu]} msg]} { fail "run A reads: $msg" }
-if {[llength $rows] != $nsteps} { fail "run A: [llength $rows] code reads, $nsteps expected" }
+# rows in sweep order -> reads by code; "-" where a range was left out
+set byc [lrepeat $nsteps {}]
+set nswept 0
+for {set rg 0} {$rg < 3} {incr rg} {
+    set f [lindex $readsf $rg]
+    if {![file exists $f]} {
+        if {$rg == 0 || [file exists [lindex $readsf 2]]} { fail "run A wrote no $f" }
+        continue
+    }
+    if {[catch {set rows [adc::read_wrdata $f $nu]} msg]} { fail "run A reads: $msg" }
+    if {[llength $rows] != 64} { fail "run A: [llength $rows] code reads in $f, 64 expected" }
+    set n [expr {64 * $rg}]
+    foreach row $rows {
+        if {abs([lindex $row 0] - ($n + 0.25)) > 1e-6} { fail "run A: row $n holds index [lindex $row 0]" }
+        lset byc [sweep_code $n] $row
+        incr n
+    }
+    incr nswept
+}
+if {$nswept < 3 && [dict size $l63] != $nu} { fail "run A: L63 read for [dict size $l63] units, $nu expected" }
+if {$nswept == 3 && [dict size $l63] != 0} { fail "run A: L63 read alone although L was swept" }
+set res(rangesA) $nswept
 for {set k 1} {$k <= $nu} {incr k} {
     set r {}
-    foreach row $rows { lappend r [expr {[lindex $row $k] > $vdd / 2.0}] }
+    foreach row $byc { lappend r [expr {$row eq "" ? "-" : [lindex $row $k] > $vdd / 2.0}] }
+    if {$nswept < 3} { lset r end [expr {[dict get $l63 $k] > $vdd / 2.0}] }
     set res(dcreads,$k) $r
     # the controller's passes on the DC reads
-    lassign [walk $r] res(frz,$k) res(hi,$k) res(lo,$k)
-    set res(path,$k) [bisect $r $res(lo,$k) $res(hi,$k) {}]
+    if {[catch {walk $r} wk]} { fail "unit $k: the walk met a code run A did not read ($wk)" }
+    lassign $wk res(frz,$k) res(hi,$k) res(lo,$k)
+    if {[catch {bisect $r $res(lo,$k) $res(hi,$k) {}} res(path,$k)]} { fail "unit $k: the bisection met a code run A did not read" }
     set res(dc,$k) [lindex $res(path,$k) end]
     set res(rs0,$k) [lindex $r 0]
     set res(rl63,$k) [lindex $r end]
@@ -305,7 +399,12 @@ proc run_b {name} {
     set d [circuit $pwl]
     lappend d ".control"
     lappend d "set num_threads=1"
-    lappend d "tran 100p [format %.4e [expr {($lead + $pclk * $nprobe) * $tclk}]]"
+    # Step limit 250 ps: without one ngspice held every step to min(tstep, span/50) = 100 ps
+    # (~1460 points); the steps are LTE-controlled within it, the code edges are breakpoints.
+    # Against a 50 ps limit the reads at the read instants moved by <= 4 mV (0.5 mV with the
+    # 100 ps limit, 14 mV with 500 ps; ss 1.14 V, the trimB1 deck). The run ends at the last
+    # probe's last read (the sixth clock of the last probe is never read).
+    lappend d "tran 100p [format %.4e [expr {($lead + $pclk * ($nprobe - 1) + $pclk - 1) * $tclk + 20e-12}]] 0 $::tmaxB"
     set vt {}
     for {set k 1} {$k <= $nu} {incr k} { lappend vt v(T$k) }
     lappend d "wrdata $out [join $vt]"
@@ -346,7 +445,9 @@ for {set run 1} {$run <= $nruns} {incr run} {
         }
         set res(inwin,$k) [expr {!$differ}]
         if {$differ && $run < $nruns} {
-            set res(path,$k) [bisect $res(dcreads,$k) $res(lo,$k) $res(hi,$k) $forced]
+            if {[catch {bisect $res(dcreads,$k) $res(lo,$k) $res(hi,$k) $forced} res(path,$k)]} {
+                fail "unit $k: the rebuilt bisection met a code run A did not read"
+            }
             set again 1
         }
     }
