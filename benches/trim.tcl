@@ -687,7 +687,7 @@ if {$table} {
 puts [format "trim.review tap error max %.3f mV (ladder as loaded, TRIM mode)" $tapmax]
 puts [format "trim.review largest fine step within %d codes of the freeze %.3f mV (%s); largest step up %.3f mV" \
     $jl $stepmax $stepmax_at $upmax]
-puts [format "trim.review run times: DC search and untrimmed sweep %.1f s, clocked re-read %.1f s (%d run(s)), thresholds %.1f s" $tA $tB $res(runsB) $tC]
+puts [format "trim.review run times: DC search (%d of 3 ranges) and untrimmed sweep %.1f s, clocked re-read %.1f s (%d run(s)), thresholds %.1f s" $res(rangesA) $tA $tB $res(runsB) $tC]
 if {$nowin} { puts "trim.review $nowin unit(s) with a clocked decision still differing after $nruns runs of the re-read: the last path's code is kept" }
 puts [expr {$wmargin == 999 ? "trim.review window margin: every window starts on its range's first code" : \
     "trim.review window margin: at least $wmargin code(s) of window below a DC code (room for the walk's lag)"}]

@@ -146,6 +146,44 @@ Items are numbered in the order they were found, under the block they belong to.
     ss 1.26 V was not among the crossings the reach was sized at. Fix: open (larger leg input devices against their input load; reach of units 1-2
     at ss 1.26 V), signoff/pending.
 
+49. **The trim bench took ~2.2 minutes a run in CI (budget 40 s a run, eight at once)**; ss
+    1.14 V was the slowest (run A 85 s, B 52 s in 2 runs, C 25 s, six at once). Causes: run A
+    swept all 192 codes in binary order. A step of the count switches up to six fine legs at
+    once, whose inner nodes float while off (item 32), and Newton from the previous point
+    then failed into gmin stepping at 43 of the 192 points at ss (14,847 iterations, ~77 a
+    point; ~3.9 ms an iteration, device evaluation ~94 %). It also read ranges the walk never
+    reaches. Run B's `tran 100p` had no tmax, so ngspice held every step to 100 ps
+    (min(tstep, span/50)). Fix (benches/trim.tcl):
+    - run A sweeps each range in Gray order (N from FINE 32 backwards, so a range change flips
+      only a coarse line), one code line a step: ~42 iterations a point at ss (8,081 for the
+      192). The reads are the same (largest difference 56 uV);
+    - one range a sweep in the walk's order, and no further range once every unit has armed.
+      The walk, the window and every probe of an armed unit, including the probes the re-read
+      rebuilds, lie in its arming range. L FINE 63 (DR5) is then read alone; `trim.dcreads`
+      prints `-` for codes not read; TRIM_STEP_TABLE=1 reads all three ranges. A walk or
+      bisection that meets an unread code ends the bench;
+    - run B at tmax 250 ps, ending at the last read (124 ns, not 128). Against a 50 ps limit
+      the reads at the read instants move by <= 4 mV (0.5 mV at 100 ps, 14 mV at 500 ps; ss
+      1.14 V). At ss that is 757 points in place of 1,477, and 1,306 in place of 1,942 at ff,
+      where the truncation error sets the step.
+    Same trimmed codes and the same printed figures at tt 1.20, ss 1.14 and ff 1.26 V (sample 0)
+    and at ss 1.14 V samples 1-6. Only the `trim.dcreads` lines differ (`-` for the L range at
+    tt and ss). Wall time a run, the old and the new bench run side by side (two runs at once on
+    the 8-core machine, shared with other work), sample 0: ss 1.14 V 131 -> 79 s (A 69 -> 29,
+    B 41 -> 28 in 2 runs, C 21 -> 22), tt 1.20 V 65 -> 53 s, ff 1.26 V 75 -> 72 s; ss 1.14 V
+    sample 5 (3 re-read runs): 183 -> 115 s. ss 1.14 V samples 1-6, two at once:
+    89-117 s (163-195 s six at once before).
+    Still open: 40 s a run is not reached. What is left (Newton iterations at tt / ff): the
+    two VH sweeps in ADC connection (untrimmed, 441 points, ~1,800; trimmed, 581 points,
+    ~2,070) are ~40 % of runs A and C. C's five local VOFF sweeps take ~1,900 / 2,100, each
+    `dc` restarting from scratch at ~100-230 iterations. B is set by the truncation error
+    (reltol 1e-4) and, at ss, by its second and third runs. Tried and dropped: itl2 = 10
+    (21,124 iterations for the 48 walk codes, against 4,643) and itl2 = 200 (3,919);
+    reltol 1e-3 or 3e-4 in B (reads off by 21 or 7.8 mV); breakpoints at the read instants
+    (no change). Not tried in the bench: a closed-loop re-read, one transient that decides each
+    probe where it is read (`stop when`, `alter`, `resume` work in batch ngspice). It would
+    spare B's second and third runs, but the run count and the NOT-SETTLED case would change.
+
 Study figures of the candidate (schematic, one run each, outside CI; the project's benches run on
 copies of the tree with the candidate in cells/; "r1" the first round, "r2" the committed one):
 
