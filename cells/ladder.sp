@@ -22,4 +22,22 @@ XR13 TAP12 TAP13 VSS rppd w=3e-6 l=11.3e-6 b=0 m=1
 XR14 TAP13 TAP14 VSS rppd w=3e-6 l=11.3e-6 b=0 m=1
 XR15 TAP14 TAP15 VSS rppd w=3e-6 l=11.3e-6 b=0 m=1
 XR16 TAP15 VREFP VSS rppd w=3e-6 l=11.3e-6 b=0 m=1
+* Tap decoupling: a 10 x 10 um MIM (~150 fF) from each tap to VSS. In TRIM connection each
+* comparator's X hangs on its tap; without it the ~1 kohm taps let units 1-4 kick each other
+* through the string and ring at ~600 MHz at fs (trim bench).
+XCD1 TAP1 VSS cap_cmim w=10e-6 l=10e-6
+XCD2 TAP2 VSS cap_cmim w=10e-6 l=10e-6
+XCD3 TAP3 VSS cap_cmim w=10e-6 l=10e-6
+XCD4 TAP4 VSS cap_cmim w=10e-6 l=10e-6
+XCD5 TAP5 VSS cap_cmim w=10e-6 l=10e-6
+XCD6 TAP6 VSS cap_cmim w=10e-6 l=10e-6
+XCD7 TAP7 VSS cap_cmim w=10e-6 l=10e-6
+XCD8 TAP8 VSS cap_cmim w=10e-6 l=10e-6
+XCD9 TAP9 VSS cap_cmim w=10e-6 l=10e-6
+XCD10 TAP10 VSS cap_cmim w=10e-6 l=10e-6
+XCD11 TAP11 VSS cap_cmim w=10e-6 l=10e-6
+XCD12 TAP12 VSS cap_cmim w=10e-6 l=10e-6
+XCD13 TAP13 VSS cap_cmim w=10e-6 l=10e-6
+XCD14 TAP14 VSS cap_cmim w=10e-6 l=10e-6
+XCD15 TAP15 VSS cap_cmim w=10e-6 l=10e-6
 .ends ladder

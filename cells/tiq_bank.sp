@@ -39,7 +39,9 @@
 * The PMOS/NMOS ratio rises with k: the threshold moves ~32 (ss) to ~75 (ff) mV per e-fold of
 * the ratio; fingers of <= 2.5 um.
 * Units 1-11: TIQ NMOS at 0.13 um; PMOS in L, N, H = 1, 3, 4 x wp (wc1 = 2 wp, wc2 = wp), for
-*   units 1-4 1, 2, 4 x wp (with N higher they froze in L's steep first codes at ss); long
+*   units 1-4 1, 2, 4 x wp (with N higher they froze in L's steep first codes at ss), except
+*   that units 1-2 move 0.109 and 0.03 um of wp into wc1: L63 then reaches their taps at ss
+*   1.26 V (11 and 2.4 mV lower), N and H stay within 2 mV (design notes, item 51); long
 *   devices 2 um (N, L; 1.6 um in unit 1, for reach at sf) and 12 um (H) in units 1-4, 2 um / s and
 *   12 um / s in units 5-11 (the current scale s above).
 * Units 12-15: TIQ NMOS 0.15/8 um (weak: the PMOS, near weak inversion at ss, stays <= 22 um in
@@ -72,13 +74,13 @@
 + F15_0 F15_1 F15_2 F15_3 F15_4 F15_5
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + VDDA VSS
-* unit 1 (L(1) = 495 mV): TIQ 1.5u/0.13u n, 0.359u p; coarse 0.359u, 0.72u; fine wf 0.15u, ld 1.2u, ldh 12u; mux n 8u, p 12u; shunt rppd l 80u; MIM 2u x 2u, TRIM mux 2u; G1 2u/2u; G2 1.8u/0.9u
+* unit 1 (L(1) = 495 mV): TIQ 1.5u/0.13u n, 0.25u p (L reaches the tap at ss 1.26 V); coarse 0.468u, 0.72u; fine wf 0.15u, ld 1.2u, ldh 12u; mux n 8u, p 12u; shunt rppd l 80u; MIM 2u x 2u, TRIM mux 2u; G1 2u/2u; G2 1.8u/0.9u
 XU1 VH TAP1 TRIM TRIMB C1_1 C2_1 F1_0 F1_1 F1_2 F1_3 F1_4 F1_5 T1 VDDA VSS tiq_unit
-+ wn=1.5u lnm=0.13u wp=0.359u ngp=1 wc1=0.359u ngc1=1 wc2=0.72u ngc2=1 wf=0.15u ld=1.2u ldh=12u
++ wn=1.5u lnm=0.13u wp=0.25u ngp=1 wc1=0.468u ngc1=1 wc2=0.72u ngc2=1 wf=0.15u ld=1.2u ldh=12u
 + wma=8u nga=4 wmb=12u ngb=5 wg1p=2u wg1n=2u wk=1u wcn=2u wmt=2u lrf=80u wg2p=1.8u wg2n=0.9u
-* unit 2 (L(2) = 510 mV): TIQ 1.32u/0.13u n, 0.5u p; coarse 0.5u, 1u; fine wf 0.15u, ld 2u, ldh 12u; mux n 8u, p 12u; shunt rppd l 80u; MIM 2u x 2u, TRIM mux 2u; G2 1.8u/0.9u
+* unit 2 (L(2) = 510 mV): TIQ 1.32u/0.13u n, 0.47u p (L reaches the tap at ss 1.26 V); coarse 0.53u, 1u; fine wf 0.15u, ld 2u, ldh 12u; mux n 8u, p 12u; shunt rppd l 80u; MIM 2u x 2u, TRIM mux 2u; G2 1.8u/0.9u
 XU2 VH TAP2 TRIM TRIMB C1_2 C2_2 F2_0 F2_1 F2_2 F2_3 F2_4 F2_5 T2 VDDA VSS tiq_unit
-+ wn=1.32u lnm=0.13u wp=0.5u ngp=1 wc1=0.5u ngc1=1 wc2=1u ngc2=1 wf=0.15u ld=2u ldh=12u
++ wn=1.32u lnm=0.13u wp=0.47u ngp=1 wc1=0.53u ngc1=1 wc2=1u ngc2=1 wf=0.15u ld=2u ldh=12u
 + wma=8u nga=4 wmb=12u ngb=5 wg1p=2u wg1n=1u wk=1u wcn=2u wmt=2u lrf=80u wg2p=1.8u wg2n=0.9u
 * unit 3 (L(3) = 525 mV): TIQ 1.15u/0.13u n, 0.684u p; coarse 0.684u, 1.37u; fine wf 0.15u, ld 2u, ldh 12u; mux n 8u, p 12u; shunt rppd l 40u; MIM 1.14u x 1.14u
 XU3 VH TAP3 TRIM TRIMB C1_3 C2_3 F3_0 F3_1 F3_2 F3_3 F3_4 F3_5 T3 VDDA VSS tiq_unit

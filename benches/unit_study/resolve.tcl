@@ -4,8 +4,9 @@
 # (the hold node with the bank); the unit in ADC connection at trim code CODE, its output on a kit
 # DFF's D pin. Rising: VIN 0.48 -> VTH + 15 mV; falling: 0.72 -> VTH - 15 mV. Time from VH's 50 %
 # point to OUT crossing VDD/2. Also: the unit's mean supply current over the run; its input
-# capacitance (from a step that does not flip it); and the flip's extra charge through VH as a move
-# of a 1.2 pF node (an estimate of the kick with the source still connected, not a hold run).
+# capacitance (from a step that does not flip it); the flip's extra charge through VH as a move
+# of a 1.2 pF node (an estimate of the kick with the source still connected, not a hold run); and
+# the ADC mux's Ron x C_in at the threshold (mux_tau_ps).
 lassign $argv deck params code vth
 source [file join [file dirname [info script]] common.tcl]
 set cn [join [code_nodes $code]]
@@ -14,7 +15,7 @@ lappend d "VIN vin 0 DC 0.6 PWL(0 {vfar} 2n {vfar} 2.05n {vfin})"
 lappend d "RS vin vs 50" "RSW vs VH 100" "CH VH 0 1.2p"
 lappend d "VM VH VHU 0" "XU VHU TAP 0 HI $cn OUT VDDA 0 tiq_unit $params"
 lappend d "VCK ck 0 0" "XD Q QN ck OUT HI VDDA 0 sg13g2_dfrbp_1"
-lappend d ".save v(VH) v(OUT) i(VDDA) i(VM)"
+lappend d ".save v(VH) v(OUT) i(VDDA) i(VM) v(XU.X)"
 lappend d ".option method=gear"
 lappend d ".control" "set num_threads=1"
 # the unit's threshold at this code: DC sweep around VTH (0.1 mV steps)
@@ -39,5 +40,12 @@ foreach {dir far sg} {rise 0.48 -1 fall 0.72 1} {
     lappend d "let cinf = cin*1e15" "let kick = qk/1.2e-12*1e3" "echo $dir cin_ff \$&cinf kick_mv \$&kick"
     lappend d "destroy all"
 }
+# the ADC mux's time constant with the input capacitance at the threshold (Miller included): VH
+# from an ideal source (source and switch resistors shorted), a 1 mV step across the threshold;
+# the lag of X's 50 % point behind VH's is Ron x C_in for a first-order mux
+lappend d "let lo = \$vthv - 0.0005" "let hi = \$vthv + 0.0005" "set lo = \"\$&lo\"" \
+    "set hi = \"\$&hi\"" "alterparam vfar=\$lo" "alterparam vfin=\$hi" "reset" "alter RS = 1m" \
+    "alter RSW = 1m" "tran 1p 3n" "meas tran tvh when v(VH)=\$vthv cross=1 from=1.9n" \
+    "meas tran tx when v(XU.X)=\$vthv cross=1 from=1.9n" "let tau = (tx - tvh)*1e12" "echo mux_tau_ps \$&tau"
 lappend d "quit" ".endc" ".end"
 set fh [open $deck w]; puts $fh [join $d \n]; close $fh

@@ -1,6 +1,8 @@
 # run.tcl - runs one study deck of benches/unit_study in its own folder (outside CI)
 #
 #   tclsh run.tcl codes   CORNER NAME "PARAMS" "CODES" LO HI STEP   thresholds at trim codes
+#   tclsh run.tcl carry   CORNER NAME "PARAMS" N "CODES" LO HI STEP thresholds of N mismatch copies
+#   tclsh run.tcl trimosc CORNER NAME "PARAMS" CODE VTH             TRIM-mode settling, ringing
 #   tclsh run.tcl resolve CORNER NAME "PARAMS" CODE VTH             resolve time, C_in, kick
 #   tclsh run.tcl stab    CORNER NAME "PARAMS" CODE VTH             first-stage step response
 #   tclsh run.tcl power   CORNER NAME "PARAMS" CODE VTH             mean current over the sine
@@ -26,10 +28,20 @@ switch -- $kind {
         exec tclsh [file join $here codes.tcl] [file join $dir codes.sp] $params $codes $lo $hi $step
         set deck codes.sp; set pat {^thr }
     }
+    carry {
+        lassign [lrange $argv 3 end] params ncopy codes lo hi step
+        exec tclsh [file join $here carry.tcl] [file join $dir carry.sp] $params $ncopy $codes $lo $hi $step
+        set deck carry.sp; set pat {^thr }
+    }
+    trimosc {
+        lassign [lrange $argv 3 end] params code vth
+        exec tclsh [file join $here trimosc.tcl] [file join $dir trimosc.sp] $params $code $vth
+        set deck trimosc.sp; set pat {^osc }
+    }
     resolve - stab - power {
         lassign [lrange $argv 3 end] params code vth
         exec tclsh [file join $here $kind.tcl] [file join $dir $kind.sp] $params $code $vth
-        set deck $kind.sp; set pat {^(vth_v|rise|fall|G1|Y|v_g1mid|iavg)}
+        set deck $kind.sp; set pat {^(vth_v|rise|fall|G1|Y|v_g1mid|iavg|mux_tau)}
     }
     sens {
         file copy -force [file join $here sens.sp] $dir

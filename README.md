@@ -118,7 +118,7 @@ Run times (8-core machine, one thread a run, schematic; CI run 1 unless named):
 | ramp500 at tt | search, then the 500-point ramp | 18.4 min | with the second ramps and trim runs |
 | power at tt | search, then the sine | 12.8 min | alone, at the end of CI |
 | trim, 90 runs | - | ~2.2 min a run, longest 8.2 min | eight at once |
-| trim at sample 0 (design notes, item 49; outside CI) | - | ss 1.14 V 79 s (131 s before), tt 1.20 V 53 s (65 s), ff 1.26 V 72 s (75 s) | old and new bench side by side, two at once |
+| trim at sample 0 (design notes, item 52; outside CI) | - | ss 1.14 V 79 s (131 s before), tt 1.20 V 53 s (65 s), ff 1.26 V 72 s (75 s) | old and new bench side by side, two at once |
 | delay at ss | six 6.5 ns transients | 4.0 min | with trim runs |
 | stab at ss, ff | two DC sweeps, one 10 ns transient of 30 units | 1.3, 1.4 min | with trim runs |
 

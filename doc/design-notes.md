@@ -146,44 +146,6 @@ Items are numbered in the order they were found, under the block they belong to.
     ss 1.26 V was not among the crossings the reach was sized at. Fix: open (larger leg input devices against their input load; reach of units 1-2
     at ss 1.26 V), signoff/pending.
 
-49. **The trim bench took ~2.2 minutes a run in CI (budget 40 s a run, eight at once)**; ss
-    1.14 V was the slowest (run A 85 s, B 52 s in 2 runs, C 25 s, six at once). Causes: run A
-    swept all 192 codes in binary order. A step of the count switches up to six fine legs at
-    once, whose inner nodes float while off (item 32), and Newton from the previous point
-    then failed into gmin stepping at 43 of the 192 points at ss (14,847 iterations, ~77 a
-    point; ~3.9 ms an iteration, device evaluation ~94 %). It also read ranges the walk never
-    reaches. Run B's `tran 100p` had no tmax, so ngspice held every step to 100 ps
-    (min(tstep, span/50)). Fix (benches/trim.tcl):
-    - run A sweeps each range in Gray order (N from FINE 32 backwards, so a range change flips
-      only a coarse line), one code line a step: ~42 iterations a point at ss (8,081 for the
-      192). The reads are the same (largest difference 56 uV);
-    - one range a sweep in the walk's order, and no further range once every unit has armed.
-      The walk, the window and every probe of an armed unit, including the probes the re-read
-      rebuilds, lie in its arming range. L FINE 63 (DR5) is then read alone; `trim.dcreads`
-      prints `-` for codes not read; TRIM_STEP_TABLE=1 reads all three ranges. A walk or
-      bisection that meets an unread code ends the bench;
-    - run B at tmax 250 ps, ending at the last read (124 ns, not 128). Against a 50 ps limit
-      the reads at the read instants move by <= 4 mV (0.5 mV at 100 ps, 14 mV at 500 ps; ss
-      1.14 V). At ss that is 757 points in place of 1,477, and 1,306 in place of 1,942 at ff,
-      where the truncation error sets the step.
-    Same trimmed codes and the same printed figures at tt 1.20, ss 1.14 and ff 1.26 V (sample 0)
-    and at ss 1.14 V samples 1-6. Only the `trim.dcreads` lines differ (`-` for the L range at
-    tt and ss). Wall time a run, the old and the new bench run side by side (two runs at once on
-    the 8-core machine, shared with other work), sample 0: ss 1.14 V 131 -> 79 s (A 69 -> 29,
-    B 41 -> 28 in 2 runs, C 21 -> 22), tt 1.20 V 65 -> 53 s, ff 1.26 V 75 -> 72 s; ss 1.14 V
-    sample 5 (3 re-read runs): 183 -> 115 s. ss 1.14 V samples 1-6, two at once:
-    89-117 s (163-195 s six at once before).
-    Still open: 40 s a run is not reached. What is left (Newton iterations at tt / ff): the
-    two VH sweeps in ADC connection (untrimmed, 441 points, ~1,800; trimmed, 581 points,
-    ~2,070) are ~40 % of runs A and C. C's five local VOFF sweeps take ~1,900 / 2,100, each
-    `dc` restarting from scratch at ~100-230 iterations. B is set by the truncation error
-    (reltol 1e-4) and, at ss, by its second and third runs. Tried and dropped: itl2 = 10
-    (21,124 iterations for the 48 walk codes, against 4,643) and itl2 = 200 (3,919);
-    reltol 1e-3 or 3e-4 in B (reads off by 21 or 7.8 mV); breakpoints at the read instants
-    (no change). Not tried in the bench: a closed-loop re-read, one transient that decides each
-    probe where it is read (`stop when`, `alter`, `resume` work in batch ngspice). It would
-    spare B's second and third runs, but the run count and the NOT-SETTLED case would change.
-
 Study figures of the candidate (schematic, one run each, outside CI; the project's benches run on
 copies of the tree with the candidate in cells/; "r1" the first round, "r2" the committed one):
 
@@ -203,6 +165,122 @@ copies of the tree with the candidate in cells/; "r1" the first round, "r2" the 
 
 Not run on r2: the trim rows at tt, sf 1.20 V, fs 1.20 V, ss 1.14 V with mismatch and the other
 supply ends; the current and input capacitance; the whole circuit.
+
+49. **Three attempts on the fine legs' carries leave dnl and threshold_error open** (item 48).
+    Carry study: 24 mismatch copies of unit 5 at ss 1.14 V 0 C (`run.tcl carry ss_mm`, kit
+    mismatch library, seed 11), each copy read at both codes of a carry; step = thr(c) -
+    thr(c + 1), mean / sd in mV. The kit's mismatch model draws delvto with sigma 3.9 mV /
+    sqrt(W L in um2) per instance: 28 mV for one 0.15/0.13 um finger, and in weak inversion the
+    input device alone sets a finger's current.
+
+    | fine legs (unit 5) | H31->32 | N15->16 | N31->32 | N47->48 | cost |
+    |---|---|---|---|---|---|
+    | landed: input 0.15/0.13 um, ld 2.86, ldh 17.1 um | 0.62 / 1.38 | 0.45 / 3.68 | 0.50 / 3.06 | 0.07 / 1.80 | - |
+    | 1: input L 0.5 um | 1.07 / 0.68 | 2.22 / 1.74 | 1.26 / 1.58 | (out of window) | legs ~2x stronger: N spans 605-467 mV against 605-530 |
+    | 2a: input L 0.5 um, ld 57, ldh 51 um | 0.69 / 0.32 | 1.30 / 0.51 | 1.02 / 0.59 | 0.80 / 0.37 | ranges restored; long devices' channel RC (L^2) |
+    | 2b: input L 0.3 um, ld 20, ldh 37.6 um | 0.74 / 0.53 | 1.55 / 1.13 | 1.11 / 1.17 | 0.75 / 0.73 | as 2a, less |
+    | 3: two 0.3/0.13 um input devices in series a finger | 0.54 / 0.89 | 1.44 / 1.07 | 0.56 / 1.86 | 0.63 / 0.57 | C_in 47/62 -> 73/102 fF |
+
+    1: a longer input device loses the short channel's high threshold, so the long devices take
+    over the leg's current and every range widens (first N steps ~4.7 mV). 2: degenerated legs
+    (2b's scaling, ld x7, ldh x2.2, on a copy of the bank, trim bench, sample 0): clocked reads
+    lag up to 11 codes at ss 1.14 V (err 0.86 LSB), 6 at tt (units 13-15, ld 42 um; 0.67 LSB),
+    8 at fs (unit 12, 0.95 LSB); units 5-15 freeze in L at tt (degenerated legs follow
+    temperature and corner unlike the TIQ); at ff 1.26 V unit 12's untrimmed threshold is above
+    the 820 mV sweep. A long device's channel time constant goes as L^2 / (mu Vov). 3: stacked
+    input devices (a copy of tiq_unit) halve the sigma at the landed strength, but the input
+    capacitance slows unit 5 at ss from 1.02 / 1.15 to 1.46 / 1.67 ns (resolve study, N32) and
+    doubles its kick. Cause, as far as measured: the input area on X is bounded by the delay
+    and the kick, and degeneration by long devices at VDDA by their channel RC; with 63
+    minimum fingers the binary carries have sigma ~1.4 to 3.7 mV at ss. Left: long devices on a
+    bias line at low overdrive (the same resistance with ~3x shorter devices, RC ~10x lower)
+    with the ranges placed again, or unary upper bits decoded by the controller (4 more lines
+    a unit). Open (signoff/pending: dnl, threshold_error, missing_codes, function).
+
+50. **The first stage's overshoot row is set by a slow tail, not by G1's loop** (stab bench,
+    sample 0, copies of the bank; project row first_stage_overshoot, item 47). Attempts:
+
+    | change (units 5-15 unless said) | stab ss | stab ff | other runs |
+    |---|---|---|---|
+    | landed (G1 2/1 um) | 25.57 % | 49.57 % | - |
+    | G1 1/0.5 um | 12.48 % | 42.10 % | - |
+    | G1 1/0.5 um, shunt 25 um in units 12-15 | 10.27 % | 42.16 % | - |
+    | G1 0.7/0.35 um | 7.73 % | 35.94 % | delay at ss 2.32 ns (unit 15 falling; landed 0.91); trim ss 1.14 V clocked lag +3 codes, 0.289 LSB (landed 0.117) |
+    | G1 0.7/0.35 um, no kick MIM in units 12-15 (study) | - | 34.87 % | - |
+    | G1 0.7/0.35 um, 1.14 um MIM across the shunt in units 12-15 | - | 33.76 % | - |
+
+    In units 12-15 at ff, G1 rises to its peak in ~0.7 ns with no ringing, then falls over
+    several ns to its final value (unit 12: +3.57 mV at 1.65 ns, +2.80 mV at 4 ns), and Y does
+    the same: a pole-zero pair, not a second-order loop. Cause, as far as found: each on fine
+    leg's source node rests on its long devices' channel (units 12-15: 6 and 40 um), so the
+    leg's input device is undegenerated for the first nanoseconds and degenerated later; the
+    fast gain exceeds the DC gain. A smaller G1 trades the row against comparator_delay and the
+    clocked trim, so the landed G1 stays. The long devices on a bias line (item 49) would cut
+    this time constant too. Open (signoff/pending, first_stage_overshoot).
+
+51. **Units 1-2 could not reach their taps at ss 1.26 V** (trim_converges; CI run 1: L63 above
+    the tap in five of six samples, untrimmed +33 to +41 mV). L, the range that reaches lowest,
+    is the TIQ PMOS alone; N adds wc1. Fix: wp 0.359 -> 0.25 um in unit 1 and 0.5 -> 0.47 um in
+    unit 2, wc1 raised by the same width (N and H move by 0.5 to 1.9 mV): L63 falls 11.0 and
+    2.4 mV at ss 1.26 V (codes study, sample 0: 487.8 and 505.8 mV against taps 495 and 510);
+    L0 stays above N63 at every corner (the ranges still overlap). Trim bench at ss 1.26 V,
+    six samples: no range-end hit (CI run 1: hits in five), threshold_error 0.085 to 0.259 LSB
+    (0.127 to 0.387). Unit 2 at 0.43 um (first try) froze on N63 at sf 1.20 V, on N's flat end,
+    and read 12 codes early (0.48 LSB, sample 0); at 0.47 um it freezes on L27 there, as before.
+
+52. **The trim bench took ~2.2 minutes a run in CI** (budget 40 s, eight at once). Causes: run
+    A swept all 192 codes in binary order, so a step switched up to six fine legs and Newton
+    fell back to gmin stepping at 43 of 192 points at ss (~77 iterations a point); it also read
+    ranges the walk never reaches. Run B's `tran 100p` had no tmax, so ngspice held every step
+    to 100 ps. Fix (benches/trim.tcl): each range swept in Gray order (~42 iterations a point,
+    reads within 56 uV); ranges in the walk's order, none after every unit has armed (L FINE 63
+    read alone for DR5; `trim.dcreads` prints `-` for unread codes; an unread code met by the
+    search ends the bench); run B at tmax 250 ps, ending at the last read (reads within 4 mV of
+    a 50 ps reference at the read instants). Same trimmed codes and printed figures at tt 1.20,
+    ss 1.14, ff 1.26 V (sample 0) and ss 1.14 V samples 1-6. Wall time, old and new side by
+    side, two at once:
+
+    | case | before | after |
+    |---|---|---|
+    | ss 1.14 V, sample 0 | 131 s (A 69, B 41 in 2 runs, C 21) | 79 s (A 29, B 28, C 22) |
+    | tt 1.20 V, sample 0 | 65 s | 53 s |
+    | ff 1.26 V, sample 0 | 75 s | 72 s |
+    | ss 1.14 V, sample 5 (3 re-read runs) | 183 s | 115 s |
+
+    Still over 40 s. Left: the two VH sweeps in ADC connection (~40 % of A and C), C's five
+    VOFF sweeps (each restarts from scratch), B's truncation-limited step (reltol 1e-4) and its
+    reruns at ss. Dropped: itl2 = 10 (4.5x the iterations), itl2 = 200 (-15 %), reltol 1e-3 or
+    3e-4 in B (reads off by 21 or 7.8 mV), breakpoints at the read instants (no change). Not
+    tried: a closed-loop re-read deciding each probe in one transient (`stop when`, `alter`,
+    `resume`), which would change the bench's run count and its NOT-SETTLED case.
+
+53. **The ADC mux's Ron x C_in exceeds 50 ps in units 4-10 at ss** (DR6; resolve study at ss
+    1.14 V 0 C, sample 0, each unit at its trimmed code of the ss 1.14 V trim run, a 1 mV step
+    across its threshold from an ideal VH: the lag of X behind VH, Miller included; C_in from a
+    240 mV step that does not flip the unit, rising / falling):
+
+    | unit | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+    |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+    | Ron x C_in (ps) | 33 | 41 | 44 | 58 | 72 | 81 | 87 | 85 | 67 | 56 | 39 | 36 | 32 | 29 | 27 |
+    | C_in (fF) | 17 / 60 | 19 / 57 | 47 / 56 | 48 / 57 | 47 / 60 | 53 / 62 | 56 / 57 | 67 / 60 | 68 / 59 | 72 / 60 | 97 / 82 | 100 / 90 | 107 / 93 | 116 / 98 | 128 / 104 |
+
+    Cause: near mid-scale at 1.14 V both mux devices run at ~0.55 V of gate drive (8/12 and
+    8/16 um), so Ron peaks there. The delay row holds (units 1, 8, 15 in the delay bench), but
+    a mid unit's input lags VH by up to ~87 ps. Fix not tried: wider muxes in units 4-10 (more
+    load on VH and more kick). Open (signoff/pending, input_capacitance).
+
+54. **Units 1-4 rang at ~600 MHz in TRIM connection at fs, through the ladder** (trim bench, fs
+    1.20 V, sample 0: units 1-2 read 4 codes late, 0.25 LSB; the clocked re-read took 4 runs and
+    416 s). In the re-read's transient T1..T4 toggle with a period of ~1.65 ns for tens of ns
+    after a code change; units 5-15 do not. One unit on a 940 ohm, 16 fF tap from an ideal
+    source does not ring at this frequency (study deck `trimosc`); unit 1 there swings X by
+    3-15 mV with a ~15 ns period, which a 4 um TRIM mux, the 1.14 um MIM or 150 fF on the tap
+    each stop. Cause, as far as found: in TRIM connection each X hangs on its tap, the taps are
+    1 to 4 kohm points of one rppd string, and a unit's G1 swing couples through its kick MIM
+    into its tap and so into its neighbours'; units 1-4 (1 um clamps, the lowest taps) close
+    the loop. Fix: a
+    10 x 10 um MIM (~150 fF) from each tap to VSS in cells/ladder.sp. Same run with the fix: no
+    lag, 0.182 LSB, the re-read in one run of 19 s.
 
 ## encoder, outdrv, trim_ctrl and its d_cosim glue
 
