@@ -8,7 +8,8 @@
 #   tclsh run.tcl power   CORNER NAME "PARAMS" CODE VTH             mean current over the sine
 #   tclsh run.tcl sens    CORNER NAME                               plain-TIQ sensitivity
 #
-# CORNER is tt, ss, ff, sf or fs (corner_CORNER.inc: models, temperature, supply); PARAMS are
+# CORNER is tt, ss, ss126, ss_mm, ff, sf or fs (corner_CORNER.inc: models, temperature, supply,
+# ss_mm with the kit's mismatch library); PARAMS are
 # tiq_unit instance parameters (a unit's lines of cells/tiq_bank.sp); CODE is the global trim
 # code g = 64 range + FINE. The run folder is build/us/NAME_CORNER; the deck's result lines are
 # printed. One ngspice process, one thread.
