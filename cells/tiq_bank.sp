@@ -40,8 +40,9 @@
 * the ratio; fingers of <= 2.5 um.
 * Units 1-11: TIQ NMOS at 0.13 um; PMOS in L, N, H = 1, 3, 4 x wp (wc1 = 2 wp, wc2 = wp), for
 *   units 1-4 1, 2, 4 x wp (with N higher they froze in L's steep first codes at ss), except
-*   that units 1-2 move 0.109 and 0.03 um of wp into wc1: L63 then reaches their taps at ss
-*   1.26 V (11 and 2.4 mV lower), N and H stay within 2 mV (design notes, item 51); long
+*   that units 1-4 move 0.109, 0.03, 0.104 and 0.118 um of wp into wc1: L63 then reaches their
+*   taps at ss 1.26 V (11, 2.4, 5.9 and 5 mV lower), N and H stay within 2 mV (design notes,
+*   item 51); long
 *   devices 2 um (N, L; 1.6 um in unit 1, for reach at sf) and 12 um (H) in units 1-4, 2 um / s and
 *   12 um / s in units 5-11 (the current scale s above).
 * Units 12-15: TIQ NMOS 0.15/8 um (weak: the PMOS, near weak inversion at ss, stays <= 22 um in
@@ -82,13 +83,13 @@ XU1 VH TAP1 TRIM TRIMB C1_1 C2_1 F1_0 F1_1 F1_2 F1_3 F1_4 F1_5 T1 VDDA VSS tiq_u
 XU2 VH TAP2 TRIM TRIMB C1_2 C2_2 F2_0 F2_1 F2_2 F2_3 F2_4 F2_5 T2 VDDA VSS tiq_unit
 + wn=1.32u lnm=0.13u wp=0.47u ngp=1 wc1=0.53u ngc1=1 wc2=1u ngc2=1 wf=0.15u ld=2u ldh=12u
 + wma=8u nga=4 wmb=12u ngb=5 wg1p=2u wg1n=1u wk=1u wcn=2u wmt=2u lrf=80u wg2p=1.8u wg2n=0.9u
-* unit 3 (L(3) = 525 mV): TIQ 1.15u/0.13u n, 0.684u p; coarse 0.684u, 1.37u; fine wf 0.15u, ld 2u, ldh 12u; mux n 8u, p 12u; shunt rppd l 40u; MIM 1.14u x 1.14u
+* unit 3 (L(3) = 525 mV): TIQ 1.15u/0.13u n, 0.58u p (L reaches the tap at ss 1.26 V); coarse 0.788u, 1.37u; fine wf 0.15u, ld 2u, ldh 12u; mux n 8u, p 12u; shunt rppd l 40u; MIM 1.14u x 1.14u
 XU3 VH TAP3 TRIM TRIMB C1_3 C2_3 F3_0 F3_1 F3_2 F3_3 F3_4 F3_5 T3 VDDA VSS tiq_unit
-+ wn=1.15u lnm=0.13u wp=0.684u ngp=1 wc1=0.684u ngc1=1 wc2=1.37u ngc2=1 wf=0.15u ld=2u ldh=12u
++ wn=1.15u lnm=0.13u wp=0.58u ngp=1 wc1=0.788u ngc1=1 wc2=1.37u ngc2=1 wf=0.15u ld=2u ldh=12u
 + wma=8u nga=4 wmb=12u ngb=5 wg1p=2u wg1n=1u wk=1u wcn=1.14u lrf=40u
-* unit 4 (L(4) = 540 mV): TIQ 1.01u/0.13u n, 0.918u p; coarse 0.918u, 1.84u; fine wf 0.15u, ld 2u, ldh 12u; mux n 8u, p 12u; shunt rppd l 40u; MIM 1.14u x 1.14u
+* unit 4 (L(4) = 540 mV): TIQ 1.01u/0.13u n, 0.8u p (L reaches the tap at ss 1.26 V); coarse 1.036u, 1.84u; fine wf 0.15u, ld 2u, ldh 12u; mux n 8u, p 12u; shunt rppd l 40u; MIM 1.14u x 1.14u
 XU4 VH TAP4 TRIM TRIMB C1_4 C2_4 F4_0 F4_1 F4_2 F4_3 F4_4 F4_5 T4 VDDA VSS tiq_unit
-+ wn=1.01u lnm=0.13u wp=0.918u ngp=1 wc1=0.918u ngc1=1 wc2=1.84u ngc2=1 wf=0.15u ld=2u ldh=12u
++ wn=1.01u lnm=0.13u wp=0.8u ngp=1 wc1=1.036u ngc1=1 wc2=1.84u ngc2=1 wf=0.15u ld=2u ldh=12u
 + wma=8u nga=4 wmb=12u ngb=5 wg1p=2u wg1n=1u wk=1u wcn=1.14u lrf=40u
 * unit 5 (L(5) = 555 mV): TIQ 0.622u/0.13u n, 0.854u p; coarse 1.72u, 0.854u; fine wf 0.15u, ld 2.86u, ldh 17.1u; mux n 8u, p 12u; shunt rppd l 40u; MIM 1.14u x 1.14u; clamps 0.15u/2u
 XU5 VH TAP5 TRIM TRIMB C1_5 C2_5 F5_0 F5_1 F5_2 F5_3 F5_4 F5_5 T5 VDDA VSS tiq_unit

@@ -218,15 +218,18 @@ supply ends; the current and input capacitance; the whole circuit.
     clocked trim, so the landed G1 stays. The long devices on a bias line (item 49) would cut
     this time constant too. Open (signoff/pending, first_stage_overshoot).
 
-51. **Units 1-2 could not reach their taps at ss 1.26 V** (trim_converges; CI run 1: L63 above
+51. **Units 1-4 could not reach their taps at ss 1.26 V** (trim_converges; CI run 1: L63 above
     the tap in five of six samples, untrimmed +33 to +41 mV). L, the range that reaches lowest,
     is the TIQ PMOS alone; N adds wc1. Fix: wp 0.359 -> 0.25 um in unit 1 and 0.5 -> 0.47 um in
     unit 2, wc1 raised by the same width (N and H move by 0.5 to 1.9 mV): L63 falls 11.0 and
     2.4 mV at ss 1.26 V (codes study, sample 0: 487.8 and 505.8 mV against taps 495 and 510);
-    L0 stays above N63 at every corner (the ranges still overlap). Trim bench at ss 1.26 V,
-    six samples: no range-end hit (CI run 1: hits in five), threshold_error 0.085 to 0.259 LSB
-    (0.127 to 0.387). Unit 2 at 0.43 um (first try) froze on N63 at sf 1.20 V, on N's flat end,
-    and read 12 codes early (0.48 LSB, sample 0); at 0.47 um it freezes on L27 there, as before.
+    L0 stays above N63 at every corner (the ranges still overlap). Unit 2 at 0.43 um (first
+    try) froze on N63 at sf 1.20 V, on N's flat end, and read 12 codes early (0.48 LSB, sample
+    0); at 0.47 um it freezes on L27 there, as before. With the ladder's tap MIMs (item 54) the
+    mismatch draws change, and unit 3 then ended on L63 at ss 1.26 V in two of six samples (L63
+    1.3 and 2.3 mV above its tap; units 1-4 froze at L37-L63 there): units 3 and 4 likewise,
+    wp 0.684 -> 0.58 and 0.918 -> 0.8 um (L63 5.9 and 5 mV lower, N within 1.3 mV). Trim bench
+    at every corner and supply, six samples each, on the landed bank: no range-end hit.
 
 52. **The trim bench took ~2.2 minutes a run in CI** (budget 40 s, eight at once). Causes: run
     A swept all 192 codes in binary order, so a step switched up to six fine legs and Newton
@@ -343,6 +346,29 @@ supply ends; the current and input capacitance; the whole circuit.
     bank's clocked codes 3 to 5 codes late (tt 0.283, ff 1.26 V 0.417 LSB): its units need more
     than 4 clocks to resolve a small overdrive from a far 0. Not kept; the probes follow each
     other (item 37).
+
+55. **Half the whole circuit's devices are the kit-cell encoder and outdrv** (ci_time; item 39).
+    950 of 1,965 MOS are kit cells: 19 sg13g2_dfrbpq_1 of 32 MOS and 50 logic cells. A
+    hand-written encoder and outdrv with the same ports and function (TSPC registers of 11 MOS,
+    13 with outdrv's reset; mirror majority gates; transmission-gate muxes in the same binary
+    search; 435 MOS) was built and measured on a branch, sample 0, against commit 824c81a run at
+    the same time:
+
+    | figure | kit cells | hand-written |
+    |---|---|---|
+    | MOS: encoder / outdrv / whole circuit | 806 / 144 / 1,965 | 367 / 68 / 1,450 |
+    | encoder.errors at tt, ss, ff, sf, fs | 0 at each | 0 at each |
+    | encoder.tcq_b_ns at tt, ss, ff, sf, fs | 0.76, 1.05, 0.56, 0.72, 0.79 | 0.62, 0.89, 0.44, 0.61, 0.62 |
+    | delay at ss: tpd_max_ns, kick_mv | 1.48, 9.94 | 1.4837, 9.94 |
+    | ramp tt: function_errors, missing_codes, dnl_max_lsb | 0, 0, 0.125 | 0, 0, 0.1875 |
+    | ramp ss: the same | 0, 0, 0.375 | 0, 0, 0.3125 |
+    | ramp wall time at tt / ss (the two run together) | 32.4 / 32.8 min | 22.8 / 23.8 min |
+
+    Register hold time under 13 ps (ss) and 28 ps (ff) against >= 85 ps before the T/H clock
+    moves VH. The registers are dynamic and need CLK_REG running (it is never gated); the
+    lowest clock rate and the power were not measured. Not landed: the architecture's encoder
+    row names kit cells only, so the change waits for the architecture's owner. Open
+    (signoff/pending, ci_time).
 
 ## The whole circuit
 
