@@ -29,8 +29,10 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
        ``trim.step_max_mv``); full table with ``TRIM_STEP_TABLE=1``
      - sample 0: no step up; largest step near the freeze 2.1 (ss 1.14 V), 2.2 (tt), 3.9 mV (ff
        1.26 V). CI: with mismatch
-       steps up of ~1 mV and carries of up to 7.5 mV (item 48). Open (signoff/pending, dnl,
-       threshold_error, trim_step_table)
+       steps up of ~1 mV and carries of up to 7.5 mV (item 48). Three attempts on the carries
+       (longer, degenerated or stacked input devices; carry study, item 49) each trade against
+       comparator_delay, the kick or the search's lag. Open (signoff/pending, threshold_error,
+       trim_step_table)
    * - DR2 first-step-too-large
      - FINE 0->1 steps 3.3 to 5 mV at ff: threshold_error fails there
      - high
@@ -44,8 +46,9 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
      - high
      - coarse legs on the PMOS side only; reach sized per unit at the crossings
      - trim bench at every corner and supply; trim_converges
-     - CI: 0 range-end hits except ss 1.26 V (6: units 1-2 on L63, untrimmed +33 to +41 mV; ss
-       1.26 V was not a crossing, item 48). Open
+     - CI run 1: 0 range-end hits except ss 1.26 V (6: units 1-2 on L63, untrimmed +33 to +41
+       mV; ss 1.26 V was not a crossing, item 48). Units 1-4 move part of wp into wc1 (item 51):
+       trim runs at every corner and supply, six samples, before CI run 2: 0 hits
    * - DR4 untrimmed-at-range-top
      - bare inverter sized onto L(k): ~80 % of units end in H, ~3 mW
      - medium
@@ -57,16 +60,17 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
      - high
      - three inversions; own active-low coarse drive; Q1..Q15 before correction
      - function_typical; trim bench's check of H FINE 0 and L FINE 63 reads (``trim.dr5_errors``)
-     - function_typical: 0 errors (CI); dr5_errors 0 in 85 of the 90 trim runs, 1 or 2 at ss
-       1.26 V (units 1-2 read 0 at L FINE 63: out of reach, DR3)
+     - function_typical: 0 errors (CI); CI run 1: dr5_errors 1 or 2 at ss 1.26 V (DR3); trim
+       runs at every corner and supply before CI run 2 (item 51): 0 in all 90
    * - DR6 mux-and-input-load
      - a near-threshold mux and 50 fF inputs make a 0.5 ns pole
      - high
      - two-sided ADC mux 8/12 to 12/24 um per unit; input 40-130 fF (architecture allows 100 fF
        for an outer unit)
      - comparator_delay at ss; the model's mux pole
-     - CI: comparator_delay 1.48 ns at ss: met. Ron x C_in not measured (signoff/pending,
-       input_capacitance); the model is not built
+     - CI: comparator_delay 1.48 ns at ss: met. Ron x C_in at the threshold, ss, resolve study:
+       27-44 ps in units 1-3 and 11-15, 56-87 ps in units 4-10 against 50 ps; C_in 17-128 fF
+       (item 53). Open (signoff/pending, input_capacitance); the model is not built
    * - DR7 delay-bench-too-kind
      - a source holding the overdrive refills the hold node's kickback
      - medium
@@ -149,8 +153,11 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
        (rebuilding the path where a clocked decision differs) and takes the code from it
      - threshold_error
      - sample 0 (tt, ss 1.14 V, ff 1.26 V): every clocked code within 2 codes of its DC code
-       (after items 44, 45). CI: units 1-2 at tt 1.26 V sample 1 read 4 and 6 codes late (their
-       larger kick MIM); threshold_error open (item 48)
+       (after items 44, 45). CI run 1: units 1-2 at tt 1.26 V sample 1 read 4 and 6 codes late.
+       The re-read then showed units 1-4 ringing at ~600 MHz in TRIM connection at fs through
+       the ladder; a 150 fF MIM on each tap stops it (item 54). Trim runs at every corner and
+       supply before CI run 2: clocked codes within 3 codes of DC except at ss 1.26 V (up to 9).
+       threshold_error open (item 49)
    * - R4 ideal-delay-hides-controller-race
      - the Q bridges' ideal 200 ps delay kept q from being read one code early
      - medium

@@ -10,7 +10,10 @@ brackets each unit's code, then a bisection whose probes settle for 4 and 5 cloc
 
 Status: the whole circuit on transistors (schematic, no layout) with the reworked comparator bank
 (TIQ at L = 0.13 um, six switched parallel NMOS fine legs decoded by range, a clamped and shunted
-first stage; doc/design-notes.md, items 23-46) and the two-pass search. The model, the logic
+first stage; doc/design-notes.md, items 23-46) and the two-pass search, a 150 fF MIM on each
+ladder tap (units 1-4 rang through the string in TRIM connection, item 54) and units 1-4 sized
+for reach at ss 1.26 V (item 51). The fine legs' binary carries with mismatch keep
+threshold_error open after three attempts (item 49). The model, the logic
 flow and the layout are not built yet. Everything not met or not built stands in
 `signoff/pending`, which CI prints.
 
