@@ -42,7 +42,10 @@ D[3:0] read 0 until TRIM_DONE.
 ## Results
 
 All figures are schematic (transistors and kit cells; trim_ctrl in Icarus through ngspice's
-d_cosim). "CI" is `signoff run signoff/saltiq.toml` inside `.ci/run` on a clean clone of commit
+d_cosim). Rows marked "stopped run" come from the first eight ramps of a CI run on commit
+d56966c, stopped once dnl was seen to miss (it was not listed); "90 runs before CI run 2" are
+`signoff sim ... trim --samples 6` at every corner and supply on the landed bank. Rows
+marked CI are of CI run 1 and not yet rerun: "CI" is `signoff run signoff/saltiq.toml` inside `.ci/run` on a clean clone of commit
 77abfdb with an empty HOME (CI run 1; the commit after it changes only documents and
 `signoff/pending`); `signoff sim signoff/saltiq.toml BENCH --corner C --samples 0` runs the same
 deck at one corner. Whole-circuit decks: gear, reltol 5e-3, 50 ps step limit. Search: the
@@ -50,12 +53,12 @@ two-pass trim_ctrl. Samples 1-6 carry the kit's mismatch, sample 0 none.
 
 | row (specification) | limit | figure | corner | run |
 |---|---|---|---|---|
-| function_typical | 0 errors | 0: search done, not failed; codes 0..15 present; no step down | tt | `ramp`, CI |
-| function | 0 errors | 0 at tt, ss, ff, fs (samples 1, 2) and sf sample 2; **1 at sf sample 1** (code 2 missing) | all | `ramp`, CI |
-| missing_codes | 0 | 0 in 10 of 11 runs; **1 at sf sample 1** | all | `ramp`, CI |
-| dnl | <= 0.6 LSB | tt 0.125 (samples 0.1875, 0.125); ff 0.375, 0.375; ss **1.00**, 0.375; sf **1.00**, **0.94**; fs **0.94**, **0.69** | all | `ramp`, CI |
-| threshold_error | <= 0.25 LSB | worst of 6 samples at 1.14 / 1.20 / 1.26 V (LSB): tt **0.35 / 0.35 / 0.65**, ss **0.47 / 0.32 / 0.39**, ff **0.31** / 0.25 / 0.22, sf **0.38 / 0.68 / 0.38**, fs **0.37** / 0.19 / **0.28**; sample 0: tt 0.10, ss 1.14 V 0.12, ff 1.26 V 0.19 | all, 3 supplies | `trim`, CI; sample 0 one run each |
-| trim_converges | 0 | **6** range-end hits at ss 1.26 V (units 1-2); 0 elsewhere | all, 3 supplies | `trim`, CI |
+| function_typical | 0 errors | 0: search done, not failed; codes 0..15 present; no step down | tt | `ramp`, stopped run |
+| function | 0 errors | 0 in the eight ramps that ended before the run was stopped (tt, ss, ff, sf sample 1); CI run 1: 1 at sf sample 1 | all | `ramp`, stopped run (below) |
+| missing_codes | 0 | 0 in the same eight ramps | all | `ramp`, stopped run |
+| dnl | <= 0.6 LSB | tt 0.0625 (samples 0.125, 0.25); ss 0.5625, **0.625**; ff 0.4375, 0.1875; sf **0.625** (sample 1) | all | `ramp`, stopped run |
+| threshold_error | <= 0.25 LSB | worst of 6 samples at 1.14 / 1.20 / 1.26 V (LSB): tt **0.51 / 0.32** / 0.19, ss **0.33 / 0.41** / 0.22, ff **0.35** / 0.250 / **0.251**, sf **0.250** / 0.18 / **0.26**, fs **0.30 / 0.41 / 0.41** | all, 3 supplies | `trim`, 90 runs before CI run 2 |
+| trim_converges | 0 | 0 range-end hits in all 90 runs (CI run 1: 6 at ss 1.26 V) | all, 3 supplies | `trim`, 90 runs before CI run 2 |
 | comparator_delay | <= 1.5 ns | 1.48 ns (unit 1 falling); kick in hold 9.94 mV | ss | `delay`, CI |
 | power | <= 3 mW | 1.95 mW; the controller not simulated (d_cosim draws nothing) | tt | `power`, CI |
 | code_errors_speed (project row) | 0 | 0 of 64 samples off by more than 1 code | tt | `power`, CI |
