@@ -101,7 +101,9 @@ machine image with ngspice 45 (d_cosim with Icarus), Icarus Verilog and the IHP 
 `$PDK_ROOT`. The project writes no check of its own for what `signoff` judges. Only a run whose
 last line is `SIGNOFF PASS` is signed off. Every item that fails stands in
 `signoff/pending`, so the expected verdict is SIGNOFF OPEN. CI run 1 (commit 77abfdb, a clean
-clone with ../shared beside it, empty HOME) ended SIGNOFF FAIL, on the pending list alone: comparator_delay, code_errors_speed and the planted fault (caught: the patched delay run misses comparator_delay) were met but still listed, and missing_codes (sf sample 1) was not listed. The commit after it changes `signoff/pending` and the documents only.
+clone with ../shared beside it, empty HOME) ended SIGNOFF FAIL, on the pending list alone: comparator_delay, code_errors_speed and the planted fault (caught: the patched delay run misses comparator_delay) were met but still listed, and missing_codes (sf sample 1) was not listed. The commit after it changes `signoff/pending` and the documents only. A CI run on commit d56966c was stopped after its first
+eight ramps, since dnl missed (0.625 LSB) without being listed; CI run 2 is on commit 11b24fc,
+which lists it again (its result: design notes and the next stop's README).
 
 ## Running
 
@@ -124,6 +126,7 @@ Run times (8-core machine, one thread a run, schematic; CI run 1 unless named):
 | ramp500 at tt | search, then the 500-point ramp | 18.4 min | with the second ramps and trim runs |
 | power at tt | search, then the sine | 12.8 min | alone, at the end of CI |
 | trim, 90 runs | - | ~2.2 min a run, longest 8.2 min | eight at once |
+| trim, 90 runs on the landed bank (items 52, 54; before CI run 2) | - | ~1 to 2 min a run | six at once |
 | trim at sample 0 (design notes, item 52; outside CI) | - | ss 1.14 V 79 s (131 s before), tt 1.20 V 53 s (65 s), ff 1.26 V 72 s (75 s) | old and new bench side by side, two at once |
 | delay at ss | six 6.5 ns transients | 4.0 min | with trim runs |
 | stab at ss, ff | two DC sweeps, one 10 ns transient of 30 units | 1.3, 1.4 min | with trim runs |
