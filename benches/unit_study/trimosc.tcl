@@ -1,7 +1,8 @@
 # trimosc.tcl - study deck writer: one tiq_unit in TRIM connection, settling after a code change
 # usage: tclsh trimosc.tcl OUTDECK "PARAMS" CODE VTH
 #   The tap from a source at VTH + 1 mV through 940 ohm (a ladder tap's resistance, the end tap
-#   of cells/ladder.sp) with 16 fF (tap and wire); TRIM = 1. The unit starts at code CODE - 8
+#   of cells/ladder.sp) with 16 fF (tap and wire, without the ladder's 150 fF tap MIMs: the case
+#   of design notes, item 54); TRIM = 1. The unit starts at code CODE - 8
 #   (threshold well above the tap) and steps to CODE at 5 ns (30 ps edges on the fine lines).
 #   Counts OUT's crossings of VDD/2 from 10 to 60 ns (0 or 1: settled; more: it rings or
 #   oscillates) and prints the last crossing's time.
