@@ -1,44 +1,3 @@
-// trim_ctrl - start-up threshold search for the 15 TIQ comparators of Saltiq.
-//
-// Codes: global code g = 64 * range + fine, g = 0..191, ranges H, N, L in that order:
-//   H: c1 = c2 = 1;  N: c1 = 1, c2 = 0;  L: c1 = c2 = 0;  fine[6k+5:6k] = unit k's FINE.
-// The threshold falls as g rises within a range (ranges overlap: N 0 sits above H 63), so a
-// unit reads 0 until its threshold has passed below its tap.
-//
-// Two passes.
-//  1. Walk: every unit on one global code that steps by STRIDE codes a clock, g = 3, 7, .. 191,
-//     and stays DWELL clocks on each range's last code (63, 127, 191): a unit whose threshold
-//     passes its tap only in a range's last codes still gets two settled reads there (a unit that
-//     misses a range's end goes on into the next range, where the overlap may already be below
-//     its tap: FINE 0). A unit arms on two consecutive walk reads of 1 in one range (one read
-//     of noise can't arm it; a read that lags from a range's end into the next range, where the
-//     threshold steps back up, can't pair with it).
-//  2. Settled bisection, every unit at once on its own code: the first code read as 1 in the
-//     window lo..hi, hi = the code of the second read of 1 (a noisy first read can't put the
-//     crossing above the window), lo = hi - (WIN - 1) but not below the first code of hi's range.
-//     Each probe is applied for PROBE_CLK clocks and decided on the last two register reads,
-//     taken after PROBE_CLK - 2 and PROBE_CLK - 1 clocks of settling: 1 only if both read 1.
-//     NPROBE = log2(WIN) probes end every window; a unit whose window has closed holds its code.
-// Why: read once a clock, a unit needs the overdrive that resolves it within a clock, so a walk
-// of one code a clock stops 1 to 7 codes late at ss (the search's lag). The walk only has to
-// bracket the crossing (its lag stays inside the window); the decisions that set the code are
-// read after several clocks of settling. Length: <= 58 walk clocks + NPROBE * PROBE_CLK (88),
-// against 192 + 2 for a walk of one code a clock.
-// Pipeline: the code applied at edge n is registered by the encoder (q) at n+1, retimed here at
-// the falling edge after it (qr), and seen at n+2. p1 is the walk code that qr belongs to, p2 the
-// one before it.
-// The walk ends when every unit is armed or its last read of L FINE 63 is judged; the search ends
-// when the last probe is decided: done = 1 and trim = 0. fail = 1 if a unit ends on FINE 0 of a range
-// (overlap broken, or tap above the range) or never armed (tap below the range; it then holds
-// L FINE 63).
-// Reset is asynchronous, active low; every output is defined while it is held.
-//
-// Interface timing: q comes from the encoder's register, clocked by the register clock, of
-// which clk (the gated controller clock) is a delayed copy. q is retimed here on the falling
-// edge of clk, half a cycle after the register took it, and only the retimed copy is used: the
-// skew between the two clocks and the register's clock-to-q then have half a cycle of setup and
-// half a cycle of hold margin (constraint in rtl/trim_ctrl.sdc).
-
 `timescale 1ns/1ps
 
 module trim_ctrl (
@@ -52,6 +11,8 @@ module trim_ctrl (
     output logic        done,
     output logic        fail
 );
+    // unit code g = 64 x range + FINE, ranges H, N, L in that order; within a range the
+    // threshold falls as g rises, so a unit reads 0 until its threshold has passed its tap
     localparam int NU = 15;
     localparam logic [7:0] G_LAST   = 8'd191;   // L, FINE 63
     localparam logic [7:0] STRIDE   = 8'd4;     // walk step: 48 walk codes
@@ -111,6 +72,8 @@ module trim_ctrl (
         assign fine[6*k +: 6] = ucode[k][5:0];
     end
 
+    // q leaves the encoder's register on CLK_REG, which clk follows through the clock gate:
+    // only this copy, taken on clk's falling edge, is used (setup and hold in trim_ctrl.sdc)
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) qr <= '0;
         else        qr <= q;
@@ -140,6 +103,8 @@ module trim_ctrl (
             end
         end else begin
             case (phase)
+            // walk: the read of a code lags it by two edges, and a unit read once a clock stops
+            // late, so the walk only brackets the crossing; pairs of reads in one range arm a unit
             WALK: begin
                 g     <= g_nx;
                 dcnt  <= ((g[5:0] == 6'd63) && (dcnt != DWELL_M1)) ? dcnt + 2'd1 : 2'd0;
@@ -175,6 +140,7 @@ module trim_ctrl (
                     end
                 end
             end
+            // bisection below the arm code, every probe decided on two reads after settling
             BISECT: begin
                 pclk <= pclk + 3'd1;
                 if (pclk == 3'(PROBE_CLK - 2)) prev <= qr;          // the first of the two reads
