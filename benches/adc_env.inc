@@ -25,8 +25,8 @@ RCK  ck_src CLK 50
 * (the datasheet's rule: RST_N rises only once the supplies have settled).
 VRS  rs_src 0 PWL(0 0 {trst} 0 {trst+50p} {vddd})
 RRS  rs_src RST_N 50
-* The converter, and its loads: 50 fF on each output (cap_cmim 5.77 um x 5.77 um).
-XDUT VIN VREFP VREFN CLK RST_N D0 D1 D2 D3 TRIM_DONE TRIM_FAIL VDDA VDDD VSS saltiq
+* The converter's loads: 50 fF on each output (cap_cmim 5.77 um x 5.77 um). The deck places
+* the converter itself (XDUT), since the slow ramp uses its logic-simulation view.
 XCL0 D0 VSS cap_cmim w=5.77u l=5.77u
 XCL1 D1 VSS cap_cmim w=5.77u l=5.77u
 XCL2 D2 VSS cap_cmim w=5.77u l=5.77u

@@ -22,6 +22,7 @@
 .include $ROOT/cells/trim_ctrl_cosim.inc
 .include $ROOT/benches/adc_env.inc
 .include $ROOT/benches/whole_tran.inc
+XDUT VIN VREFP VREFN CLK RST_N D0 D1 D2 D3 TRIM_DONE TRIM_FAIL VDDA VDDD VSS saltiq
 * Input: the board's 50 ohm source. A bench timer, tau, counts microseconds from TRIM_DONE's
 * rise (1 mA into 1 nF, gated at VDDD/2; it holds 0 before): mid-scale during the search, the
 * sine from TRIM_DONE on. vin_end crosses 0 seventy clocks after TRIM_DONE: the run stops there.

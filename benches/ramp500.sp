@@ -9,4 +9,5 @@
 .param ramp_spl=16
 .param ramp_lsb=15m
 .include $ROOT/benches/ramp_body.inc
+XDUT VIN VREFP VREFN CLK RST_N D0 D1 D2 D3 TRIM_DONE TRIM_FAIL VDDA VDDD VSS saltiq
 .end

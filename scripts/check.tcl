@@ -67,29 +67,36 @@ lassign [run make rtl] st out
 result build.rtl [expr {$st == 0 && [file exists build/rtl/trim_ctrl_cosim.vvp]}]
 file mkdir build/gen
 lassign [run tclsh scripts/gen_saltiq.tcl build/gen/saltiq.sp] st out
-set same 0
-if {$st == 0 && [file exists build/gen/saltiq.sp]} {
-    set a [open build/gen/saltiq.sp r]; set b [open cells/saltiq.sp r]
+proc same_text {generated committed} {
+    if {![file exists $generated] || ![file exists $committed]} { return 0 }
+    set a [open $generated r]; set b [open $committed r]
     set same [expr {[read $a] eq [read $b]}]
     close $a; close $b
+    return $same
 }
-result build.saltiq_generated_matches $same
+result build.saltiq_generated_matches [expr {$st == 0 && [same_text build/gen/saltiq.sp cells/saltiq.sp]}]
+# make rtl wrote the encoder's logic-simulation view beside its Verilog
+result build.encoder_cosim_generated_matches [same_text build/gen/encoder_cosim.inc cells/encoder_cosim.inc]
 
 # 2. the project's own tests
 lassign [run tclsh tests/test_measure.tcl] st out
 cases measure $out {measure: \d+ passed, \d+ failed}
-lassign [run make rtl-test] st out
-# the controller's bench prints its own count: each of its checks counts here
-if {[regexp {trim_ctrl_tb: (\d+) passed, (\d+) failed} $out -> np nf] && $np > 0} {
-    incr passed $np
-    if {$nf > 0 || $st != 0} {
-        # result counts one failure itself: the bench's own count stands, or one for a bad exit
-        incr failed [expr {max($nf, 1) - 1}]
-        result trim_ctrl_tb.run 0 "($nf of its checks failed, exit status $st)"
+# an Icarus bench prints its own count: each of its checks counts here
+proc bench_count {target name} {
+    lassign [run make $target] st out
+    if {[regexp "$name: (\\d+) passed, (\\d+) failed" $out -> np nf] && $np > 0} {
+        incr ::passed $np
+        if {$nf > 0 || $st != 0} {
+            # result counts one failure itself: the bench's own count stands, or one for a bad exit
+            incr ::failed [expr {max($nf, 1) - 1}]
+            result $name.run 0 "($nf of its checks failed, exit status $st)"
+        }
+    } else {
+        result $name.run 0 "no count line"
     }
-} else {
-    result trim_ctrl_tb.run 0 "no count line"
 }
+bench_count rtl-test trim_ctrl_tb
+bench_count enc-test encoder_logic_tb
 
 # 3. sign-off, whole, on each configuration in signoff/ (limits files are included, not run)
 foreach cfg [lsort [glob -nocomplain signoff/*.toml]] {

@@ -109,6 +109,14 @@ w "XRDD VDDD DMPD VSS rppd w=10e-6 l=0.7e-6 b=0"
 foreach i {1 2} { w "XCXD$i DMPD VSS cap_cmim w=41u l=41u  $ VDDD damper: 5 pF behind 25 ohm" }
 w ".ends saltiq"
 
+# the slow 250 MS/s ramps' top: the same netlist with the encoder's gates in d_cosim
+set top [string range $t [string first ".subckt saltiq " $t] end]
+w ""
+w "* saltiq_logicsim - the top above with encoder_cosim (cells/encoder_cosim.inc) in place of the"
+w "* encoder: registers, outdrv and everything analog on transistors, the bubble correction and"
+w "* thermometer-to-binary gates as the kit's Verilog cell models. Used by the slow ramp alone."
+append t [string map {".subckt saltiq " ".subckt saltiq_logicsim " " VDDD VSS encoder\n" " VDDD VSS encoder_cosim\n" ".ends saltiq\n" ".ends saltiq_logicsim\n"} $top]
+
 set fh [open $out w]
 puts -nonewline $fh $t
 close $fh
