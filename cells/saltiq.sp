@@ -231,9 +231,10 @@ XCXD1 DMPD VSS cap_cmim w=41u l=41u  $ VDDD damper: 5 pF behind 25 ohm
 XCXD2 DMPD VSS cap_cmim w=41u l=41u  $ VDDD damper: 5 pF behind 25 ohm
 .ends saltiq
 
-* saltiq_logicsim - the top above with encoder_cosim (cells/encoder_cosim.inc) in place of the
-* encoder: registers, outdrv and everything analog on transistors, the bubble correction and
-* thermometer-to-binary gates as the kit's Verilog cell models. Used by the slow ramp alone.
+* saltiq_logicsim - the top above with encoder_cosim and logic_cosim (cells/encoder_cosim.inc)
+* in place of the encoder and the controller's glue: registers, outdrv and everything analog on
+* transistors, the bubble correction and thermometer-to-binary gates as the kit's Verilog cell
+* models in the controller's d_cosim. Used by the slow ramp alone.
 .subckt saltiq_logicsim VIN VREFP VREFN CLK RST_N D0 D1 D2 D3 TRIM_DONE TRIM_FAIL VDDA VDDD VSS
 
 * --- clock tree on VDDD
@@ -298,11 +299,11 @@ CWQ14 T14 VSS 5f  $ wire load estimate: unit to register
 CWQ15 T15 VSS 5f  $ wire load estimate: unit to register
 
 * --- encoder and output drivers on VDDD
-XENC  T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 CLK_REG RST_B Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 B0 B1 B2 B3 VDDD VSS encoder_cosim
+XENC  T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 CLK_REG RST_B Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 B0 B1 B2 B3 BL0 BL1 BL2 BL3 VDDD VSS encoder_cosim
 XOUT  B0 B1 B2 B3 CLK_REG RST_OUT D0 D1 D2 D3 VDDD VSS outdrv
 
 * --- start-up search: trim_ctrl through d_cosim (digital stand-in for the synthesised logic)
-XCTL  CLK_CTL RST_B Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 TRIM C1N_1 C1N_2 C1N_3 C1N_4 C1N_5 C1N_6 C1N_7 C1N_8 C1N_9 C1N_10 C1N_11 C1N_12 C1N_13 C1N_14 C1N_15 C2N_1 C2N_2 C2N_3 C2N_4 C2N_5 C2N_6 C2N_7 C2N_8 C2N_9 C2N_10 C2N_11 C2N_12 C2N_13 C2N_14 C2N_15 F1N_0 F1N_1 F1N_2 F1N_3 F1N_4 F1N_5 F2N_0 F2N_1 F2N_2 F2N_3 F2N_4 F2N_5 F3N_0 F3N_1 F3N_2 F3N_3 F3N_4 F3N_5 F4N_0 F4N_1 F4N_2 F4N_3 F4N_4 F4N_5 F5N_0 F5N_1 F5N_2 F5N_3 F5N_4 F5N_5 F6N_0 F6N_1 F6N_2 F6N_3 F6N_4 F6N_5 F7N_0 F7N_1 F7N_2 F7N_3 F7N_4 F7N_5 F8N_0 F8N_1 F8N_2 F8N_3 F8N_4 F8N_5 F9N_0 F9N_1 F9N_2 F9N_3 F9N_4 F9N_5 F10N_0 F10N_1 F10N_2 F10N_3 F10N_4 F10N_5 F11N_0 F11N_1 F11N_2 F11N_3 F11N_4 F11N_5 F12N_0 F12N_1 F12N_2 F12N_3 F12N_4 F12N_5 F13N_0 F13N_1 F13N_2 F13N_3 F13N_4 F13N_5 F14N_0 F14N_1 F14N_2 F14N_3 F14N_4 F14N_5 F15N_0 F15N_1 F15N_2 F15N_3 F15N_4 F15N_5 DONE FAIL trim_ctrl_cosim
+XCTL  CLK_CTL RST_B Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 TRIM C1N_1 C1N_2 C1N_3 C1N_4 C1N_5 C1N_6 C1N_7 C1N_8 C1N_9 C1N_10 C1N_11 C1N_12 C1N_13 C1N_14 C1N_15 C2N_1 C2N_2 C2N_3 C2N_4 C2N_5 C2N_6 C2N_7 C2N_8 C2N_9 C2N_10 C2N_11 C2N_12 C2N_13 C2N_14 C2N_15 F1N_0 F1N_1 F1N_2 F1N_3 F1N_4 F1N_5 F2N_0 F2N_1 F2N_2 F2N_3 F2N_4 F2N_5 F3N_0 F3N_1 F3N_2 F3N_3 F3N_4 F3N_5 F4N_0 F4N_1 F4N_2 F4N_3 F4N_4 F4N_5 F5N_0 F5N_1 F5N_2 F5N_3 F5N_4 F5N_5 F6N_0 F6N_1 F6N_2 F6N_3 F6N_4 F6N_5 F7N_0 F7N_1 F7N_2 F7N_3 F7N_4 F7N_5 F8N_0 F8N_1 F8N_2 F8N_3 F8N_4 F8N_5 F9N_0 F9N_1 F9N_2 F9N_3 F9N_4 F9N_5 F10N_0 F10N_1 F10N_2 F10N_3 F10N_4 F10N_5 F11N_0 F11N_1 F11N_2 F11N_3 F11N_4 F11N_5 F12N_0 F12N_1 F12N_2 F12N_3 F12N_4 F12N_5 F13N_0 F13N_1 F13N_2 F13N_3 F13N_4 F13N_5 F14N_0 F14N_1 F14N_2 F14N_3 F14N_4 F14N_5 F15N_0 F15N_1 F15N_2 F15N_3 F15N_4 F15N_5 DONE FAIL BL0 BL1 BL2 BL3 logic_cosim
 
 * --- trim-line drivers on VDDA: the mux gates swing rail to rail on the bank's own supply;
 * one inv_1 per static coarse and fine line (the controller's output stage)

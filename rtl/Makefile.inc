@@ -1,7 +1,7 @@
 # rtl/Makefile.inc - trim controller: d_cosim image and Icarus bench.
 # Included by the project's Makefile from the project root.
 #   make rtl       build/rtl/trim_ctrl_cosim.vvp, the image that cells/trim_ctrl_cosim.inc loads,
-#                  and build/rtl/encoder_logic_cosim.vvp, the one cells/encoder_cosim.inc loads
+#                  and build/rtl/logic_cosim.vvp, the one cells/encoder_cosim.inc loads
 #   make rtl-test  the self-checking bench; ends on 'trim_ctrl_tb: N passed, N failed'
 #   make enc-test  the encoder's logic view against every code and every lone bubble
 
@@ -16,7 +16,7 @@ KIT_MODELS    := $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
 
 .PHONY: rtl rtl-test enc-test
 
-rtl: $(RTL_DIR)/trim_ctrl_cosim.vvp $(RTL_DIR)/encoder_logic_cosim.vvp
+rtl: $(RTL_DIR)/trim_ctrl_cosim.vvp $(RTL_DIR)/logic_cosim.vvp
 
 $(RTL_DIR)/trim_ctrl_cosim.vvp: $(TRIM_CTRL_SRC) rtl/trim_ctrl_cosim.sv
 	@mkdir -p $(RTL_DIR)
@@ -33,15 +33,15 @@ rtl-test: $(RTL_DIR)/trim_ctrl_tb.vvp
 
 # The kit's cell models print 'sorry: ifnone with an edge-sensitive path' for some specify
 # blocks; their paths are zero delay, so the warnings are dropped and any other message kept.
-$(RTL_DIR)/encoder_logic_cosim.v: cells/encoder.sp scripts/gen_encoder_cosim.tcl
+$(RTL_DIR)/encoder_logic_cosim.v: cells/encoder.sp cells/trim_ctrl_cosim.inc rtl/trim_ctrl_cosim.sv scripts/gen_encoder_cosim.tcl
 	@mkdir -p $(RTL_DIR) build/gen
 	tclsh scripts/gen_encoder_cosim.tcl build/gen/encoder_cosim.inc $@
 
-$(RTL_DIR)/encoder_logic_cosim.vvp: $(RTL_DIR)/encoder_logic_cosim.v
-	$(IVERILOG) -g2012 -s encoder_logic_cosim -o $@ $< $(KIT_MODELS) 2>&1 | { grep -v 'sorry: ifnone' || true; }
+$(RTL_DIR)/logic_cosim.vvp: $(RTL_DIR)/encoder_logic_cosim.v $(TRIM_CTRL_SRC) rtl/trim_ctrl_cosim.sv
+	$(IVERILOG) -g2012 -s logic_cosim -o $@ $^ $(KIT_MODELS) 2>&1 | { grep -v 'sorry: ifnone' || true; }
 	@test -s $@
 
-$(RTL_DIR)/encoder_logic_tb.vvp: $(RTL_DIR)/encoder_logic_cosim.v tb/encoder_logic_tb.sv
+$(RTL_DIR)/encoder_logic_tb.vvp: $(RTL_DIR)/encoder_logic_cosim.v $(TRIM_CTRL_SRC) rtl/trim_ctrl_cosim.sv tb/encoder_logic_tb.sv
 	$(IVERILOG) -g2012 -s encoder_logic_tb -o $@ $^ $(KIT_MODELS) 2>&1 | { grep -v 'sorry: ifnone' || true; }
 	@test -s $@
 

@@ -2,13 +2,16 @@
 #
 #   tclsh scripts/gen_encoder_cosim.tcl SPICE_OUT VERILOG_OUT
 #
-# Reads cells/encoder.sp and writes two files:
-#   SPICE_OUT    subckt encoder_cosim, with the encoder's ports: its 15 registers and their wire
-#                loads as in cells/encoder.sp (transistors), the logic gates' input pins as
-#                capacitors on Q1..Q15, and the gates themselves in d_cosim; B0..B3 come out of
-#                kit buffers on VDDD. Committed as cells/encoder_cosim.inc (make check compares).
-#   VERILOG_OUT  module encoder_logic_cosim: the same gates as instances of the kit's Verilog
-#                cell models, named connections from the kit's SPICE pin lists (build/rtl).
+# Reads cells/encoder.sp, cells/trim_ctrl_cosim.inc and rtl/trim_ctrl_cosim.sv, and writes:
+#   SPICE_OUT    subckt encoder_cosim: the encoder's 15 registers and wire loads as in
+#                cells/encoder.sp (transistors), the gates' input pins as capacitors on Q1..Q15,
+#                and kit buffers that drive B0..B3 from BL0..BL3; subckt logic_cosim:
+#                trim_ctrl_cosim with BL0..BL3 added, one d_cosim for the controller and the
+#                encoder's gates. ngspice runs one Icarus image a process, so both share it.
+#                Committed as cells/encoder_cosim.inc (make check compares).
+#   VERILOG_OUT  module encoder_logic_cosim (the gates as instances of the kit's Verilog cell
+#                models, named connections from the kit's SPICE pin lists) and module
+#                logic_cosim around it and trim_ctrl_cosim (build/rtl).
 set root [file dirname [file dirname [file normalize [info script]]]]
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh scripts/gen_encoder_cosim.tcl SPICE_OUT VERILOG_OUT"
@@ -87,34 +90,42 @@ foreach g $gates {
     }
 }
 
-set dq [lmap q $qs {string tolower "d_$q"}]
-set db [lmap b $bs {string tolower "d_$b"}]
-set bd [lmap b $bs {format "${b}_L"}]
+set bl [lmap b $bs {regsub {^B} $b BL}]
+set encoder_ports [concat [lrange $ports 0 end-2] $bl [lrange $ports end-1 end]]
 set s {}
 lappend s "* encoder_cosim - GENERATED FILE: written by scripts/gen_encoder_cosim.tcl from cells/encoder.sp."
 lappend s "* The encoder for the slow 250 MS/s ramps: its registers on transistors, its bubble correction"
 lappend s "* and thermometer-to-binary gates as the kit's Verilog cell models in d_cosim"
-lappend s "* (build/rtl/encoder_logic_cosim.vvp from 'make rtl'). The gates have zero delay there, so"
+lappend s "* (build/rtl/logic_cosim.vvp from 'make rtl'). The gates have zero delay there, so"
 lappend s "* this view stays out of every run that times the encoder (ramp500, the sine, the encoder"
 lappend s "* bench), and the gates' supply current is not simulated."
-lappend s ".subckt encoder_cosim $ports"
+lappend s ".subckt encoder_cosim $encoder_ports"
 lappend s "* registers and their wire loads, as in cells/encoder.sp"
 lappend s {*}$registers {*}$loads
 lappend s "* input pins of the gates in d_cosim, ${pin_ff} fF each (kit Liberty, typical)"
 foreach q $qs {
     lappend s "CPIN$q $q VSS [expr {[dict get $fanout $q] * $pin_ff}]f"
 }
-lappend s "ABQ \[ $qs \] \[ $dq \] encoder_cosim_adcb"
-lappend s "AENC \[ $dq \] \[ $db \] encoder_cosim_vlog"
-lappend s "ABB \[ $db \] \[ $bd \] encoder_cosim_dacb"
 lappend s "* the last gate's output stage on transistors: outdrv's registers see a kit cell's edge"
-foreach b $bs l $bd { lappend s "XO$b $b $l VDDD VSS sg13g2_buf_1" }
-lappend s ".model encoder_cosim_adcb adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1p fall_delay=1p"
-lappend s ".model encoder_cosim_vlog d_cosim simulation=\"ivlng\" sim_args=\[\"\$ROOT/build/rtl/encoder_logic_cosim.vvp\"\]"
-lappend s "+ delay=1p"
-lappend s ".model encoder_cosim_dacb dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd}"
-lappend s "+ input_load=1f t_rise=30p t_fall=30p"
+foreach b $bs l $bl { lappend s "XO$b $b $l VDDD VSS sg13g2_buf_1" }
 lappend s ".ends encoder_cosim"
+lappend s ""
+
+# logic_cosim: the controller's glue with the gates' outputs added
+set glue [slurp [file join $root cells trim_ctrl_cosim.inc]]
+set glue [string range $glue [string first ".subckt trim_ctrl_cosim" $glue] end]
+set n0 [regsub -all {d_done d_fail} $glue "d_done d_fail [lmap b $bs {string tolower d_$b}]" glue]
+set n1 [regsub -all {DONE FAIL\n} $glue "DONE FAIL $bl\n" glue]
+set n2 [regsub -all {trim_ctrl_(adcb|vlog|dacb)} $glue {logic_\1} glue]
+set n3 [regsub {build/rtl/trim_ctrl_cosim\.vvp} $glue {build/rtl/logic_cosim.vvp} glue]
+set n4 [regsub {^\.subckt trim_ctrl_cosim} $glue {.subckt logic_cosim} glue]
+set n5 [regsub {\.ends trim_ctrl_cosim} $glue {.ends logic_cosim} glue]
+if {"$n0 $n1 $n2 $n3 $n4 $n5" ne "2 2 7 1 1 1"} {
+    error "cells/trim_ctrl_cosim.inc: unexpected layout ($n0 $n1 $n2 $n3 $n4 $n5 substitutions)"
+}
+lappend s "* logic_cosim - trim_ctrl_cosim (cells/trim_ctrl_cosim.inc) with the encoder's gates in the"
+lappend s "* same Icarus image: inputs Q1..Q15, RST_N, CLK; outputs the controller's lines, then BL0..BL3."
+lappend s [string trimright $glue]
 
 set v {}
 lappend v "// encoder_logic_cosim - GENERATED FILE: written by scripts/gen_encoder_cosim.tcl from cells/encoder.sp."
@@ -137,6 +148,27 @@ foreach g $gates {
     set conn [lmap pin [dict get $pins $cell] net $nets {format ".%s(%s)" $pin $net}]
     lappend v "    $cell $name ([join $conn {, }]);"
 }
+lappend v "endmodule"
+lappend v ""
+set wrapper_ports {}
+foreach line [split [slurp [file join $root rtl trim_ctrl_cosim.sv]] "\n"] {
+    if {[regexp {^\s*(input|output)\s+wire\s+(\w+)} $line -> dir name]} { lappend wrapper_ports $dir $name }
+}
+if {[llength $wrapper_ports] != 2 * 140} { error "rtl/trim_ctrl_cosim.sv: expected 140 ports" }
+set decl {}
+set conn {}
+foreach {dir name} $wrapper_ports {
+    lappend decl [format "    %-6s wire %s" $dir $name]
+    lappend conn ".$name\($name\)"
+}
+foreach b $bs { lappend decl "    output wire [string tolower $b]" }
+lappend v "module logic_cosim ("
+lappend v [join $decl ",\n"]
+lappend v ");"
+lappend v "    trim_ctrl_cosim controller ([join $conn {, }]);"
+set gconn [lmap q $qs {format ".%s(%s)" $q [string tolower $q]}]
+foreach b $bs { lappend gconn ".$b\([string tolower $b]\)" }
+lappend v "    encoder_logic_cosim gates ([join $gconn {, }]);"
 lappend v "endmodule"
 
 foreach {path text} [list $spice_out $s $verilog_out $v] {

@@ -112,10 +112,16 @@ w ".ends saltiq"
 # the slow 250 MS/s ramps' top: the same netlist with the encoder's gates in d_cosim
 set top [string range $t [string first ".subckt saltiq " $t] end]
 w ""
-w "* saltiq_logicsim - the top above with encoder_cosim (cells/encoder_cosim.inc) in place of the"
-w "* encoder: registers, outdrv and everything analog on transistors, the bubble correction and"
-w "* thermometer-to-binary gates as the kit's Verilog cell models. Used by the slow ramp alone."
-append t [string map {".subckt saltiq " ".subckt saltiq_logicsim " " VDDD VSS encoder\n" " VDDD VSS encoder_cosim\n" ".ends saltiq\n" ".ends saltiq_logicsim\n"} $top]
+w "* saltiq_logicsim - the top above with encoder_cosim and logic_cosim (cells/encoder_cosim.inc)"
+w "* in place of the encoder and the controller's glue: registers, outdrv and everything analog on"
+w "* transistors, the bubble correction and thermometer-to-binary gates as the kit's Verilog cell"
+w "* models in the controller's d_cosim. Used by the slow ramp alone."
+append t [string map {
+    ".subckt saltiq " ".subckt saltiq_logicsim "
+    " B0 B1 B2 B3 VDDD VSS encoder\n" " B0 B1 B2 B3 BL0 BL1 BL2 BL3 VDDD VSS encoder_cosim\n"
+    " DONE FAIL trim_ctrl_cosim\n" " DONE FAIL BL0 BL1 BL2 BL3 logic_cosim\n"
+    ".ends saltiq\n" ".ends saltiq_logicsim\n"
+} $top]
 
 set fh [open $out w]
 puts -nonewline $fh $t

@@ -370,6 +370,28 @@ supply ends; the current and input capacitance; the whole circuit.
     row names kit cells only, so the change waits for the architecture's owner. Open
     (signoff/pending, ci_time).
 
+70. **The slow ramp spent a sixth of its time in the encoder's gates** (ci_time, RC6). The ramp
+    bench now runs the top as saltiq_logicsim: the 15 registers, outdrv and everything analog
+    on transistors, the 55 bubble-correction and thermometer-to-binary gates as the kit's
+    Verilog cell models (cells/encoder_cosim.inc and the Verilog, both from
+    scripts/gen_encoder_cosim.tcl). ngspice runs one Icarus image a process (a second
+    ivlng instance stops with "This VVP simulation has already run"), so the gates share the
+    controller's d_cosim (logic_cosim). Each register output carries the gates' input pins as
+    3 fF a pin; the gates' outputs reach outdrv through kit buf_1 cells. ramp500, the sine run
+    and the encoder bench keep every cell on transistors (the kit models have zero delay).
+    Ramp at tt, sample 0, the two runs side by side with five other runs on the machine:
+
+    | figure | kit cells | gates in d_cosim |
+    |---|---|---|
+    | function_errors, missing_codes, dnl_max_lsb | 0, 0, 0.0625 | 0, 0, 0.0625 |
+    | TRIM_DONE, trim codes of the 15 units | 312.54 ns | the same |
+    | codes on D0..D3, 8,801 record points | - | none differs |
+    | wall time | 1835 s | 1524 s |
+
+    The Icarus bench tb/encoder_logic_tb.sv drives the generated view with all 16 thermometer
+    codes and every lone bubble (256 cases, each within 1 LSB); a swapped mux input in the
+    view fails 24 of them.
+
 ## The whole circuit
 
 12. **Comparators far too slow** (benches/delay.sp at tt, `signoff sim ... delay --corner tt
