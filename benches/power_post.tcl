@@ -7,7 +7,9 @@
 # rising edge (the T/H's own clock starts the next track later), its ideal code
 # floor((V_held - pw_vlo) / pw_lsb) clamped to 0..15, and its code is read from D0..D3 at the
 # falling edge two clocks after the sampling edge (latency 1.5 cycles, then half a cycle).
-# Prints code_errors: samples whose code is off the ideal code by more than 1.
+# Prints code_errors: samples whose code is off the ideal code by more than 1, and
+# sndr_est_db: the held samples' power about their mean over the mean square of
+# (code + 0.5) LSB + pw_vlo - held (an ideal quantiser reads ~25.7 dB on these 64 samples).
 # Any missing or garbled input ends the script with an error (exit 1).
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts adc_measure.tcl]
@@ -30,6 +32,10 @@ if {[catch {
     foreach r $rows { lappend drows [list [lindex $r 0] {*}[lrange $r 3 6]] }
     set codes [adc::codes_at $drows 4 [dict get $ins read] $vth]
     lassign [adc::code_errors $codes $ideal 1] nerr worst at
+    set errs [adc::code_centre_errors $held $codes [dict get $p pw_vlo] [dict get $p pw_lsb]]
+    lassign [adc::worst_abs $errs] emax eat
+    set sndr [adc::sndr_est_db $held $codes [dict get $p pw_vlo] [dict get $p pw_lsb]]
+    set sndr_ideal [adc::sndr_est_db $held $ideal [dict get $p pw_vlo] [dict get $p pw_lsb]]
 } msg]} {
     puts stderr "power_post: $msg"
     exit 1
@@ -42,4 +48,7 @@ set line "sample held_mV ideal code:"
 foreach v $held k $ideal c $codes { append line [format " %.1f/%d/%d" [expr {$v * 1e3}] $k $c] }
 puts $line
 puts [format "worst code error %+d (sample %d, held %.2f mV)" $worst $at [expr {[lindex $held $at] * 1e3}]]
+puts [format "largest error from the code centre %.2f mV (sample %d)" [expr {$emax * 1e3}] $eat]
+puts [format "the same held samples on ideal codes: %.3f dB" $sndr_ideal]
 puts "code_errors = $nerr"
+puts [format "sndr_est_db = %.3f" $sndr]

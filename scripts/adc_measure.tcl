@@ -4,7 +4,8 @@
 # instants from the record (TRIM_DONE's rise and the clock), codes from the output
 # bits at the read instants, the code histogram of a slow ramp, DNL by code from it,
 # missing codes, steps down, the function error count of the ramp row, and the codes
-# off the held input's ideal code (the power bench's function at speed).
+# off the held input's ideal code and an SNDR estimate from the held samples (the power
+# bench's function at speed).
 # Every procedure throws an error on a missing, short or garbled input: a record
 # that can't be measured is never a pass or a zero.
 #
@@ -327,6 +328,43 @@ proc adc::code_errors {codes ideal limit} {
         incr i
     }
     return [list $n $worst $at]
+}
+
+# Error of each sample against its code's centre: (code + 0.5) lsb + vlo - held.
+proc adc::code_centre_errors {held codes vlo lsb} {
+    if {[llength $held] == 0 || [llength $held] != [llength $codes]} {
+        error "adc: [llength $held] held values against [llength $codes] codes"
+    }
+    if {![adc::is_number $vlo] || ![adc::is_number $lsb] || $lsb <= 0} {
+        error "adc: bad code scale (lower edge '$vlo', LSB '$lsb')"
+    }
+    set out {}
+    foreach v $held c $codes {
+        if {![adc::is_number $v]} { error "adc: held input '$v' is not a number" }
+        if {![string is integer -strict $c] || $c < 0} { error "adc: '$c' is no code" }
+        lappend out [expr {($c + 0.5) * $lsb + $vlo - $v}]
+    }
+    return $out
+}
+
+# SNDR estimate in dB from held samples and their codes: the held samples' power about
+# their mean over the mean square of the code-centre error. A record too short for a mean,
+# or one whose input or error does not move, can't be measured.
+proc adc::sndr_est_db {held codes vlo lsb} {
+    set err [adc::code_centre_errors $held $codes $vlo $lsb]
+    set n [llength $held]
+    if {$n < 2} { error "adc: $n held sample, at least 2 needed" }
+    set mean 0.0
+    foreach v $held { set mean [expr {$mean + $v / $n}] }
+    set signal 0.0
+    set noise 0.0
+    foreach v $held e $err {
+        set signal [expr {$signal + ($v - $mean) ** 2 / $n}]
+        set noise [expr {$noise + $e ** 2 / $n}]
+    }
+    if {$signal <= 0} { error "adc: the held input does not move" }
+    if {$noise <= (1e-9 * $lsb) ** 2} { error "adc: no error power" }
+    return [expr {10.0 * log10($signal / $noise)}]
 }
 
 # The run folder of a post script ($SIGNOFF_DIR); WHO names the script in the error. A post

@@ -164,10 +164,60 @@ lassign [post power_run power_post.tcl] rc out
 check power_post.runs [expr {$rc == 0}] $out
 check power_post.code_errors [expr {[figure $out code_errors] eq "3"}] [figure $out code_errors]
 check power_post.worst [regexp {worst code error -3 \(sample 20,} $out] $out
+# tests/cases/power_run by hand: 59 samples 0.2 LSB below their code's centre, the code errors
+# and out-of-range samples off by more: 14.752 dB
+check power_post.sndr [expr {[figure $out sndr_est_db] ne "" && [near [figure $out sndr_est_db] 14.752 1e-3]}] \
+    [figure $out sndr_est_db]
 foreach dir {power_no_record power_not_done power_short no_such_run} {
     lassign [post $dir power_post.tcl] rc out
-    check power_post.fails.$dir [expr {$rc != 0 && [figure $out code_errors] eq ""}] $out
+    check power_post.fails.$dir [expr {$rc != 0 && [figure $out code_errors] eq "" && [figure $out sndr_est_db] eq ""}] $out
 }
+
+# --- SNDR estimate. A sine sampled at 0, 90, 180 and 270 degrees, 0.6 V +/- 0.1 V: held
+# 0.6, 0.7, 0.6, 0.5 V read as codes 8, 14, 8, 1, whose centres are off by +7.5, -2.5, +7.5 and
+# +2.5 mV, so 10 log10(0.005 / 31.25e-6) = 22.041 dB. Codes taken as c - 0.5, a lost mean or a
+# lost lower edge each move it by more than 1 dB.
+set held {0.6 0.7 0.6 0.5}
+set codes {8 14 8 1}
+set known [expr {10 * log10(160.0)}]
+set s [adc::sndr_est_db $held $codes 0.48 0.015]
+check sndr.four_points [near $s $known 1e-6] $s
+check sndr.order_free [near [adc::sndr_est_db [lreverse $held] [lreverse $codes] 0.48 0.015] $known 1e-6]
+set e [adc::code_centre_errors $held $codes 0.48 0.015]
+check sndr.error_signs [expr {[near [lindex $e 0] 0.0075 1e-12] && [near [lindex $e 1] -0.0025 1e-12]}] $e
+# a coherent full-scale sine (1951 cycles in 4096 samples) on a 10-bit quantiser of the same
+# span: 6.02 x 10 + 1.76 = 61.96 dB for a uniform error, which a 10-bit quantiser meets to
+# ~0.1 dB; half or twice the LSB would read 6 dB off
+set held {}
+set codes {}
+set lsb10 [expr {0.24 / 1024}]
+for {set n 0} {$n < 4096} {incr n} {
+    set v [expr {0.6 + 0.12 * sin(2 * acos(-1) * 1951 * $n / 4096.0 + 0.3)}]
+    lappend held $v
+    lappend codes [expr {max(0, min(1023, int(floor(($v - 0.48) / $lsb10))))}]
+}
+set s [adc::sndr_est_db $held $codes 0.48 $lsb10]
+check sndr.sine_10bit [near $s 61.96 0.2] $s
+
+# --- the largest error from the code centre, whichever order it comes in
+lassign [adc::worst_abs [adc::code_centre_errors {0.6 0.5} {8 1} 0.48 0.015]] w at
+check sndr.worst_second [expr {[near $w 0.0075 1e-12] && $at == 0}] "$w $at"
+lassign [adc::worst_abs [adc::code_centre_errors {0.5 0.6} {1 8} 0.48 0.015]] w at
+check sndr.worst_first [expr {[near $w 0.0075 1e-12] && $at == 1}] "$w $at"
+lassign [adc::worst_abs [adc::code_centre_errors {0.51 0.6} {1 9} 0.48 0.015]] w at
+check sndr.worst_negative [expr {[near $w 0.0225 1e-12] && $at == 1}] "$w $at"
+
+# --- missing or garbled inputs, and records that can't give a figure
+check fails.sndr_empty [throws {adc::sndr_est_db {} {} 0.48 0.015}]
+check fails.sndr_lengths [throws {adc::sndr_est_db {0.5 0.6} {1} 0.48 0.015}]
+check fails.sndr_garbled_held [throws {adc::sndr_est_db {0.5 x} {1 8} 0.48 0.015}]
+check fails.sndr_nan_held [throws {adc::sndr_est_db {0.5 nan} {1 8} 0.48 0.015}]
+check fails.sndr_garbled_code [throws {adc::sndr_est_db {0.5 0.6} {1 8.5} 0.48 0.015}]
+check fails.sndr_negative_code [throws {adc::sndr_est_db {0.5 0.6} {1 -1} 0.48 0.015}]
+check fails.sndr_lsb [throws {adc::sndr_est_db {0.5 0.6} {1 8} 0.48 0}]
+check fails.sndr_one_sample [throws {adc::sndr_est_db {0.5} {1} 0.48 0.015}]
+check fails.sndr_flat_input [throws {adc::sndr_est_db {0.6 0.6} {8 8} 0.48 0.015}]
+check fails.sndr_no_error [throws {adc::sndr_est_db {0.5025 0.6075} {1 8} 0.48 0.015}]
 
 # --- step overshoot (scripts/step_measure.tcl) on second-order responses written by
 # tests/cases/make_step_cases.tcl: step at 1 ns, window to 5.95 ns. Known overshoot
