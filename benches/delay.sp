@@ -15,30 +15,35 @@
 *    the codes of benches/trim.tcl's loop of operating points, at a few Newton iterations a code
 *    instead of a full operating point (each of those took ~2.5 s here, the encoder's latches
 *    included: 192 of them would not fit the 5 minutes).
-* 2. Trimmed thresholds of units 1, 8 and 15: one DC sweep of both references together (VSH) in
-*    TRIM connection with the trimmed codes; each threshold is its tap's voltage where OUT
-*    crosses VDDA/2.
-* 3. Transients, one loop over units {1, 8, 15} x {rise, fall}, ADC connection, every unit at
-*    its trimmed code. The operating point is taken in hold with VH at the far end of full scale
-*    (.ic: the switch is open there and VH has no DC path), so every unit starts settled there;
-*    the T/H tracks from ttrk; VIN steps at tstep from the far end (0.48 V rising, 0.72 V
-*    falling) to 1 LSB (15 mV) past unit k's trimmed threshold; the switch opens at thold, 1 ns
-*    after the step, once VH has settled (~6 track time constants at ss), so the comparator
-*    resolves partly in track and partly in hold, on the shared node. tpd runs from the step's
-*    50 % point on VH to T_k crossing VDDD/2 at the DFF's D pin: the comparator has no clock and
-*    follows VH in track too, so timing from the sampling edge would hide the part of the
-*    resolve time that falls before it (second review, case 1). An output that does not cross
-*    by tstop reads tstop: tpd is then a lower bound, and the deck says so.
-* 4. Held input's disturbance by the bank (RV4): in each transient, reference = VH 50 ps after
-*    the switch is off (the first time after thold that the switch gate G falls below VH: the
-*    pedestal is in by then); kick = the largest |VH - reference| from there to tstop, as the
-*    units' outputs move. kick_mv is the largest over the six runs (each a step from a far end
-*    of full scale).
-* Window: tstop = tstep + 5 ns = 6.5 ns. Time: 167 s for the whole deck at ss on one core
-* (signoff sim, shared machine): the search is one 192-point DC sweep, the thresholds one
-* 241-point sweep, then six transients of 6.5 ns at ~25 s each.
+* 2. The trimmed codes are set once, as parameters (alterparam), for everything below: the
+*    resets before each run keep them.
+* 3. Trimmed thresholds of the units timed (the list `units` in the .control block): one DC
+*    sweep of both references together (VSH) in TRIM connection; each threshold is its tap's
+*    voltage where OUT crosses VDDA/2.
+* 4. Transients, units x {rise, fall}, ADC connection, every unit at its trimmed code. The
+*    operating point is taken in hold with VH at the far end of full scale (.ic), so every
+*    unit starts settled there; the T/H tracks from ttrk; VIN steps at tstep
+*    from the far end (0.48 V rising, 0.72 V falling) to 1 LSB (15 mV) past unit k's trimmed
+*    threshold; the switch opens at thold, 1 ns after the step, once VH has settled (~6 track
+*    time constants at ss), so the comparator resolves partly in track and partly in hold, on
+*    the shared node. tpd runs from the step's 50 % point on VH to T_k crossing VDDD/2 at the
+*    DFF's D pin: the comparator has no clock and follows VH in track too, so timing from the
+*    sampling edge would hide the part of the resolve time that falls before it (second
+*    review, case 1). An output that does not cross by tstop reads tstop: tpd is then a lower
+*    bound, and the deck says so.
+* 5. Held input's disturbance in hold (RV4, RC5): reference = VH 50 ps after the switch is off
+*    (the first time after thold that the switch gate G falls below VH: the pedestal is in by
+*    then); kick = the largest |VH - reference| from there to tstop. kick_mv is the largest
+*    over the step runs. Each step has a twin run with VIN at the step's final level
+*    throughout, in which no step crosses a threshold: its kick is th_boot's turn-off
+*    (kick_switch_mv, the largest over the twins), and the step run less its twin, referenced
+*    the same way, is the bank's part (kick_bank_mv). Note that the final level lies about
+*    on the next unit's threshold, so that unit settles in both runs; the deck prints how many
+*    outputs cross VDDD/2 in each twin.
+* Window: tstop = tstep + 5 ns = 6.5 ns.
 .param vfar=0.6
 .param vfin=0.6
+.param trim_v=0
 .param ttrk=0.3n
 .param tstep=1.5n
 .param thold=2.5n
@@ -60,8 +65,8 @@ VSS  VSS 0 0
 VSH  vsh 0 0
 VRP  VREFP vsh 0.72
 VRN  VREFN vsh 0.48
-* TRIM (vdd) or ADC (0) connection, a DC source set with alter, through kit cells on VDDA
-VTR  trim_src 0 0
+* TRIM (vdd) or ADC (0) connection, through kit cells on VDDA
+VTR  trim_src 0 {trim_v}
 XTB1 TRIM TRIMB VDDA VSS sg13g2_inv_2
 XTB0 TRIMB trim_src VDDA VSS sg13g2_inv_2
 * clock: 50 ohm generator, kit buffers on VDDD as in the top; hold at t = 0 (the operating point
@@ -71,16 +76,18 @@ RCK  ck_src CKI0 50
 XCK0 CKI CKI0 VDDD VSS sg13g2_buf_2
 XCK1 CLK_TH CKI VDDD VSS sg13g2_buf_4
 XCK2 CLKB_TH CKI VDDD VSS sg13g2_inv_4
-* input: far end of full scale, 50 ps step at tstep; VH starts at the far end (.ic)
+* input: far end of full scale, 50 ps step at tstep; VH starts at the far end (.ic, because
+* rshunt on the bank's many nodes pulls VH ~75 mV below VIN through RVHD at DC)
 VIN  vin_src 0 PWL(0 {vfar} {tstep} {vfar} {tstep+50p} {vfin})
 RIN  vin_src VIN 50
 .ic v(VH)={vfar}
 XTH  VIN VH CLK_TH CLKB_TH VDDA VSS th_boot
 * VH's DC path for the search and the threshold sweep (the switch is open at DC): 1 Mohm from
-* VIN, so that VH sits at 0.6 V (VIN's value there, as in benches/trim.tcl) while the units are
-* read, not at 0 V through rshunt: the ADC-side muxes then leak into the units from inside the
-* input range, as while the controller trims. In the transients VH - VIN stays within the kick
-* and the pedestal in hold: 1 Mohm x 1.3 pF = 1.3 us moves VH by < 0.05 mV in the 4 ns window
+* VIN, so that VH sits inside the input range (~80 mV below VIN's 0.6 V, rshunt taking the
+* rest) while the units are read, not at 0 V through rshunt: the ADC-side muxes then leak into
+* the units from inside the input range, as while the controller trims. In the transients
+* VH - VIN stays within the kick and the pedestal in hold: 1 Mohm x 1.3 pF = 1.3 us moves VH
+* by < 0.05 mV in the 4 ns window
 RVHD VIN VH 1meg
 CWVH VH VSS 60f $ wire load estimate: VH line along 15 units
 XLAD VREFP VREFN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14
@@ -102,9 +109,12 @@ XBANK VH TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TA
 XENC T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VSS VSS Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9
 + Q10 Q11 Q12 Q13 Q14 Q15 B0 B1 B2 B3 VDDD VSS encoder
 .save v(vh) v(vin) v(xth.g) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11)
-+ v(t12) v(t13) v(t14) v(t15) v(tap1) v(tap8) v(tap15)
++ v(t12) v(t13) v(t14) v(t15) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
++ v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15)
 .control
-echo "source: schematic (th_boot + whole bank + ladder + encoder DFFs; units 1, 8, 15 at their trimmed codes)"
+* units timed: the end units and the three slowest (all 15 for a study run)
+set units = ( 1 8 15 )
+echo "source: schematic (th_boot + whole bank + ladder + encoder DFFs; units $units timed at their trimmed codes)"
 set vh2 = "$&vhalf"
 let vdd = vdda_v
 let lsb = 0.015
@@ -119,35 +129,30 @@ let fi = 0
 let gc1 = 0
 let gc2 = 0
 let gb = 0
-let th1 = -1
-let th8 = -1
-let th15 = -1
+let thr = vector(16)*0 - 1
 let th = 0
 let vf = 0
 let vt = 0
 let vmid = 0
 let tpd = 0
-let tlist = vector(6)*0
-let klist = vector(6)*0
+let nlist = 2*$#units
+let tlist = vector(nlist)*0
+let klist = vector(nlist)*0
+let kswlist = vector(nlist)*0
+let kbklist = vector(nlist)*0
+let kick_sw = 0
+let kick_bk = 0
+let bank_up = 0
+let bank_down = 0
+let nflip = 0
 let nrun = 0
 let kick = 0
 let t_ref = 0
 let t_out = 0
 * ==== 1. trim search: TRIM connection, the unit sources at 0, the global lines on
-alter vtr dc = $&vdd
-alter ven dc = 1
-let k = 1
-while k < 16
-  alter vc1_$&k dc = 0
-  alter vc2_$&k dc = 0
-  alter vf0_$&k dc = 0
-  alter vf1_$&k dc = 0
-  alter vf2_$&k dc = 0
-  alter vf3_$&k dc = 0
-  alter vf4_$&k dc = 0
-  alter vf5_$&k dc = 0
-  let k = k + 1
-end
+alterparam search_on = 1
+alterparam trim_v = $&vdd
+reset
 dc vgx 0 191 1
 * reads r(g) = OUT > VDDA/2, then the controller's two passes on them: the walk (codes 3, 7,
 * .. 191, a range's last code read four times: in DC a pair of its own) arms a unit on two
@@ -207,9 +212,8 @@ while k < 16
   let k = k + 1
 end
 destroy all
-* ==== 2. trimmed thresholds of units 1, 8, 15: trimmed codes, TRIM connection, both references
-*      shifted together by VSH; the threshold is the tap's voltage where OUT crosses VDDA/2
-alter ven dc = 0
+* ==== 2. trimmed codes, set once: alterparam outlives the resets below
+alterparam search_on = 0
 let k = 1
 while k < 16
   let rg = floor(code[k]/64)
@@ -222,36 +226,41 @@ while k < 16
   if rg < 0.5
     let gc2 = vdd
   end
-  alter vc1_$&k dc = $&gc1
-  alter vc2_$&k dc = $&gc2
+  alterparam c1_$&k = $&gc1
+  alterparam c2_$&k = $&gc2
   let gb = vdd*(floor(fi/1) - 2*floor(fi/2))
-  alter vf0_$&k dc = $&gb
+  alterparam f0_$&k = $&gb
   let gb = vdd*(floor(fi/2) - 2*floor(fi/4))
-  alter vf1_$&k dc = $&gb
+  alterparam f1_$&k = $&gb
   let gb = vdd*(floor(fi/4) - 2*floor(fi/8))
-  alter vf2_$&k dc = $&gb
+  alterparam f2_$&k = $&gb
   let gb = vdd*(floor(fi/8) - 2*floor(fi/16))
-  alter vf3_$&k dc = $&gb
+  alterparam f3_$&k = $&gb
   let gb = vdd*(floor(fi/16) - 2*floor(fi/32))
-  alter vf4_$&k dc = $&gb
+  alterparam f4_$&k = $&gb
   let gb = vdd*(floor(fi/32) - 2*floor(fi/64))
-  alter vf5_$&k dc = $&gb
+  alterparam f5_$&k = $&gb
   let k = k + 1
 end
+reset
+
+* ==== 3. trimmed thresholds: TRIM connection, both references shifted together by VSH; the
+*      threshold is the tap's voltage where OUT crosses VDDA/2
 dc vsh -0.12 0.12 1m
-meas dc m1 find v(tap1) when v(t1)=$vh2 cross=1
-meas dc m8 find v(tap8) when v(t8)=$vh2 cross=1
-meas dc m15 find v(tap15) when v(t15)=$vh2 cross=1
-let th1 = m1
-let th8 = m8
-let th15 = m15
+foreach u $units
+  meas dc thr$u find v(tap$u) when v(t$u)=$vh2 cross=1
+  let thr[$u] = thr$u
+  let th = thr[$u]
+  echo "trimmed threshold: unit $u $&th V"
+end
 destroy all
-echo "trimmed thresholds: unit 1 $&th1 V, unit 8 $&th8 V, unit 15 $&th15 V"
-* ==== 3. and 4. transients, ADC connection, every unit at its trimmed code
-foreach u 1 8 15
+
+* ==== 4. transients in ADC connection
+alterparam trim_v = 0
+foreach u $units
   foreach dir 1 -1
     * dir 1: rising step from 0.48 V, OUT rises; dir -1: falling step from 0.72 V, OUT falls
-    let th = th$u
+    let th = thr[$u]
     if $dir > 0
       set edge = rise
       let vf = 0.48
@@ -261,38 +270,34 @@ foreach u 1 8 15
     end
     let vt = th + $dir*lsb
     let vmid = (vf + vt)/2
-    alterparam vfar = $&vf
+
+    * twin: VIN at the step's final level throughout
+    alterparam vfar = $&vt
     alterparam vfin = $&vt
     reset
-    * reset restores the netlist's sources (ADC connection, VEN = 0): the trimmed codes again
+    tran 20p 6.5n
+    set flatplot = $curplot
+    meas tran t_sw when v(xth.g)=v(vh) fall=1 from=2.5n to=6.5n
+    let t_ref = t_sw + 50e-12
+    meas tran vh0 find v(vh) at=$&t_ref
+    meas tran vhmax max v(vh) from=$&t_ref to=6.5n
+    meas tran vhmin min v(vh) from=$&t_ref to=6.5n
+    let kick_sw = 1000*max(vhmax - vh0, vh0 - vhmin)
+    let nflip = 0
     let k = 1
     while k < 16
-      let rg = floor(code[k]/64)
-      let fi = code[k] - 64*rg
-      let gc1 = vdd
-      if rg > 1.5
-        let gc1 = 0
+      let tk = v(t$&k)
+      if vecmax(tk) > $vh2
+        if vecmin(tk) < $vh2
+          let nflip = nflip + 1
+        end
       end
-      let gc2 = 0
-      if rg < 0.5
-        let gc2 = vdd
-      end
-      alter vc1_$&k dc = $&gc1
-      alter vc2_$&k dc = $&gc2
-      let gb = vdd*(floor(fi/1) - 2*floor(fi/2))
-      alter vf0_$&k dc = $&gb
-      let gb = vdd*(floor(fi/2) - 2*floor(fi/4))
-      alter vf1_$&k dc = $&gb
-      let gb = vdd*(floor(fi/4) - 2*floor(fi/8))
-      alter vf2_$&k dc = $&gb
-      let gb = vdd*(floor(fi/8) - 2*floor(fi/16))
-      alter vf3_$&k dc = $&gb
-      let gb = vdd*(floor(fi/16) - 2*floor(fi/32))
-      alter vf4_$&k dc = $&gb
-      let gb = vdd*(floor(fi/32) - 2*floor(fi/64))
-      alter vf5_$&k dc = $&gb
       let k = k + 1
     end
+
+    * the step
+    alterparam vfar = $&vf
+    reset
     tran 20p 6.5n
     meas tran t_vh when v(vh)=$&vmid cross=last from=1.45n to=2.5n
     * an output that never crosses in the window reads the window's end: tpd is then a lower bound
@@ -302,23 +307,39 @@ foreach u 1 8 15
     if t_out > 6.499e-9
       echo "unit $u $edge: not resolved by the window's end; the figure below is a lower bound"
     end
-    * kick: reference 50 ps after the switch gate falls below VH
+
+    * kick: reference 50 ps after the switch gate falls below VH; the bank's part is the step
+    * run less the switch-alone run, on the step run's time points
     meas tran t_sw when v(xth.g)=v(vh) fall=1 from=2.5n to=6.5n
     let t_ref = t_sw + 50e-12
     meas tran vh0 find v(vh) at=$&t_ref
     meas tran vhmax max v(vh) from=$&t_ref to=6.5n
     meas tran vhmin min v(vh) from=$&t_ref to=6.5n
     let kick = 1000*max(vhmax - vh0, vh0 - vhmin)
-    echo "unit $u $edge: VIN $&vf -> $&vt V, tpd $&tpd ns, kick in hold $&kick mV"
+    let vhflat = interpolate({$flatplot}.v(vh))
+    let vhbank = v(vh) - vhflat
+    meas tran vb0 find vhbank at=$&t_ref
+    meas tran vbmax max vhbank from=$&t_ref to=6.5n
+    meas tran vbmin min vhbank from=$&t_ref to=6.5n
+    let kick_bk = 1000*max(vbmax - vb0, vb0 - vbmin)
+    let bank_up = 1000*(vbmax - vb0)
+    let bank_down = 1000*(vbmin - vb0)
+    echo "unit $u $edge: VIN $&vf -> $&vt V, tpd $&tpd ns, kick in hold $&kick mV; switch alone $&kick_sw mV ($&nflip outputs cross mid-rail), bank $&kick_bk mV (extremes $&bank_up, $&bank_down mV)"
     let tlist[nrun] = tpd
     let klist[nrun] = kick
+    let kswlist[nrun] = kick_sw
+    let kbklist[nrun] = kick_bk
     let nrun = nrun + 1
     destroy all
   end
 end
 let tmax = vecmax(tlist)
 let kmax = vecmax(klist)
+let kswmax = vecmax(kswlist)
+let kbkmax = vecmax(kbklist)
 echo "kick_mv = $&kmax"
+echo "kick_switch_mv = $&kswmax"
+echo "kick_bank_mv = $&kbkmax"
 echo "tpd_max_ns = $&tmax"
 .endc
 .end
