@@ -502,6 +502,72 @@ supply ends; the current and input capacitance; the whole circuit.
     record. What is left is the simulated length: the search (item 37: ~75 clocks at tt in place
     of 117, at most 88 in place of 192) and the ramp's 304 clocks. Open (signoff/pending, ci_time).
 
+65. **The delay bench's kick was one figure, and its codes were set in two copies of one loop**
+    (RC5, RC7). The deck now sets the trimmed codes once, as parameters that outlive its
+    resets, and times the units of one list. Each step run has a twin run with VIN at the
+    step's final level throughout: the twin's kick is th_boot's turn-off (kick_switch_mv), the
+    step run less its twin is the bank's part (kick_bank_mv). A first cut that changed VIN with
+    `alter @vin[pwl]` and dropped the `.ic` on VH read unit 15 falling at 4.93 ns at ss: rshunt
+    on the bank's many nodes pulls VH 75 to 80 mV below VIN through RVHD at DC, so the units
+    started on the wrong side of the step. The `.ic` stays. The landed bank, sample 0, units 1,
+    8 and 15:
+
+    | figure | ss | tt |
+    |---|---|---|
+    | tpd_max_ns | 1.483 (unit 1 falling, as CI run 1) | 0.958 (unit 1 falling) |
+    | kick_mv | 9.94 (unit 15 rising) | 9.67 (unit 15 rising) |
+    | kick_switch_mv | 5.29 (unit 8 falling) | 3.71 |
+    | kick_bank_mv | 6.82 (unit 15 rising); <= 0.91 on the other five steps | 6.14 (unit 15 rising) |
+
+    The bank's kick comes from rising steps to the top of full scale: units 11-14 are still
+    flipping when the switch opens. The twins are six more 6.5 ns transients: the deck took
+    ~6 minutes at ss and at tt here (six to eight runs on the machine), against 4.0 minutes in
+    CI run 1 and the 5 minutes of the bench table.
+
+66. **The neutralising MIM at full value slowed unit 1, and a switch in series with it moved
+    the kick to other steps** (RC5, RV4; delay bench at ss, sample 0). Attempts, each on the
+    whole bank:
+
+    | kick MIM | tpd_max_ns | kick_mv | kick_switch_mv | kick_bank_mv (worst step) |
+    |---|---|---|---|---|
+    | landed: XCN G1 to X, 2 um in units 1-2, 1.14 um elsewhere | 1.483 | 9.94 | 5.29 | 6.82 (15 rising) |
+    | A: XCN behind a 1 um transmission gate on X, parked on VSS in TRIM; side matched to Y's Cgd (1.65-2.5 um), 2 um in units 1-2 | 1.568 | 7.22 | 5.88 | 2.34 (15 rising) |
+    | B: as A, 2.5 um in units 1-2, 1.14 um in 3-10, 2-3 um in 11-15 | 1.607 | 8.60 | 5.81 | 3.15 (8 rising) |
+    | D: as B with 1.14 um in units 1-2 and 2.2-3.2 um in 11-15, gate on G1's side | 1.589 | 7.28 | 5.37 | 2.73 (8 rising) |
+    | E1: XCN direct as landed, plus XCS behind a 1 um gate (1.14 um in units 1-10, 1.6-2.6 um in 11-15) | 1.506 | 6.39 | 5.62 | 1.72 (15 rising) |
+    | E2: as E1 with a 0.3 um gate in units 1-10 and XCS 1.6-3 um in 11-15 | 1.486 | 7.19 | 5.64 | 2.12 (8 falling) |
+    | F (committed): as E1 with a 0.3 um gate in units 1-2 | 1.497 | 6.43 | 5.62 | 1.74 (15 rising) |
+
+    A gate in series with the whole MIM costs unit 1's falling decision ~0.1 ns, whichever side
+    it is on, and a weak gate delays the returned charge so that the steps to mid-scale kick
+    more (E2). F meets comparator_delay but is 14 ps slower than the landed bank at ss (tt:
+    0.914 against 0.958 ns), and the bank's kick is still over 1.5 mV: 1.74 mV at ss and
+    4.52 mV at tt (unit 15 rising; landed 6.14; the cause at tt is not analysed). Open
+    (signoff/pending, kick_in_hold). The turn-off of th_boot (up to 5.6 mV) is now the larger
+    part and belongs to th_boot. In TRIM connection F sees XCN as landed and XCS parked: the
+    trim bench, sample 0, reads the same figures on F and on the landed bank (ss 1.14 V
+    err_max_lsb 0.1173, ff 1.26 V 0.2167, no range-end hit, clocked lag at most 1 code).
+    The stab bench runs in ADC connection, and there F makes first_stage_overshoot worse: ff
+    58.47 % (unit 12 falling; units 12-15 52-59 %) against 49.57 % on the landed bank. With
+    comparator_delay 14 ps slower, ss's SNDR estimate lower (item 67) and this row worse, F is
+    a trade, not a fix: it stands in its own commit so that it can be left out.
+
+67. **The function at speed, as an SNDR estimate** (RC1, R8). The power bench's post now prints
+    sndr_est_db: the 64 held samples' power about their mean over the mean square of
+    (code + 0.5) LSB + VREFN - held, and the same on ideal codes for reference. Project row
+    sndr_speed (>= 22.8 dB) and code_errors_speed both run at tt and ss. Power bench, sample 0:
+
+    | figure | tt, landed | ss, landed | tt, F | ss, F |
+    |---|---|---|---|---|
+    | code_errors (off by more than 1) | 0 | 3 (held 644.6 mV read 12, ideal 10) | 0 | 5 |
+    | sndr_est_db | 22.20 | 18.81 | 23.73 | 18.48 |
+    | the same held samples on ideal codes (dB) | 25.44 | 25.56 | 24.73 | 25.17 |
+    | total_mw | 1.951 | 1.041 | 1.955 | 1.053 |
+
+    With F, tt meets both rows and ss misses both: the ADC-only MIMs load G1 of units 11-15,
+    whose rising decisions at ss take 0.96 ns against 0.88 ns, and ss is limited by the
+    decision window (RC1) more than by the kick. Open (code_errors_speed, sndr_speed at ss).
+
 ## Crossings (outside CI, once each)
 
 40. **Each block's shortest bench at the crossings** (landed design, sample 0, `signoff sim ...
