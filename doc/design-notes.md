@@ -558,7 +558,7 @@ supply ends; the current and input capacitance; the whole circuit.
     | D: as B with 1.14 um in units 1-2 and 2.2-3.2 um in 11-15, gate on G1's side | 1.589 | 7.28 | 5.37 | 2.73 (8 rising) |
     | E1: XCN direct as landed, plus XCS behind a 1 um gate (1.14 um in units 1-10, 1.6-2.6 um in 11-15) | 1.506 | 6.39 | 5.62 | 1.72 (15 rising) |
     | E2: as E1 with a 0.3 um gate in units 1-10 and XCS 1.6-3 um in 11-15 | 1.486 | 7.19 | 5.64 | 2.12 (8 falling) |
-    | F (committed): as E1 with a 0.3 um gate in units 1-2 | 1.497 | 6.43 | 5.62 | 1.74 (15 rising) |
+    | F: as E1 with a 0.3 um gate in units 1-2 | 1.497 | 6.43 | 5.62 | 1.74 (15 rising) |
 
     A gate in series with the whole MIM costs unit 1's falling decision ~0.1 ns, whichever side
     it is on, and a weak gate delays the returned charge so that the steps to mid-scale kick
@@ -572,7 +572,7 @@ supply ends; the current and input capacitance; the whole circuit.
     The stab bench runs in ADC connection, and there F makes first_stage_overshoot worse: ff
     58.47 % (unit 12 falling; units 12-15 52-59 %) against 49.57 % on the landed bank. With
     comparator_delay 14 ps slower, ss's SNDR estimate lower (item 67) and this row worse, F is
-    a trade, not a fix: it stands in its own commit so that it can be left out.
+    a trade, not a fix, and the bank keeps the landed MIM.
 
 67. **The function at speed, as an SNDR estimate** (RC1, R8). The power bench's post now prints
     sndr_est_db: the 64 held samples' power about their mean over the mean square of
