@@ -22,13 +22,13 @@
 *   of starting from a rail (the TIQ's slow point). Then G2, G3: OUT = 1 above the threshold.
 * Parameters (um): wp, wn, lnm TIQ; wc1, wc2 coarse legs; wf fine-leg input device (bit 0); ld,
 *   ldh lengths of the long devices (on in N and L / always on; bit 0 width 0.15 um); wma, wmb
-*   ADC-side mux NMOS and PMOS; wmt TRIM-side mux devices; wg1p, wg1n first stage; wk, lk clamps;
+*   ADC-side mux NMOS and PMOS; wmt TRIM-side mux devices; wg1p, wg1n, ngg1 first stage; wk, lk clamps;
 *   lrf shunt length; wcn kick-compensation MIM side; wl finger width of the legs' long devices
 *   (0.15 um; the bit switches are 2 wl a finger); wg2p/wg2n, wg3p/wg3n second and third stage;
 *   ng* fingers (<= 2.5 um a finger). Defaults are unit 8 of the first cut.
 .subckt tiq_unit VH TAP TRIM TRIMB C1 C2 F0 F1 F2 F3 F4 F5 OUT VDDA VSS
 + wp=2.3u wn=0.6u lnm=0.13u wc1=4.6u wc2=2.3u wf=0.15u ld=2u ldh=12u ngp=1 ngc1=2 ngc2=1
-+ wg1p=2u wg1n=1u wk=1u lk=0.13u wma=8u nga=4 wmb=16u ngb=7 wcn=1.2u lrf=40u wl=0.15u
++ wg1p=2u wg1n=1u ngg1=1 wk=1u lk=0.13u wma=8u nga=4 wmb=16u ngb=7 wcn=1.2u lrf=40u wl=0.15u
 + wmt=0.3u wg2p=0.6u wg2n=0.3u wg3p=1u wg3n=0.5u
 * --- mux: ADC side, sized per unit (wider device on the side that conducts at the unit's level;
 *     both conduct somewhere in the full scale, which the input crosses before a decision)
@@ -81,16 +81,16 @@ XMF5 Y  X    S5 VSS sg13_lv_nmos w={32*wf} l=0.13u ng=32
 XSF5 S5 F5   A5 VSS sg13_lv_nmos w={64*wl} l=0.13u ng=32
 XHF5 A5 VDDA VSS VSS sg13_lv_nmos w={32*wl} l={ldh} ng=32
 XDF5 A5 C2B  VSS VSS sg13_lv_nmos w={32*wl} l={ld} ng=32
-* --- first stage G1 (2/1 um: it must carry much of the TIQ's current far from the threshold
-*     through the shunt and clamps), trip near VDD/2. Shunt rppd 0.5 x 40 um (~20 kohm at typ):
-*     X-to-G1 gain ~7 at the trip (0.3 mV in, 2 mV out, unit 8 at ss), enough for G2; 5 kohm
-*     left G2 short of its trip (threshold +31 mV), 10 and 40 kohm were slower in unit 8 (80 um
-*     is used in units 1-2, whose TIQ runs the least current at ss). Clamps XK1/XK2 (diodes, off near the trip) take over when
+* --- first stage G1 (2/1 um, 4/2 um where the falling decision at ss was slowest: it must carry
+*     much of the TIQ's current far from the threshold through the shunt and clamps), trip near
+*     VDD/2. Shunt rppd 0.5 x 40 um (~20 kohm at typ): X-to-G1 gain ~7 at the trip (0.3 mV in,
+*     2 mV out, unit 8 at ss), enough for G2; 5 kohm left G2 short of its trip (threshold
+*     +31 mV), 10 and 40 kohm were slower in unit 8. Clamps XK1/XK2 (diodes, off near the trip) take over when
 *     the TIQ current is large: 1/0.13 um where the falling decision needs XK1's pull-up (units
 *     1-4); far from the threshold they carry the TIQ's current against G1 (its mean current),
 *     so 0.15/2 um (off in effect) elsewhere. Loop: small-step response in benches/unit_study/stab.tcl.
-XG1P G1 Y VDDA VDDA sg13_lv_pmos w={wg1p} l=0.13u
-XG1N G1 Y VSS  VSS  sg13_lv_nmos w={wg1n} l=0.13u
+XG1P G1 Y VDDA VDDA sg13_lv_pmos w={wg1p} l=0.13u ng={ngg1}
+XG1N G1 Y VSS  VSS  sg13_lv_nmos w={wg1n} l=0.13u ng={ngg1}
 XK1  G1 G1 Y  VSS sg13_lv_nmos w={wk} l={lk}
 XK2  Y  Y  G1 VSS sg13_lv_nmos w={wk} l={lk}
 XRK  Y  G1 VSS rppd w=0.5e-6 l={lrf} b=0 m=1

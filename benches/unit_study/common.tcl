@@ -1,6 +1,7 @@
 # common.tcl - shared by the study deck writers (power.tcl, resolve.tcl, stab.tcl, codes.tcl)
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-set unit [file join $root cells tiq_unit.sp]
+# UNIT in the environment: another tiq_unit netlist (a variant under study)
+set unit [expr {[info exists ::env(UNIT)] ? $::env(UNIT) : [file join $root cells tiq_unit.sp]}]
 
 # The unit's code lines C1 C2 F0..F5 for global code g = 64 x range + FINE, as node names
 # (HI = VDDA, 0 = ground).

@@ -63,6 +63,9 @@ proc setcodes {codes} {
 lappend out "alter vtr dc = \$&vdd" "alter ven dc = 0"
 foreach l [setcodes $codes] { lappend out [string map {"*vdd" "*\$&vdd"} $l] }
 set us [lsort -unique [lmap r $runs {lindex $r 0}]]
+# the delay bench saves only taps 1, 8 and 15
+set i [lsearch -exact $out ".control"]
+set out [linsert $out $i ".save [join [lmap u $us {string cat "v(tap$u)"}] { }]"]
 lappend out "dc vsh -0.06 0.06 0.5m"
 foreach u $us {
     lappend out "meas dc m$u find v(tap$u) when v(t$u)=\$vh2 cross=1" "set thv$u = \"\$&m$u\"" \

@@ -6,6 +6,7 @@
 #   tclsh run.tcl resolve CORNER NAME "PARAMS" CODE VTH             resolve time, C_in, kick
 #   tclsh run.tcl stab    CORNER NAME "PARAMS" CODE VTH             first-stage step response
 #   tclsh run.tcl power   CORNER NAME "PARAMS" CODE VTH             mean current over the sine
+#   tclsh run.tcl dynth   CORNER NAME "PARAMS" CODE VTH             threshold after an excursion
 #   tclsh run.tcl sens    CORNER NAME                               plain-TIQ sensitivity
 #
 # CORNER is tt, ss, ss126, ss_mm, ff, sf or fs (corner_CORNER.inc: models, temperature, supply,
@@ -39,10 +40,10 @@ switch -- $kind {
         exec tclsh [file join $here trimosc.tcl] [file join $dir trimosc.sp] $params $code $vth
         set deck trimosc.sp; set pat {^osc }
     }
-    resolve - stab - power {
+    resolve - stab - power - dynth {
         lassign [lrange $argv 3 end] params code vth
         exec tclsh [file join $here $kind.tcl] [file join $dir $kind.sp] $params $code $vth
-        set deck $kind.sp; set pat {^(vth_v|rise|fall|G1|Y|v_g1mid|iavg|mux_tau)}
+        set deck $kind.sp; set pat {^(vth_v|rise|fall|G1|Y|v_g1mid|iavg|mux_tau|far)}
     }
     sens {
         file copy -force [file join $here sens.sp] $dir
