@@ -285,6 +285,137 @@ supply ends; the current and input capacitance; the whole circuit.
     10 x 10 um MIM (~150 fF) from each tap to VSS in cells/ladder.sp. Same run with the fix: no
     lag, 0.182 LSB, the re-read in one run of 19 s.
 
+60. **Units 3 and 4 took 2.0 ns to fall at ss, and the delay bench does not measure them**
+    (study deck `dstudy.tcl` on the delay bench's circuit at ss 1.14 V 0 C, sample 0, every
+    unit at the code the bench's search gave it, both directions, 1 LSB past the trimmed
+    threshold; schematic). The delay bench times units 1, 8 and 15 only, which read 1.48 ns,
+    while units 2-6 and 12-13 were slower than 1.1 ns and units 3-4 missed the 1.5 ns of the
+    specification. The second row is after item 61 (units 1-6 and 10-14 changed): units 1, 8
+    and 15 from the delay bench itself, the falls of units 2-6 and 12-14 and the rises of
+    units 3, 4 and 6 from the study deck on the landed netlist at the bench's new codes, the
+    rest from the study deck at the codes of before (G1 there one 4 um finger, landed as two).
+
+    | unit | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+    |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+    | before, rise / fall (ns) | 0.86 / 1.48 | 0.98 / 1.49 | 1.36 / 2.01 | 1.36 / 1.95 | 1.16 / 1.38 | 1.21 / 1.36 | 0.68 / 0.92 | 0.75 / 0.91 | 0.73 / 0.96 | 0.75 / 1.02 | 0.76 / 1.11 | 0.70 / 1.26 | 0.75 / 1.34 | 0.80 / 1.10 | 0.88 / 0.72 |
+    | after, rise / fall (ns) | 0.79 / 1.20 | 0.89 / 1.12 | 0.92 / 1.19 | 0.92 / 1.15 | 0.84 / 0.93 | 0.90 / 0.93 | 0.68 / 0.92 | 0.75 / 0.91 | 0.73 / 0.95 | 0.73 / 0.86 | 0.74 / 0.92 | 0.69 / 1.02 | 0.74 / 1.08 | 0.80 / 1.06 | 0.88 / 0.70 |
+
+    The bench's three slowest are now units 1, 3 and 4 (falling); it still times 1, 8 and 15.
+
+61. **The falling decisions of units 1-6 were set by G1 and G2, not by the TIQ** (same study
+    deck, units 3-4 falling unless said). In unit 4 at ss, G1 settles only ~60 mV either side
+    of its trip after a 1 LSB step, and the 0.6/0.3 um G2 then took ~1 ns to cross; about
+    0.45 ns of every figure is the T/H's settling and the mux before X passes the threshold,
+    and th_boot's turn-off lifts VH by up to 14 mV at ~2.7 ns, which stalls a falling decision
+    not made by then. Attempts (ns, unit 4 fall / unit 3 fall / unit 4 rise):
+
+    | change in units 3-6 | result | kept |
+    |---|---|---|
+    | landed (G1 2/1, G2 0.6/0.3, shunt 40 um) | 1.95 / 2.01 / 1.36 | - |
+    | G2 1.8/0.9 um | 1.42 / 1.46 / 1.09 | in part |
+    | G2 3.6/1.8 um | 1.44 / 1.47 / 1.12 | no |
+    | G2 1.8/0.9 um, shunt 80 um | 1.47 / 1.49 / 1.06 | no |
+    | G2 1.8/0.9 um, ADC mux 16/24 um | 1.45 / 1.50 / 1.09 | no |
+    | G2 1.8/0.9 um, TIQ and legs x2 (wf 0.3 um, long devices / 2) | 1.90 / 1.86 / 1.22 | no |
+    | G1 4/2, G2 1.8/0.9 um | 1.19 / 1.22 / 0.93 | in part |
+    | G1 6/3, G2 2.4/1.2 um | 1.17 / 1.21 / 0.91 | no |
+    | G1 4/2, G2 2.4/1.2 um | 1.16 / 1.19 / 0.91 | yes |
+    | as above, clamps 2/0.13 um | 1.23 / 1.26 / 0.97 (units 5-6 fall 0.99) | no |
+    | as above, shunt 28 um | 1.21 / 1.26 / 0.98 (units 5-6 fall 0.90) | units 5-6 only |
+    | units 1-4 G1 ratio 1 (4/4, unit 1 4/6) | 1.12 / 1.15 / 0.91, thresholds +7 to +9 mV | no |
+
+    Units 1-2: G1 4/4 and 4/2 um with G2 2.4/1.2 um fell in 1.52 and 1.35 ns with their 80 um
+    shunt, 1.24 and 1.12 ns with 40 um (unit 1's threshold +4 mV at ss, which the search takes
+    up). Units 10-14 got larger G2s alone. Kept (cells/tiq_bank.sp): G1 4/2 um (unit 1 4/4) and
+    G2 2.4/1.2 um in units 1-6, shunt 40 um in units 1-2 and 28 um in units 5-6, G2 1.8/0.9 um
+    in units 10, 11, 14 and 2.4/1.2 um in 12-13. Checks on the landed change (sample 0,
+    schematic): trim at ss 1.14 V err_max_lsb 0.1173 (before 0.1173), range_end_hits 0; at ff
+    1.26 V 0.1881 (0.2167), 0; delay bench at ss 1.202 ns (1.483), kick 9.55 mV (9.94); power
+    bench at tt 2.08 mW (1.95), code_errors 0; stab bench at ss 17.16 % (25.57), at ff 49.57 %
+    (unchanged, unit 12). Open: units 1, 3 and 4 fall in 1.15-1.20 ns at
+    ss, over the 1.1 ns budget; the G1 crowbar current the larger G1 adds was not measured per
+    unit (only the power bench's total).
+
+62. **Top units' thresholds move by 0.5 to 1.6 LSB for nanoseconds after a full-scale
+    excursion** (RC4; study deck `dynth.tcl`, one unit on 50 + 100 ohm and 1.2 pF, its
+    trimmed code from the delay bench at ss, N FINE 32 at tt; sample 0, schematic, quasi-static
+    PSP). The unit sits at 0.48 or 0.72 V, then VIN steps to its DC threshold; at each read time
+    the fine legs' nodes A0..A5 are taken from the transient and frozen, and a DC sweep gives the
+    threshold in that state. Shift from the DC threshold 2.4 ns after the step (end of the
+    decision window when the step comes at the sampling edge), mV:
+
+    | unit, corner (code) | after 0.48 V | after 0.72 V | largest leg-node offset (mV) |
+    |---|---|---|---|
+    | 12, ss (H23) | -25.3 | +16.2 | 45 / 31 |
+    | 13, ss (H18) | -24.4 | +11.3 | 46 / 22 |
+    | 14, ss (H15) | -24.1 | +7.1 | 48 / 14 |
+    | 15, ss (H13) | -24.1 | +3.6 | 48 / 7 |
+    | 15, tt (N32) | -7.7 | +1.2 | 12 / 2 |
+
+    At ss the leg nodes decay with a ~3 ns time constant (unit 13: 46 mV at 2.4 ns, 21 mV at
+    5 ns), and -10 mV remains 5 ns after a low excursion. Cause: in H only the always-on long
+    devices (0.15/40 um) hold a leg's source, ~0.1 V above VSS at the threshold; their channel
+    capacitance on that node and their resistance set the time constant, and a low excursion
+    empties it, so the leg is stronger and the threshold lower until it recharges. The same
+    memory slowed the falling decisions of units 12-13 (item 60). Not fixed: the long devices
+    on a low-overdrive bias line (item 49: ~3x shorter for the same resistance, RC ~10x lower)
+    needs a bias generator and the ranges placed again at every corner, which did not fit in
+    this round. Open (RC4).
+
+63. **The kit's NQS PSP does not start in the unit's transient** (rfmode = 1 on a copy of
+    tiq_unit, on every device or on the long ones only, ss: "Timestep too small; initial
+    timepoint"). It runs with `uic` on single devices (ss 1.14 V 0 C, a plain deck outside the
+    tree, step 10 ns after the start; share of the current step not yet reached):
+
+    | device, step | 0.2 ns | 1.0 ns | 2.4 ns |
+    |---|---|---|---|
+    | 0.15/8 um TIQ NMOS, gate 0.72 -> 0.70 V, quasi-static | 0 % | 0 % | 0 % |
+    | the same, NQS | 79 % | 51 % | 23 % |
+    | 0.15/40 um leg device, drain 0.03 -> 0.13 V, NQS | 13 % | 19 % | 19 % |
+
+    The 8 um TIQ NMOS of units 12-15 lags by itself over the whole window, on top of item 62;
+    the 40 um device's channel (L^2 / (mu Vov), tens of ns) has not settled 10 ns after the start
+    either, so its row is not a clean figure. Open with item 62.
+
+64. **Sizing history of tiq_bank**, moved from the cell's head (RC7); today's reasons stay
+    beside the sizes in cells/tiq_bank.sp.
+    - Every unit had G1 2/1 um with its rppd shunt (0.5 x 40 um, ~20 kohm; 80 um in units 1-2,
+      whose TIQ runs least current at ss: 40 and 120 um were slower there with G1 2/2 um; 80 um
+      in unit 11 saved 4 uA at tt and cost 0.1 ns at ss) and two NMOS clamps: 1/0.13 um in
+      units 1-4 (unit 1 falling at ss 1.30 -> 1.49 ns with 0.15/2 um), 0.15/2 um (off in
+      effect) in units 5-15, where the 1 um clamps carried the far-state current between the
+      TIQ and G1 (60-75 uA of 160-195 uA at tt, units 11 and 15) and made no decision faster.
+    - Mean current (RV3): the TIQ of units 5-15 is scaled from its ratio sizing by s = 0.7 (5,
+      6, 8), 0.65 (7), 0.55 (9), 0.45 (10), 0.4 (11), 0.5 (12-15): wp, wc1, wc2, wn x s
+      (wn >= 0.15 um; lnm 4 -> 8 um in units 12-15), ld, ldh / s. Units 5-15 went from
+      109-195 to 71-85 uA at tt; the smaller input capacitance also sped the mux (unit 11
+      rising at ss 1.00 -> 0.68 ns, unit 15 1.22 -> 0.88 ns). Then wp alone x1.08, 1.14, 1.3,
+      1.54 (units 8-11) and x1.3 (12-15) lifted L at ff (the scale had frozen them 3-16 codes
+      earlier in L on larger steps, units 12-15 at L32-L34, 3.1 mV): at ff they froze at L22,
+      L27, L35, L49 and L42-L44 (12-15, steps <= 2.5 mV). The first stage's step overshoot at
+      ff rose with the scale (units 8, 11, 15: 34, 55, 73 % against 18, 20, 35 %).
+    - Kick MIM: the one matched to the Cgd on Y (side 1.6 um in unit 5 to 2.5 um in unit 15)
+      over-compensated (item 45); the kit's minimum side, 1.14 um, is 0.46 (unit 15) to 0.71
+      (unit 5) of the matched side. Units 1-2 keep 2 um (unit 1 falling at ss 1.96 ns with
+      1.14 um against 1.45 ns with 2 um) with a 2 um TRIM mux; they settle within 7 ns of a
+      code change at ss, tt and ff.
+    - G2 1.8/0.9 um in units 1-2 (unit 1 falling 1.73 -> 1.57 ns) and 1.2/0.6 um in units
+      14-15. Unit 1's G1 2/2 um: 1.57 -> 1.48 ns at 2/1.5 um with the first-cut legs; with the
+      legs of item 44 1.52 ns at 2/1.5 and 1.48 ns at 2/2 um (MIM 2.4 um, G2 2.4/1.2 um and a
+      1 um TRIM mux each gave 1.51-1.52 ns). Item 61 replaced these first and second stages.
+    - Units 1-11: PMOS in L, N, H = 1, 3, 4 x wp (wc1 = 2 wp, wc2 = wp), for units 1-4 1, 2,
+      4 x wp (with N higher they froze in L's steep first codes at ss); units 1-4 then moved
+      0.109, 0.03, 0.104 and 0.118 um of wp into wc1 (item 51). Long devices 2 um (N, L; 1.2 um
+      in unit 1, for reach at sf) and 12 um (H) in units 1-4, 2 um / s and 12 um / s in units
+      5-11.
+    - Units 12-15: TIQ NMOS 0.15/8 um (the PMOS, near weak inversion at ss, stays <= 22 um in
+      H); wp raised x2.3, 1.8, 1.5, 1.3 (units 12-15) over the first cut, then x1.3 after the
+      current scale, so that at ff they freeze near L40 (L steps <= 2.5 mV) instead of L16-L34
+      (3-5 mV). Long devices 6 and 40 um.
+    - N placed so that at fs units 5-15 freeze past N's first ~20 codes; units 1-4 freeze at
+      N08-N11 there. ADC mux 8/12 um in units 1-5, 8/16 in 6-10, 12/24 in 11-15 (X of units
+      11-15 lagged VH by up to 35 mV at 0.48 V at ss behind 4/12 um).
+
 ## encoder, outdrv, trim_ctrl and its d_cosim glue
 
 9. **The controller stepped twice a clock in d_cosim.** Cause: the adc_bridge had an unknown band
