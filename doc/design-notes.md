@@ -336,7 +336,7 @@ supply ends; the current and input capacitance; the whole circuit.
     ss, over the 1.1 ns budget; the G1 crowbar current the larger G1 adds was not measured per
     unit (only the power bench's total).
 
-62. **Top units' thresholds move by 0.5 to 1.6 LSB for nanoseconds after a full-scale
+62. **Thresholds of units in H move by up to 1.7 LSB for nanoseconds after a full-scale
     excursion** (RC4; study deck `dynth.tcl`, one unit on 50 + 100 ohm and 1.2 pF, its
     trimmed code from the delay bench at ss, N FINE 32 at tt; sample 0, schematic, quasi-static
     PSP). The unit sits at 0.48 or 0.72 V, then VIN steps to its DC threshold; at each read time
@@ -346,6 +346,9 @@ supply ends; the current and input capacitance; the whole circuit.
 
     | unit, corner (code) | after 0.48 V | after 0.72 V | largest leg-node offset (mV) |
     |---|---|---|---|
+    | 1, ss (N47) | -0.0 | +0.05 | 0 / 0.1 |
+    | 4, ss (N22) | -0.01 | +0.10 | 0 / 0.2 |
+    | 8, ss (H51) | -6.1 | +13.5 | 11 / 25 |
     | 12, ss (H23) | -25.3 | +16.2 | 45 / 31 |
     | 13, ss (H18) | -24.4 | +11.3 | 46 / 22 |
     | 14, ss (H15) | -24.1 | +7.1 | 48 / 14 |
@@ -356,8 +359,11 @@ supply ends; the current and input capacitance; the whole circuit.
     5 ns), and -10 mV remains 5 ns after a low excursion. Cause: in H only the always-on long
     devices (0.15/40 um) hold a leg's source, ~0.1 V above VSS at the threshold; their channel
     capacitance on that node and their resistance set the time constant, and a low excursion
-    empties it, so the leg is stronger and the threshold lower until it recharges. The same
-    memory slowed the falling decisions of units 12-13 (item 60). Not fixed: the long devices
+    empties it, so the leg is stronger and the threshold lower until it recharges. In N and L
+    the shorter devices beside them (ld) keep the node low and fast where ld is 2 um (units 1
+    and 4 move <= 0.1 mV at ss); unit 15 in N at tt, with ld 6 um, still moves 7.7 mV. Every
+    unit that freezes in H (units 7-15 at ss) carries the memory, which also slowed the falling
+    decisions of units 12-13 (item 60). Not fixed: the long devices
     on a low-overdrive bias line (item 49: ~3x shorter for the same resistance, RC ~10x lower)
     needs a bias generator and the ranges placed again at every corner, which did not fit in
     this round. Open (RC4).
