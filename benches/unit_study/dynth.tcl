@@ -4,7 +4,7 @@
 # The unit sits at a far end of full scale (operating point), then VIN steps to its DC threshold
 # (VH through 50 + 100 ohm on 1.2 pF, as in resolve.tcl). At each read time after the step the
 # fine legs' nodes A0..A5 (between the bit switch and the long devices) are taken from the
-# transient, forced there through 1 mohm, and a DC sweep of VIN gives the threshold with the legs
+# transient, forced there through 1 milliohm, and a DC sweep of VIN gives the threshold with the legs
 # in that state. The forcing resistors are 1 Tohm in the transient. Printed: dth_mv, the shift
 # from the DC threshold in mV, for each far end and read time; va_mv, the largest leg node's
 # distance from its value at the DC threshold.

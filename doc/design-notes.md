@@ -344,7 +344,7 @@ supply ends; the current and input capacitance; the whole circuit.
     threshold in that state. Shift from the DC threshold 2.4 ns after the step (end of the
     decision window when the step comes at the sampling edge), mV:
 
-    | unit, corner (code) | after 0.48 V | after 0.72 V | largest leg-node offset (mV) |
+    | unit, corner (code) | after 0.48 V | after 0.72 V | largest leg-node offset, after 0.48 / 0.72 V (mV) |
     |---|---|---|---|
     | 1, ss (N47) | -0.0 | +0.05 | 0 / 0.1 |
     | 4, ss (N22) | -0.01 | +0.10 | 0 / 0.2 |
