@@ -81,7 +81,7 @@ XMF5 Y  X    S5 VSS sg13_lv_nmos w={32*wf} l=0.13u ng=32
 XSF5 S5 F5   A5 VSS sg13_lv_nmos w={64*wl} l=0.13u ng=32
 XHF5 A5 VDDA VSS VSS sg13_lv_nmos w={32*wl} l={ldh} ng=32
 XDF5 A5 C2B  VSS VSS sg13_lv_nmos w={32*wl} l={ld} ng=32
-* --- first stage G1 (2/1 um, 4/2 um where the falling decision at ss was slowest: it must carry
+* --- first stage G1 (2/1 um, larger where the falling decision at ss was slowest: it must carry
 *     much of the TIQ's current far from the threshold through the shunt and clamps), trip near
 *     VDD/2. Shunt rppd 0.5 x 40 um (~20 kohm at typ): X-to-G1 gain ~7 at the trip (0.3 mV in,
 *     2 mV out, unit 8 at ss), enough for G2; 5 kohm left G2 short of its trip (threshold

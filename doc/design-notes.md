@@ -291,16 +291,17 @@ supply ends; the current and input capacitance; the whole circuit.
     threshold; schematic). The delay bench times units 1, 8 and 15 only, which read 1.48 ns,
     while units 2-6 and 12-13 were slower than 1.1 ns and units 3-4 missed the 1.5 ns of the
     specification. The second row is after item 61 (units 1-6 and 10-14 changed): units 1, 8
-    and 15 from the delay bench itself, the falls of units 2-6 and 12-14 and the rises of
-    units 3, 4 and 6 from the study deck on the landed netlist at the bench's new codes, the
-    rest from the study deck at the codes of before (G1 there one 4 um finger, landed as two).
+    and 15 from the delay bench itself, the falls of units 2-6 and 12-14 from the study deck on
+    the landed netlist at codes within one of the bench's, the rest from the study deck at the
+    codes of before with the first try of item 61 (G1 4/2 um in units 2-4, now 3.4/1.7 um, so
+    their rises may read a little longer today).
 
     | unit | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
     |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
     | before, rise / fall (ns) | 0.86 / 1.48 | 0.98 / 1.49 | 1.36 / 2.01 | 1.36 / 1.95 | 1.16 / 1.38 | 1.21 / 1.36 | 0.68 / 0.92 | 0.75 / 0.91 | 0.73 / 0.96 | 0.75 / 1.02 | 0.76 / 1.11 | 0.70 / 1.26 | 0.75 / 1.34 | 0.80 / 1.10 | 0.88 / 0.72 |
-    | after, rise / fall (ns) | 0.79 / 1.20 | 0.89 / 1.12 | 0.92 / 1.19 | 0.92 / 1.15 | 0.84 / 0.93 | 0.90 / 0.93 | 0.68 / 0.92 | 0.75 / 0.91 | 0.73 / 0.95 | 0.73 / 0.86 | 0.74 / 0.92 | 0.69 / 1.02 | 0.74 / 1.08 | 0.80 / 1.06 | 0.88 / 0.70 |
+    | after, rise / fall (ns) | 0.89 / 1.30 | 0.89 / 1.15 | 0.92 / 1.22 | 0.92 / 1.19 | 0.84 / 0.93 | 0.90 / 0.93 | 0.68 / 0.92 | 0.75 / 0.91 | 0.73 / 0.95 | 0.73 / 0.86 | 0.74 / 0.92 | 0.69 / 1.02 | 0.74 / 1.08 | 0.80 / 1.06 | 0.88 / 0.70 |
 
-    The bench's three slowest are now units 1, 3 and 4 (falling); it still times 1, 8 and 15.
+    The three slowest are now units 1, 3 and 4 (falling); the bench still times 1, 8 and 15.
 
 61. **The falling decisions of units 1-6 were set by G1 and G2, not by the TIQ** (same study
     deck, units 3-4 falling unless said). In unit 4 at ss, G1 settles only ~60 mV either side
@@ -326,15 +327,29 @@ supply ends; the current and input capacitance; the whole circuit.
 
     Units 1-2: G1 4/4 and 4/2 um with G2 2.4/1.2 um fell in 1.52 and 1.35 ns with their 80 um
     shunt, 1.24 and 1.12 ns with 40 um (unit 1's threshold +4 mV at ss, which the search takes
-    up). Units 10-14 got larger G2s alone. Kept (cells/tiq_bank.sp): G1 4/2 um (unit 1 4/4) and
-    G2 2.4/1.2 um in units 1-6, shunt 40 um in units 1-2 and 28 um in units 5-6, G2 1.8/0.9 um
-    in units 10, 11, 14 and 2.4/1.2 um in 12-13. Checks on the landed change (sample 0,
-    schematic): trim at ss 1.14 V err_max_lsb 0.1173 (before 0.1173), range_end_hits 0; at ff
-    1.26 V 0.1881 (0.2167), 0; delay bench at ss 1.202 ns (1.483), kick 9.55 mV (9.94); power
-    bench at tt 2.08 mW (1.95), code_errors 0; stab bench at ss 17.16 % (25.57), at ff 49.57 %
-    (unchanged, unit 12). Open: units 1, 3 and 4 fall in 1.15-1.20 ns at
-    ss, over the 1.1 ns budget; the G1 crowbar current the larger G1 adds was not measured per
-    unit (only the power bench's total).
+    up). G3 2/1 um in units 1-4 was slower (unit 1 1.27 ns), 0.6/0.3 um gained 5 ps. Units
+    10-14 got larger G2s alone.
+
+    G1 sits at its trip, so its crowbar current grows with its width. Mean current over the
+    full-scale sine at tt (study deck `power`, N FINE 32, sample 0), uA:
+
+    | unit | 1 | 2 | 3 | 4 | 5 | 6 |
+    |---|---|---|---|---|---|---|
+    | landed before | 92.6 | - | - | 85.7 | - | - |
+    | G1 4/2 um (unit 1 4/4), G2 2.4/1.2 um | 115.1 | 102.0 | 100.1 | 100.1 | 86.9 | 88.2 |
+    | kept: G1 2/2 um (unit 1), 3.4/1.7 um (units 2-4) | 96.5 | 98.4 | 96.4 | 96.2 | 86.9 | 88.2 |
+
+    Unit 1 with G1 2.6/2.6, 3/3 or 3.4/3.4 um drew 103-107 uA, with 4/4 um and the 80 um
+    shunt 109 uA. The RV3 budget therefore costs units 1-4 0.03 to 0.1 ns. Kept
+    (cells/tiq_bank.sp): G2 2.4/1.2 um in units 1-6, G1 2/2 um (unit 1), 3.4/1.7 um (2-4),
+    4/2 um (5-6), shunt 40 um in units 1-2 and 28 um in units 5-6, G2 1.8/0.9 um in units 10,
+    11, 14 and 2.4/1.2 um in 12-13. Checks on the landed netlist (sample 0, schematic): delay
+    bench at ss 1.300 ns (before 1.483; unit 1 falling), kick 9.53 mV (9.94); trim at ss 1.14 V
+    err_max_lsb 0.1173 (0.1173) and at ff 1.26 V 0.1881 (0.2167), range_end_hits 0 in both.
+    With G1 4/2 um in units 1-4 (the try before): trim at ss 1.26 V 0.0883, at tt 1.20 V
+    0.1154, no range-end hit; power bench at tt 2.08 mW (1.95), code_errors 0; stab bench at ss 17.16 %
+    (25.57), at ff 49.57 % (unchanged, unit 12). Open: units 1, 3 and 4 fall in 1.19-1.30 ns
+    at ss, over the 1.1 ns budget; units 1-4 have no current left for a larger G1.
 
 62. **Thresholds of units in H move by up to 1.7 LSB for nanoseconds after a full-scale
     excursion** (RC4; study deck `dynth.tcl`, one unit on 50 + 100 ohm and 1.2 pF, its
