@@ -345,10 +345,10 @@ supply ends; the current and input capacitance; the whole circuit.
     4/2 um (5-6), shunt 40 um in units 1-2 and 28 um in units 5-6, G2 1.8/0.9 um in units 10,
     11, 14 and 2.4/1.2 um in 12-13. Checks on the landed netlist (sample 0, schematic): delay
     bench at ss 1.300 ns (before 1.483; unit 1 falling), kick 9.53 mV (9.94); trim at ss 1.14 V
-    err_max_lsb 0.1173 (0.1173) and at ff 1.26 V 0.1881 (0.2167), range_end_hits 0 in both.
-    With G1 4/2 um in units 1-4 (the try before): trim at ss 1.26 V 0.0883, at tt 1.20 V
-    0.1154, no range-end hit; power bench at tt 2.08 mW (1.95), code_errors 0; stab bench at ss 17.16 %
-    (25.57), at ff 49.57 % (unchanged, unit 12). Open: units 1, 3 and 4 fall in 1.19-1.30 ns
+    err_max_lsb 0.1173 (0.1173) and at ff 1.26 V 0.1881 (0.2167), range_end_hits 0 in both;
+    power bench at tt 2.05 mW (1.95), code_errors 0. With G1 4/2 um in units 1-4 (the try
+    before): trim at ss 1.26 V 0.0883, at tt 1.20 V 0.1154, no range-end hit; stab bench at ss
+    17.16 % (25.57), at ff 49.57 % (unchanged, unit 12). Open: units 1, 3 and 4 fall in 1.19-1.30 ns
     at ss, over the 1.1 ns budget; units 1-4 have no current left for a larger G1.
 
 62. **Thresholds of units in H move by up to 1.7 LSB for nanoseconds after a full-scale
