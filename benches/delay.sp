@@ -112,8 +112,9 @@ XENC T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VSS VSS Q1 Q2 Q3 Q4 Q5 Q
 + v(t12) v(t13) v(t14) v(t15) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
 + v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15)
 .control
-* units timed: the end units and the three slowest (all 15 for a study run)
-set units = ( 1 8 15 )
+* units timed: the end units, the mid unit and the slowest at ss (1, 3, 4; design notes,
+* item 60); all 15 for a study run
+set units = ( 1 3 4 8 15 )
 echo "source: schematic (th_boot + whole bank + ladder + encoder DFFs; units $units timed at their trimmed codes)"
 set vh2 = "$&vhalf"
 let vdd = vdda_v
