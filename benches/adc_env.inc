@@ -18,8 +18,9 @@ LRP  vrp_l VREFP 1n
 VRN  vrn_src 0 PWL(0 0 20n 0.48)
 RRN  vrn_src vrn_l 10
 LRN  vrn_l VREFN 1n
-* Clock: a 50 ohm generator with 50 ps edges; rising edges at n * tclk (n >= 1).
-VCK  ck_src 0 PULSE(0 {vddd} {tclk} 50p 50p {tclk/2-50p} {tclk})
+* Clock: a 50 ohm generator with 50 ps edges; rising edges at n * tclk (n >= 1), high for 35 %
+* of the period (the track).
+VCK  ck_src 0 PULSE(0 {vddd} {tclk} 50p 50p {0.35*tclk-50p} {tclk})
 RCK  ck_src CLK 50
 * Reset: held low while the supplies ramp and settle, released mid-cycle at trst
 * (the datasheet's rule: RST_N rises only once the supplies have settled).

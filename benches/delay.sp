@@ -69,8 +69,11 @@ XTB0 TRIMB trim_src VDDA VSS sg13g2_inv_2
 VCK  ck_src 0 PWL(0 0 {ttrk} 0 {ttrk+50p} {vddd} {thold} {vddd} {thold+50p} 0)
 RCK  ck_src CKI0 50
 XCK0 CKI CKI0 VDDD VSS sg13g2_buf_2
-XCK1 CLK_TH CKI VDDD VSS sg13g2_buf_4
-XCK2 CLKB_TH CKI VDDD VSS sg13g2_inv_4
+XCK3 CKI CKRC VSS rppd w=0.5e-6 l=7e-6 b=0
+XCK4 CKRC VSS cap_cmim w=4u l=4u
+XCK5 CKA CKI CKRC VDDD VSS sg13g2_and2_1
+XCK1 CLK_TH CKA VDDD VSS sg13g2_buf_4
+XCK2 CLKB_TH CKA VDDD VSS sg13g2_inv_4
 * input: far end of full scale, 50 ps step at tstep; VH starts at the far end (.ic)
 VIN  vin_src 0 PWL(0 {vfar} {tstep} {vfar} {tstep+50p} {vfin})
 RIN  vin_src VIN 50

@@ -15,15 +15,19 @@
 .subckt saltiq VIN VREFP VREFN CLK RST_N D0 D1 D2 D3 TRIM_DONE TRIM_FAIL VDDA VDDD VSS
 
 * --- clock tree on VDDD
-* CLK_REG clocks 15 + 4 DFFs and the controller's gate: buf_8 keeps its edges near 50 ps.
-* The T/H clock goes through a delay gate: it follows CLK_REG by >= 100 ps (dlygate4sd1 is
-* ~80 ps at the fast library corner alone, plus the buf_4 against the loaded buf_8), so the
-* track-start kick on VH can't reach a comparator before the register's hold time closes.
+* CLK high (35 % of the period) tracks. The T/H clock is CLK AND CLK through an rppd-MIM delay,
+* so the track starts >= 100 ps after the register edge at every corner while the sampling edge
+* skips the delay. XCKR0 is a copy of XCKA with one input tied high, so the register's and the
+* T/H's clock edges pass the same cells; CLK_REG clocks 15 + 4 DFFs and the controller's gate,
+* and buf_8 keeps its edges near 50 ps.
 XCKI  CKI     CLK     VDDD VSS sg13g2_buf_2
-XCKR  CLK_REG CKI     VDDD VSS sg13g2_buf_8
-XCKD  CKD     CKI     VDDD VSS sg13g2_dlygate4sd1_1
-XCKT  CLK_TH  CKD     VDDD VSS sg13g2_buf_4
-XCKTB CLKB_TH CKD     VDDD VSS sg13g2_inv_4
+XCKR0 CKR     CKI     VDDD VDDD VSS sg13g2_and2_1
+XCKR  CLK_REG CKR     VDDD VSS sg13g2_buf_8
+XRCKD CKI     CKRC    VSS rppd w=0.5e-6 l=7e-6 b=0  $ ~4 kohm
+XCCKD CKRC    VSS cap_cmim w=4u l=4u  $ ~25 fF: 111 ps lead at ff, 202 ps at ss
+XCKA  CKA     CKI     CKRC VDDD VSS sg13g2_and2_1
+XCKT  CLK_TH  CKA     VDDD VSS sg13g2_buf_4
+XCKTB CLKB_TH CKA     VDDD VSS sg13g2_inv_4
 CWCKR CLK_REG VSS 40f  $ wire load estimate: clock spine along 19 DFFs
 CWCKT CLK_TH  VSS 15f  $ wire load estimate
 CWCKB CLKB_TH VSS 15f  $ wire load estimate

@@ -34,9 +34,9 @@ XMS   VIN G VH VSS sg13_lv_nmos w=26u l=0.13u ng=8
 *     q fC moves VH by q/1.31 mV
 XCH   VH VSS cap_cmim w=17.3u l=17.3u
 * --- pedestal compensation: CLKB rises as G falls and puts back on VH the charge that XMS's
-*     channel and overlap take off it; 5.7 x 5.7 um MIM ~ 49 fF, centred between ss (+3.3 mV)
-*     and ff (-5.1 mV) from the bench
-XCC   VH CLKB cap_cmim w=5.7u l=5.7u
+*     channel and overlap take off it; 5.85 x 5.85 um MIM ~ 51 fF, centred between ss and ff
+*     from the bench
+XCC   VH CLKB cap_cmim w=5.85u l=5.85u
 * --- boost capacitor: 35 x 35 um MIM ~ 1.8 pF, ~12x the ~150 fF on G and BT (the 26 um switch,
 *     MIN, MCT, MCONN, MOFFC), so G - VIN >= 0.91 VDDA at the top of the range at ss
 *     (32 x 32 um with a 12 um MOFFC: 0.917); bottom plate (m) on BB, the driven side
@@ -46,9 +46,8 @@ XCB   BT BB cap_cmim w=35u l=35u
 *     catches it. Charged from VIN each track, emptied by MBB each hold; it does not divide the
 *     boost, but it loads VIN in track (12 um: the dip put 1.32 V across MPD at ff)
 XCBB  BB VSS cap_cmim w=14u l=14u
-* --- boost cap charge in hold: MBB + MBB2 + MCT ~ 0.5 kohm x 1.8 pF at ss; at the end of the
-*     2 ns hold BT - BB is 15 mV short of VDDA at ss (inside the gate drive's margin); MBB2
-*     waits for NB (G low, MIN off)
+* --- boost cap charge in hold: MBB + MBB2 + MCT ~ 0.5 kohm x 1.8 pF at ss; the 2.6 ns hold
+*     leaves BT - BB well inside the gate drive's margin at ss; MBB2 waits for NB (G low, MIN off)
 XMBB  BB CLKB M1 VSS sg13_lv_nmos w=12u l=0.13u ng=4
 XMBB2 M1 NB VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4
 XMCT  VDDA G BT BT sg13_lv_pmos w=10u l=0.13u ng=2
@@ -56,26 +55,29 @@ XMCT  VDDA G BT BT sg13_lv_pmos w=10u l=0.13u ng=2
 *     track does not matter (MBB is off then), so N1's VDDA - Vt ceiling at ss is no concern
 XIBP  NB N1 VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 XIBN  NB N1 VSS VSS sg13_lv_nmos w=1u l=0.13u
-* --- track: BT to G; 6 um, so that G settles ~0.5 ns after CLK at ss (G's ~140 fF); 8 um pulled
-*     BB further below VSS
-XMCONN G P BT BT sg13_lv_pmos w=6u l=0.13u
-* --- track: VIN to BB; 14 um, so that BB and XCBB follow VIN while G rises
-XMIN  VIN G BB VSS sg13_lv_nmos w=14u l=0.13u ng=4
+* --- track: BT to G; 12 um, so that G settles 0.32 ns after CLK at ss (0.46 ns with 6 um), to
+*     leave the 1.4 ns track >= 6 time constants. The deeper BB dip it causes is held by XCP
+XMCONN G P BT BT sg13_lv_pmos w=12u l=0.13u ng=2
+* --- track: VIN to BB; 28 um, so that BB and XCBB follow VIN while G rises
+XMIN  VIN G BB VSS sg13_lv_nmos w=28u l=0.13u ng=8
 * --- MCONN gate: MPD starts the track (P to BB), MP9 keeps P = BB = VIN while G is high, MPU
 *     holds P at VDDA in hold. MPU's gate is N1 (low in hold, VDDA - Vt in track), not CLK, so
-*     CLK's rising edge kicks P only through MPD; MPD 2 um overpowers MPU 1 um at the start of
+*     CLK's rising edge kicks P only through MPD; MPD 3 um overpowers MPU 1 um at the start of
 *     track. MP9 minimum: it fights MPU at the start of hold
-XMPD  P CLK BB VSS sg13_lv_nmos w=2u l=0.13u
+XMPD  P CLK BB VSS sg13_lv_nmos w=3u l=0.13u
 XMP9  P G BB VSS sg13_lv_nmos w=0.3u l=0.13u
 XMPU  P N1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-* --- P to VDDA, 2.3 x 2.3 um MIM ~ 8 fF: divides the kick of CLK's edge through MPD
-XCP   P VDDA cap_cmim w=2.3u l=2.3u
+* --- P to VDDA, 3.6 x 3.6 um MIM ~ 19 fF: divides the kick of CLK's edge through MPD, and
+*     with the 12 um MCONN keeps BB's dip near -0.04 V (MPD 1.31 V at ff)
+XCP   P VDDA cap_cmim w=3.6u l=3.6u
 * --- turn-off: MOFFC (gate VDDA) keeps MOFF's Vds <= VDDA - Vt while G ~ 1.9 V; MOFFC ~3x
 *     MOFF, so N1 stays up while G is high and MOFFC's Vds stays under 1.32 V as MOFF pulls N1
 *     down (12 / 6 um: 1.33 V at sf 1.2 V 0 C, the slow NMOS lagging); G falls through VIN + Vt
-*     in a few tens of ps
-XMOFFC G VDDA N1 VSS sg13_lv_nmos w=14u l=0.13u ng=4
-XMOFF  N1 CLKB VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
+*     in a few tens of ps. MOFF 10 um overpowers the 12 um MCONN, still on until MPU lifts P
+*     (5 um: the pedestal moved to -15 mV at ff); MOFFC 18 um keeps its Vds under 1.32 V
+*     against it (14 um: 1.324 V at ss)
+XMOFFC G VDDA N1 VSS sg13_lv_nmos w=18u l=0.13u ng=4
+XMOFF  N1 CLKB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 * --- CLK to N1, 1.5 x 1.5 um MIM ~ 3.5 fF: CLK rises as CLKB falls, and puts back on N1 and G
 *     the charge that MOFF's gate overlap takes off them (G stays >= -0.02 V)
 XCD   N1 CLK cap_cmim w=1.5u l=1.5u
