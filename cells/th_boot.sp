@@ -34,13 +34,14 @@ XMS   VIN G VH VSS sg13_lv_nmos w=26u l=0.13u ng=8
 *     q fC moves VH by q/1.31 mV
 XCH   VH VSS cap_cmim w=17.3u l=17.3u
 * --- pedestal compensation: CLKB rises as G falls and puts back on VH the charge that XMS's
-*     channel and overlap take off it; 5.85 x 5.85 um MIM ~ 51 fF, centred between ss and ff
-*     from the bench
-XCC   VH CLKB cap_cmim w=5.85u l=5.85u
-* --- boost capacitor: 35 x 35 um MIM ~ 1.8 pF, ~12x the ~150 fF on G and BT (the 26 um switch,
-*     MIN, MCT, MCONN, MOFFC), so G - VIN >= 0.91 VDDA at the top of the range at ss
-*     (32 x 32 um with a 12 um MOFFC: 0.917); bottom plate (m) on BB, the driven side
-XCB   BT BB cap_cmim w=35u l=35u
+*     channel and overlap take off it; 6.05 x 6.05 um MIM ~ 55 fF, centred between ss (+5.2 mV)
+*     and ff (-6.0 mV) from the bench
+XCC   VH CLKB cap_cmim w=6.05u l=6.05u
+* --- boost capacitor: 37 x 37 um MIM ~ 2.0 pF, ~10x the ~200 fF on G and BT (the 26 um switch,
+*     MIN, MCT, MCONN, MOFFC), so G - VIN >= 0.908 VDDA at the top of the range at every corner
+*     (35 x 35 um with the faster gate's larger devices: 0.899 at ff); bottom plate (m) on BB,
+*     the driven side
+XCB   BT BB cap_cmim w=37u l=37u
 * --- BB to VSS, 14 x 14 um MIM ~ 0.29 pF: BB floats between MBB off and MIN on while G takes
 *     its charge from BT; this cap holds it near VSS (dip -0.15 V -> -0.05 V at ff) until MIN
 *     catches it. Charged from VIN each track, emptied by MBB each hold; it does not divide the

@@ -4,6 +4,7 @@
 .param duty=0.35
 .param dset=-0.2n
 .csparam vhalf={vddd/2}
+.csparam setup_sweep=1
 
 * th_boot's hold node and boosted gate have no DC path
 .option rshunt=1e9
@@ -63,14 +64,15 @@ CWVH VH 0 60f
 .control
 set num_threads=1
 set vth = "$&vhalf"
-let s = vector(17)
-let tqr = vector(17)
-let tqf = vector(17)
+let s = vector(22)
+let tqr = vector(22)
+let tqf = vector(22)
 let k = 0
 let off = 0
 let dset = 0
 let t2 = 0
 let t3 = 0
+let holdps = 0
 let setr = 0
 let setf = 0
 let okr = 1
@@ -107,52 +109,59 @@ echo "lead_ps = $&lead"
 echo "lead_clkb_ps = $&leadb"
 echo "track_ps = $&track"
 echo "sample_to_reg_ps = $&hold"
+let holdps = hold
 echo "clkb_rise_to_reg_ps = $&holdb"
 echo "switch_off_after_clk_th_ps = $&swoff"
 let t2 = treg2
 let t3 = treg3
 
-* register setup: D edges swept towards the register edge, 10 ps a step; setup is the last
-* D-to-clock time whose clock-to-Q stays within 10 % of the earliest D's
-while k < 17
-  let off = 160e-12 - 10e-12*k
-  let dset = t2 - 5e-9 - off - 25e-12
-  alterparam dset = $&dset
-  reset
-  tran 5p 10.5n
-  let tr = -1
-  let tf = -1
-  meas tran td1 when v(DP)=$vth rise=1
-  meas tran tr when v(QP)=$vth rise=1 from=4.5n
-  meas tran tf when v(QP)=$vth fall=1 from=8.5n
-  let s[k] = t2 - td1
-  let tqr[k] = tr - t2
-  let tqf[k] = tf - t3
-  let k = k + 1
+* register setup: D edges swept towards the register edge, 10 ps a step from 200 ps, after one
+* at 400 ps for the reference; setup is the last D-to-clock time whose clock-to-Q stays within
+* 10 % of the reference's
+if setup_sweep
+  while k < 22
+    let off = 200e-12 - 10e-12*(k - 1)
+    if k = 0
+      let off = 400e-12
+    end
+    let dset = t2 - 5e-9 - off - 35e-12
+    alterparam dset = $&dset
+    reset
+    tran 5p 10.5n
+    let tr = -1
+    let tf = -1
+    meas tran td1 when v(DP)=$vth rise=1
+    meas tran tr when v(QP)=$vth rise=1 from=4.5n
+    meas tran tf when v(QP)=$vth fall=1 from=8.5n
+    let s[k] = t2 - td1
+    let tqr[k] = tr - t2
+    let tqf[k] = tf - t3
+    let k = k + 1
+  end
+  let k = 1
+  while k < 22
+    if tqr[k] > 1.1*tqr[0] | tqr[k] < 0
+      let okr = 0
+    end
+    if okr
+      let setr = s[k]
+    end
+    if tqf[k] > 1.1*tqf[0] | tqf[k] < 0
+      let okf = 0
+    end
+    if okf
+      let setf = s[k]
+    end
+    let k = k + 1
+  end
+  let setr_ps = 1e12*setr
+  let setf_ps = 1e12*setf
+  let setup = max(setr_ps, setf_ps)
+  echo "setup_rise_ps = $&setr_ps"
+  echo "setup_fall_ps = $&setf_ps"
+  let win = holdps - setup
+  echo "window_ps = $&win"
+  print s tqr tqf
 end
-let k = 0
-while k < 17
-  if tqr[k] > 1.1*tqr[0] | tqr[k] < 0
-    let okr = 0
-  end
-  if okr
-    let setr = s[k]
-  end
-  if tqf[k] > 1.1*tqf[0] | tqf[k] < 0
-    let okf = 0
-  end
-  if okf
-    let setf = s[k]
-  end
-  let k = k + 1
-end
-let setr_ps = 1e12*setr
-let setf_ps = 1e12*setf
-let setup = max(setr_ps, setf_ps)
-echo "setup_rise_ps = $&setr_ps"
-echo "setup_fall_ps = $&setf_ps"
-let win = hold - setup
-echo "window_ps = $&win"
-print s tqr tqf
 .endc
 .end

@@ -1,11 +1,13 @@
 # run.tcl - the clock path deck at one corner, in build/clock/CORNER (outside CI)
 #
-#   tclsh benches/clock_study/run.tcl CORNER       CORNER is tt, ss, ff, sf or fs
+#   tclsh benches/clock_study/run.tcl CORNER [edges]
 #
+# CORNER is tt, ss, ff, sf or fs; with edges, the register's setup sweep is left out.
 # The corners are the sign-off's (process, passives, supply, temperature).
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 set corner [lindex $argv 0]
+set sweep [expr {[lindex $argv 1] eq "edges" ? 0 : 1}]
 set corners {
     tt {tt typ typ 1.20 27}
     ss {ss wcs wcs 1.14 0}
@@ -31,6 +33,7 @@ append head ".include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_s
 append head ".include [file join $root cells th_boot.sp]\n"
 append head ".option reltol=1e-4 method=gear\n.temp $temp\n.param vdd=$vdd\n.param vddd=$vdd\n"
 set fh [open [file join $dir clock.sp] w]
+regsub {setup_sweep=1} $body setup_sweep=$sweep body
 puts -nonewline $fh $head[regsub {^[^\n]*\n} $body {}]
 close $fh
 
