@@ -34,6 +34,89 @@ Items are numbered in the order they were found, under the block they belong to.
 22. **th_boot bench read the switch still turning on.** The kit buffers deliver CLK ~0.25 ns late
     at ss and G settles 0.5 ns later, so the step at 42.81 ns and the droop window caught the
     switch's edges (0.87 mV read as droop). Fix: step and windows later.
+56. **Decision window ~1.6 ns at ss** (RC1, RC-A3; power bench at ss, 3 samples off by two
+    codes). On a 50 % clock the T/H clock followed CLK_REG through dlygate4sd1_1, so the sampling
+    edge came 0.24-0.27 ns after CLK's falling edge at ss, and the register's setup took the
+    rest of the 2 ns hold down to ~1.6 ns. Fix: CLK is high for 35 % of the period (the track),
+    and the T/H clock is CLK AND CLK through an rppd-MIM delay (rppd 0.5 x 7 um, ~4 kohm; MIM
+    4 x 4 um, ~25 fF). Only the track start waits for the delay, so the register edge leads it
+    and the sampling edge does not. The register branch starts with a copy of the same and2
+    (one input tied high), so both clocks pass the same cells. Clock-path deck
+    (`tclsh benches/clock_study/run.tcl CORNER`, the top's clock tree with 19 DFFs, the clock
+    gate and th_boot as loads; schematic, one run each; the previous tree in the same deck):
+
+    | corner | lead of CLK_REG over CLK_TH / CLKB_TH (ps) | track at th_boot's pin (ps) | sampling edge to CLK_REG (ps) | setup (ps) | window (ns) |
+    |---|---|---|---|---|---|
+    | ss | 213 / 215 | 1165 | 2620 | 146 | 2.47 |
+    | tt | 161 / 160 | 1225 | 2613 | 101 | 2.51 |
+    | ff | 121 / 118 | 1267 | 2612 | 85 | 2.53 |
+    | sf | 167 / 167 | 1220 | 2612 | - | - |
+    | fs | 152 / 149 | 1232 | 2615 | - | - |
+    | ss, previous tree | 236 / 225 | 1990 | 1774 | 146 | 1.63 |
+    | tt, previous tree | 170 / 160 | 1991 | 1839 | 101 | 1.74 |
+    | ff, previous tree | 128 / 118 | 1992 | 1881 | 85 | 1.80 |
+
+    Setup is the D-to-clock time at which clock-to-Q has grown by 10 % (dfrbpq_1 on the real
+    CLK_REG edge); capture fails below ~100 ps at ss. In the ramp at ss the whole circuit reads
+    212 ps from CLK_REG to CLK_TH (th_clk_lag_ps).
+57. **The rppd-MIM lead stretches 1.8x from ff to ss, not the 1.5x of its RC**. The and2 takes
+    the RC's slow edge on its series NMOS: from the RC node's midpoint to the and2's output
+    123 ps at ff and 250 ps at ss, against 72 and 108 ps for the RC itself. Sized for >= 100 ps
+    at ff, the lead is 212 ps at ss, and the track at th_boot's pin is 1.4 ns less that lead.
+    Tried: a buf_1 more in the register branch to cancel part of the MOS share (107 ps at ff,
+    198 ps at ss, no gain); CLKB_TH driven straight from a nand2_2, one stage less (471 ps from
+    the RC node to CLKB_TH at ss, its series NMOS on ~95 fF); buf_2 in place of the and2 copy
+    (lead 115 / 197 ps, the register edge 45 ps earlier). With a delay on both T/H edges (the
+    delay gate's arrangement) the lead would come out of the window: 2.62 - 0.21 - 0.15 =
+    2.26 ns at ss.
+58. **Boosted gate too slow for the 35 % track** (th_boot bench, ss: G within 5 % of its swing
+    458 ps after CLK at the pin, against a 1.165 ns track there). G first takes charge from BT
+    through the 6 um MCONN, then BB (and G with it) follows VIN through MIN while VIN, which must
+    charge BB's capacitance through its 50 ohm, dips by 80-140 mV. Fix: MCONN 12 um, MPD 3 um,
+    MIN 28 um, and for what they disturb: MOFF 10 um (MCONN is still on at the sampling edge
+    until MPU lifts P; with 5 um the pedestal went to -15 mV at ff), MOFFC 18 um (its Vds
+    reached 1.324 V at ss against the 10 um MOFF), XCP 3.6 um (BB's deeper dip put 1.32 V
+    across MPD at ff), boost MIM 37 um (gate drive 0.899 VDDA at ff with 35 um) and XCC
+    6.05 um (pedestal re-centred). Gate rise 328 ps at ss. Tried and dropped: MCONN 12 um alone
+    (pedestal -17.5 mV at ff, 1.33 V across MPD); XCBB 20 um (BB's dip down to -0.02 V, but the
+    rise 509 ps and tau 171 ps, as VIN must charge it); MIN 28 um alone (435 ps). th_boot bench
+    (benches/th_boot.sp at the new timing, sample 0, schematic, one run a corner):
+
+    | figure | tt | ss | ff | sf | fs | limit |
+    |---|---|---|---|---|---|---|
+    | gate drive (x VDDA) | 0.918 | 0.911 | 0.909 | 0.913 | 0.919 | >= 0.9 |
+    | pedestal, worst of 0.48 / 0.60 / 0.72 V (mV) | +1.55 | +5.24 | -6.02 | -1.28 | +3.36 | <= 7.5 |
+    | pedestal variation over the input (mV) | 0.70 | 0.54 | 0.87 | 0.82 | 0.60 | <= 1.5 |
+    | track bandwidth (GHz) | 1.237 | 1.072 | 1.386 | 1.356 | 1.121 | >= 1 |
+    | gate rise, CLK at the pin to G within 5 % (ps) | 250 | 328 | 200 | 235 | 270 | - |
+    | full-scale acquisition error (mV) | 0.17 | 0.33 | 0.17 | 0.16 | 0.20 | - |
+    | HD3 of held samples (dBc) | -82.2 | -84.9 | -83.5 | -80.6 | -82.4 | <= -40 |
+    | largest device voltage (V) | 1.262 | 1.292 | 1.315 | 1.305 | 1.247 | <= 1.32 |
+
+    At ss the track at the pin leaves 1.165 - 0.328 = 0.84 ns (5.6 time constants) after the
+    rise; the switch opens ~0.17 ns after CLK_TH falls, which brings it to 6.8. The held value
+    after a full-scale step at the start of the track (settle_fs_mv, less the pedestal) is
+    0.33 mV at ss.
+59. **The longer window alone does not clear code_errors_speed** (power bench, sample 0,
+    schematic, commit 60f7d81 with the 35 um boost MIM; SNDR estimated from the 64 held samples against
+    (code + 0.5) LSB + 0.48 V, the ideal codes of the same samples in brackets):
+
+    | run | code_errors | off by one | off by two | SNDR estimate (dB) |
+    |---|---|---|---|---|
+    | tt, previous clock and th_boot | 0 | 13 | 0 | 22.20 (25.45) |
+    | tt, new clock and th_boot | 0 | 18 | 0 | 21.78 (24.47) |
+    | tt, new clock, previous th_boot | 0 | 13 | 0 | 22.54 (25.19) |
+    | ss, previous clock and th_boot | 3 | 19 | 3 | 18.81 (25.56) |
+    | ss, new clock and th_boot | 1 | 19 | 1 | 19.49 (25.61) |
+    | ss, new clock, previous th_boot | 0 | 20 | 0 | 19.55 (25.66) |
+
+    The new clock with the previous th_boot gives the same figures within the spread of 64
+    samples, so the th_boot change is neutral at speed. Most misses left read one code high
+    near the sine's peaks, up to 6.8 mV (tt) and 11.7 mV (ss) below the threshold of a unit
+    that tripped in track; at tt units 1-2 also read one code low within 3.7 mV of their
+    thresholds after a sample near the top. With 2.47 ns of window at ss these are the units'
+    recovery after a full-scale excursion (RC4), not the clock. Ramp at ss (same commit):
+    function_errors 0, missing_codes 0, dnl_max_lsb 0.3125.
 
 ## tiq_unit and tiq_bank (TIQ comparators and their trim)
 
