@@ -24,7 +24,7 @@ XCKI  CKI     CLK     VDDD VSS sg13g2_buf_2
 XCKR0 CKR     CKI     VDDD VDDD VSS sg13g2_and2_1
 XCKR  CLK_REG CKR     VDDD VSS sg13g2_buf_8
 XRCKD CKI     CKRC    VSS rppd w=0.5e-6 l=7e-6 b=0  $ ~4 kohm
-XCCKD CKRC    VSS cap_cmim w=4u l=4u  $ ~25 fF: 111 ps lead at ff, 202 ps at ss
+XCCKD CKRC    VSS cap_cmim w=4u l=4u  $ ~25 fF: lead 118 ps at ff, 214 ps at ss
 XCKA  CKA     CKI     CKRC VDDD VSS sg13g2_and2_1
 XCKT  CLK_TH  CKA     VDDD VSS sg13g2_buf_4
 XCKTB CLKB_TH CKA     VDDD VSS sg13g2_inv_4

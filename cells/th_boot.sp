@@ -47,7 +47,7 @@ XCB   BT BB cap_cmim w=37u l=37u
 *     catches it. Charged from VIN each track, emptied by MBB each hold; it does not divide the
 *     boost, but it loads VIN in track (12 um: the dip put 1.32 V across MPD at ff)
 XCBB  BB VSS cap_cmim w=14u l=14u
-* --- boost cap charge in hold: MBB + MBB2 + MCT ~ 0.5 kohm x 1.8 pF at ss; the 2.6 ns hold
+* --- boost cap charge in hold: MBB + MBB2 + MCT ~ 0.5 kohm x 2.0 pF at ss; the 2.6 ns hold
 *     leaves BT - BB well inside the gate drive's margin at ss; MBB2 waits for NB (G low, MIN off)
 XMBB  BB CLKB M1 VSS sg13_lv_nmos w=12u l=0.13u ng=4
 XMBB2 M1 NB VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4
@@ -56,8 +56,8 @@ XMCT  VDDA G BT BT sg13_lv_pmos w=10u l=0.13u ng=2
 *     track does not matter (MBB is off then), so N1's VDDA - Vt ceiling at ss is no concern
 XIBP  NB N1 VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 XIBN  NB N1 VSS VSS sg13_lv_nmos w=1u l=0.13u
-* --- track: BT to G; 12 um, so that G settles 0.32 ns after CLK at ss (0.46 ns with 6 um), to
-*     leave the 1.4 ns track >= 6 time constants. The deeper BB dip it causes is held by XCP
+* --- track: BT to G; 12 um, so that G settles 0.33 ns after CLK at ss (0.46 ns with 6 um) and
+*     the 35 % track keeps ~6 time constants after it. XCP holds the deeper BB dip it causes
 XMCONN G P BT BT sg13_lv_pmos w=12u l=0.13u ng=2
 * --- track: VIN to BB; 28 um, so that BB and XCBB follow VIN while G rises
 XMIN  VIN G BB VSS sg13_lv_nmos w=28u l=0.13u ng=8
