@@ -57,8 +57,8 @@ Items are numbered in the order they were found, under the block they belong to.
     | ff, previous tree | 128 / 118 | 1992 | 1881 | 85 | 1.80 |
 
     Setup is the D-to-clock time at which clock-to-Q has grown by 10 % (dfrbpq_1 on the real
-    CLK_REG edge); capture fails below ~100 ps at ss. In the ramp at ss the whole circuit reads
-    212 ps from CLK_REG to CLK_TH (th_clk_lag_ps).
+    CLK_REG edge); capture fails below ~100 ps at ss. The ramp's record reads 212 ps from
+    CLK_REG to CLK_TH at ss and 120 ps at ff (th_clk_lag_ps).
 57. **The rppd-MIM lead stretches 1.8x from ff to ss, not the 1.5x of its RC**. The and2 takes
     the RC's slow edge on its series NMOS: from the RC node's midpoint to the and2's output
     123 ps at ff and 250 ps at ss, against 72 and 108 ps for the RC itself. Sized for >= 100 ps
@@ -115,8 +115,9 @@ Items are numbered in the order they were found, under the block they belong to.
     near the sine's peaks, up to 6.8 mV (tt) and 11.7 mV (ss) below the threshold of a unit
     that tripped in track; at tt units 1-2 also read one code low within 3.7 mV of their
     thresholds after a sample near the top. With 2.47 ns of window at ss these are the units'
-    recovery after a full-scale excursion (RC4), not the clock. Ramp at ss (same commit):
-    function_errors 0, missing_codes 0, dnl_max_lsb 0.3125.
+    recovery after a full-scale excursion (RC4), not the clock. Ramps (same commit, sample 0):
+    ss function_errors 0, missing_codes 0, dnl_max_lsb 0.3125, CLK_REG to CLK_TH 212 ps; ff 0,
+    0, 0.375, 120 ps.
 
 ## tiq_unit and tiq_bank (TIQ comparators and their trim)
 
