@@ -96,7 +96,8 @@ Items are numbered in the order they were found, under the block they belong to.
     At ss the track at the pin leaves 1.165 - 0.328 = 0.84 ns (5.6 time constants) after the
     rise; the switch opens ~0.17 ns after CLK_TH falls, which brings it to 6.8. The held value
     after a full-scale step at the start of the track (settle_fs_mv, less the pedestal) is
-    0.33 mV at ss.
+    0.33 mV at ss. The delay bench at ss with the new cell and clock lines reads
+    comparator_delay 1.458 ns and a kick in hold of 10.34 mV (9.94 mV in CI run 1).
 59. **The longer window alone does not clear code_errors_speed** (power bench, sample 0,
     schematic, commit 60f7d81 with the 35 um boost MIM; SNDR estimated from the 64 held samples against
     (code + 0.5) LSB + 0.48 V, the ideal codes of the same samples in brackets):
