@@ -3,7 +3,8 @@ Saltiq review table
 
 Every finding of the plan's reviews, by name: the design review of the plan (DR1 to DR12), the
 second reading review of the plan (S1 to S3), the review of the first whole-circuit landing (R1 to
-R8) and the review of the revised comparator plan (RV1 to RV5). Each row gives the failing case,
+R8), the review of the revised comparator plan (RV1 to RV5) and the review of the comparator rework
+(RC1 to RC7, RC-A1 to RC-A5). Each row gives the failing case,
 its severity, the fix or the reason for none, the test or run that answers it, and its result.
 Figures are schematic (no layout exists). "CI" is ``signoff run signoff/saltiq.toml`` inside
 ``.ci/run`` on a clean clone of commit 77abfdb (CI run 1, the reworked bank; README); "first
@@ -231,3 +232,109 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
      - the delay bench runs all six cases in one run (~4 minutes); the fault is one delay run
      - CI core-minutes
      - CI run 1: ~578 core-minutes. Open (ci_time)
+   * - RC1 conversion-fails-at-speed-at-ss
+     - power bench at ss: 3 of 64 samples off by two codes, SNDR estimate 18.9 dB; the T/H clock
+       lagged the register clock through a delay gate, leaving a ~1.6 ns decision window
+     - high
+     - CLK high for 35 % of the period is the track; the T/H clock is CLK AND CLK through an
+       rppd-MIM delay, so only the track start waits (design notes, items 56, 57); faster slow
+       units (item 61)
+     - code_errors_speed and sndr_speed (project rows) at tt and ss, power bench
+     - window 2.47 ns at ss (clock study, item 57). Power bench, sample 0, after the change:
+       tt 0 samples off by more than one code, SNDR estimate 22.36 dB; ss 2 and 19.46 dB
+       (before: tt 0 and 22.20 dB, ss 3 and 18.81 dB). The misses left read one code high near
+       the sine's peaks: the top units' recovery after a full-scale excursion (RC4, items 59,
+       62). Open (signoff/pending, code_errors_speed, sndr_speed)
+   * - RC2 no-margin-for-extraction
+     - delay bench at ss 1.48-1.49 ns against the extracted pair's 1.5 ns; units 3 and 4 took
+       2.01 and 1.95 ns and the bench did not time them
+     - high
+     - larger G1 and G2 in units 1-6, larger G2 in units 10-14, within the 100 uA a unit budget
+       (items 60, 61); the delay bench times units 1, 3, 4, 8 and 15
+     - delay of all 15 units at ss once, outside CI (study deck, item 60); comparator_delay
+     - study: worst 1.30 ns (unit 1 falling), units 3, 4 and 2 at 1.22, 1.19 and 1.15 ns, the
+       other units <= 1.1 ns. Delay bench at ss, sample 0: tpd_max_ns 1.29 (1.48 before). Open: units 1-4 over the 1.1 ns budget (signoff/pending,
+       unit_delay_budget)
+   * - RC3 fine-carries-break-with-mismatch
+     - trim bench at sf 1.26 V, twelve seeds: a 5.4 mV carry step, 0.26 LSB; the project's runs
+       reach 0.51 LSB
+     - high
+     - redundant sub-binary fine legs decided bit by bit; not built yet (the fine legs are still
+       binary, design notes item 49)
+     - threshold_error and dnl at every corner; completeness margin printed by the trim bench
+     - open (signoff/pending, threshold_error and dnl)
+   * - RC4 fine-legs-remember
+     - a top unit's threshold after a full-scale excursion is not yet its trimmed DC value
+     - medium
+     - none yet: a low-overdrive bias line for the legs' long devices, then the ranges placed
+       again, is needed (item 62)
+     - study deck dynth (threshold 2.4 ns after a step to the DC threshold, units 8, 12-15, tt
+       and ss); the top units with rfmode = 1
+     - units in H at ss move by -25 mV after 0.48 V and up to +16 mV after 0.72 V (tt: -7.7,
+       +1.2 mV, unit 15); units 1 and 4 <= 0.1 mV (item 62). rfmode = 1 stops at the unit's first
+       time point; a single 0.15/8 um TIQ NMOS still has 23 % of a gate step left at 2.4 ns
+       (item 63). Open (signoff/pending, dynamic_threshold)
+   * - RC5 kick-in-hold
+     - delay bench at ss: VH moves 9.9 mV in hold while the slowest units still decide
+     - medium
+     - the figure is split into th_boot's turn-off and the bank's part (item 65); an ADC-only
+       neutralising MIM behind a gate cut the bank's part at ss to 1.74 mV but slowed unit 1
+       and raised first_stage_overshoot at ff, so it was not kept (item 66)
+     - delay.kick_switch_mv and delay.kick_bank_mv
+     - delay bench at ss, sample 0: 9.97 mV in all, th_boot's turn-off 6.08 mV, the bank's part
+       5.73 mV (unit 15 rising). Open (signoff/pending, kick_in_hold)
+   * - RC6 ci-needs-eight-cores
+     - CI ~578 core-minutes; a 2-core machine would need ~5 hours
+     - medium
+     - the slow ramps run the encoder's gates as the kit's Verilog models in the controller's
+       d_cosim, registers and outdrv on transistors (item 70)
+     - CI's wall time and core-minutes (README)
+     - ramp at tt: 1524 s against 1835 s, the same codes (item 70). CI's figures: README.
+       Open (signoff/pending, ci_time)
+   * - RC7 copies-and-histories
+     - ramp500.sp was ramp.sp with three lines changed; delay.sp set the codes in two copies of
+       one loop; long histories at the heads of tiq_bank.sp and trim_ctrl.sv
+     - low
+     - one deck body (benches/ramp_body.inc) with the clock period set by each deck; the codes
+       set once as parameters (item 65); the histories moved to the design notes (items 37, 64)
+     - ``duplicates --change`` on the stop's change
+     - no duplicate that the change adds
+   * - RC-A1 bottom-legs-not-complete
+     - a two-finger leg has zero nominal margin over the legs below it; ~8 % of units end up to
+       3.5 fingers short
+     - high
+     - equal legs at the bottom of a redundant bank; not built yet (with RC3)
+     - the trim bench's largest 3 sigma gap in mV
+     - open (signoff/pending, threshold_error)
+   * - RC-A2 sweep-rules-on-a-sar-bank
+     - the settle pass and range rules assume codes monotonic in code order, which a redundant
+       bank breaks
+     - high
+     - rules written for the bits; comes with the redundant bank (RC3)
+     - the controller's bench on a redundant bank
+     - open: the controller still searches binary codes
+   * - RC-A3 window-short-at-ss
+     - gate settles ~0.5 ns after CLK at ss; with 6 time constants of track the window is 2.2 ns
+     - high
+     - wider connecting switch and input device, larger MPD and bottom-plate cap in th_boot
+       (item 58); the register edge leads the track through the rppd-MIM delay (item 57)
+     - th_boot bench at five corners; clock study's window
+     - gate rise at ss 458 -> 328 ps; 0.84 ns (5.6 time constants) between the gate's rise and
+       CLK_TH's fall, 6.8 to the switch's opening; window 2.47 ns at ss (2.51 tt, 2.53 ff)
+   * - RC-A4 delay-cell-pulse-across-corners
+     - a track pulse from kit delay cells changes ~1.8x from ss to ff
+     - medium
+     - the track is CLK's high time at 35 % (a clock requirement of the datasheet, README);
+       only the track start goes through the rppd-MIM delay
+     - clock study at five corners
+     - register edge's lead over the track start 121 (ff) to 213 ps (ss); track at th_boot's
+       pin 1.165 (ss) to 1.267 ns (ff) (item 57)
+   * - RC-A5 d_cosim-hides-output-kick
+     - output registers behind bridges would hide the outputs' current on VSS, and zero-delay
+       cell models would hide the encoder's path in ramp500
+     - high
+     - only the bubble-correction and thermometer-to-binary gates run in d_cosim, in the slow
+       250 MS/s ramps alone; both register ranks, outdrv and the gates' output buffers stay on
+       transistors, and ramp500, the sine run and the encoder bench keep every cell
+     - the ramp at tt with both views
+     - the same codes at all 8,801 record points, the same trim codes (item 70)

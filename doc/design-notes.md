@@ -850,3 +850,21 @@ supply ends; the current and input capacitance; the whole circuit.
     candidate. th_boot at ss: the first
     track after the supply ramp has -0.44 V of gate drive (the boost capacitor starts empty),
     1.038 V from the second; no row covers it. The other crossings were not rerun with item 37.
+
+71. **The crossings on this stop's design** (bank of items 61 and 65, clock and th_boot of items
+    56-58; sample 0; a copy of signoff/saltiq.toml with four more corners, `signoff sim` on
+    it, not committed). Passives follow the corner named.
+
+    | bench | ss 1.14 V 0 C, bcs | ff 1.26 V 70 C, wcs | ff 1.14 V 70 C | fs 1.14 V 70 C |
+    |---|---|---|---|---|
+    | th_boot: gate drive (x VDDA), bandwidth (GHz), vmax_dev (V) | 0.910, 1.278, 1.286 | 0.922, 1.157, 1.307 | 0.907, 1.315, 1.194 | 0.917, 1.086, 1.190 |
+    | th_boot: pedestal, its variation (mV); gate rise (ps) | 0.67, 0.51; 313 | 1.04, 0.94; 212 | 3.30, 0.75; 232 | 3.90, 0.54; 295 |
+    | trim: err_max_lsb, range-end hits, largest local step (mV) | 0.089, 0, 2.17 | 0.187, 0, 3.97 | 0.156, 0, 4.31 | 0.196, 0, 5.98 |
+    | delay: tpd_max_ns; kick, switch, bank (mV) | 1.34; 9.83, 6.80, 5.33 | 0.73; 10.22, 3.54, 6.85 | 0.73; 9.54, 3.72, 5.99 | **unresolved**; 7.05, 4.54, 2.80 |
+
+    Miss: at fs 1.14 V 70 C unit 15's falling step (0.72 V to 1 LSB under its threshold, trimmed
+    on N FINE 9) leaves its output high to the end of the 5 ns window; every other step there
+    takes <= 0.73 ns. Commit 4b2428c resolved the same crossing in 0.87 ns (units 1, 8, 15). Not
+    mended in this stop; listed (signoff/pending, delay_crossing_fs). The encoder's crossings of
+    item 40 stand (the cell is unchanged). The first track after the supply ramp still has
+    0.76 V of gate drive at ss with bcs passives (the boost capacitor starts empty).
