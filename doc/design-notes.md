@@ -864,7 +864,11 @@ supply ends; the current and input capacitance; the whole circuit.
 
     Miss: at fs 1.14 V 70 C unit 15's falling step (0.72 V to 1 LSB under its threshold, trimmed
     on N FINE 9) leaves its output high to the end of the 5 ns window; every other step there
-    takes <= 0.73 ns. Commit 4b2428c resolved the same crossing in 0.87 ns (units 1, 8, 15). Not
-    mended in this stop; listed (signoff/pending, delay_crossing_fs). The encoder's crossings of
+    takes <= 0.73 ns. Commit 4b2428c resolved the same crossing in 0.87 ns (units 1, 8, 15), and
+    this stop's bank with the delay bench's earlier clock lines (commit 147f8ee, unit 15 alone)
+    in 0.58 ns. With the new clock lines (the T/H branch as CLK AND its rppd-MIM delay) it stays
+    unresolved with either th_boot (this stop's or 147f8ee's), so the cause sits in the clock
+    path's timing against this unit at that crossing; it is not analysed further. Not mended
+    in this stop; listed (signoff/pending, delay_crossing_fs). The encoder's crossings of
     item 40 stand (the cell is unchanged). The first track after the supply ramp still has
     0.76 V of gate drive at ss with bcs passives (the boost capacitor starts empty).
