@@ -8,14 +8,17 @@ chain. A start-up search (trim_ctrl) trims every threshold onto its tap of an rp
 switched PMOS coarse legs (ranges H, N, L) and a 6-bit fine bank: a walk of 4 codes a clock
 brackets each unit's code, then a bisection whose probes settle for 4 and 5 clocks decides it.
 
-Status: the whole circuit on transistors (schematic, no layout) with the reworked comparator bank
-(TIQ at L = 0.13 um, six switched parallel NMOS fine legs decoded by range, a clamped and shunted
-first stage; doc/design-notes.md, items 23-46) and the two-pass search, a 150 fF MIM on each
-ladder tap (units 1-4 rang through the string in TRIM connection, item 54) and units 1-4 sized
-for reach at ss 1.26 V (item 51). The fine legs' binary carries with mismatch keep
-threshold_error open after three attempts (item 49). The model, the logic
-flow and the layout are not built yet. Everything not met or not built stands in
-`signoff/pending`, which CI prints.
+Status: the whole circuit on transistors (schematic, no layout). The comparators get a 2.47 ns
+decision window at ss: CLK's high time (35 % of the period) is the track, and the T/H clock is
+CLK AND CLK through an rppd-MIM delay, so the register edge leads the track by 121-213 ps and
+the sampling edge waits for nothing (doc/design-notes.md, items 56-58). Units 1-6 have larger
+first and second stages (comparator_delay 1.48 -> 1.29 ns at ss, items 60, 61). The slow ramps
+run the encoder's gates as the kit's Verilog models in the controller's d_cosim (item 70).
+Open: the top units' threshold after a full-scale excursion (items 59, 62), which keeps the
+conversion at speed short of 22.8 dB; the fine legs' binary carries with mismatch
+(threshold_error, dnl; item 49); the kick on the hold node (item 65); CI's core-minutes. The
+model, the logic flow and the layout are not built yet. Everything not met or not built stands
+in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -23,9 +26,10 @@ flow and the layout are not built yet. Everything not met or not built stands in
  VIN ─50Ω─►┌─────────┐ VH  ┌──────────────── tiq_bank (15 x tiq_unit) ────────────────┐
            │ th_boot │────►│ VH ─┐                                                    │
  CLK ─buf─►│ boot sw │     │     mux ─► TIQ inverter ─► 3 inverters ─► T1..T15         │──► encoder ──► outdrv ──► D[3:0]
-           └─────────┘     │ TAPk┘        ▲ C1 C2 (PMOS legs)  FINE[5:0]              │   15 DFF       4 DFF
- VREFP ─►┌────────┐ TAP1..15                │                                         │   bubble fix   buffers
- VREFN ─►│ ladder │────────►└──────────────┼─────────────────────────────────────────┘   thermo->bin
+     │     └─────────┘     │ TAPk┘        ▲ C1 C2 (PMOS legs)  FINE[5:0]              │   15 DFF       4 DFF
+     └ AND(CLK, RC(CLK)) ──┘              │                                          │   bubble fix   buffers
+ VREFP ─►┌────────┐ TAP1..15              │                                          │   thermo->bin
+ VREFN ─►│ ladder │────────►──────────────┼──────────────────────────────────────────┘
          └────────┘  kit inverters on VDDA ┤ TRIM, C1, C2, FINE per unit     Q1..Q15 │
                                    ┌────────────────────┐                            │
  RST_N ───────────────────────────►│ trim_ctrl (SV)     │◄───────────────────────────┘
@@ -33,122 +37,131 @@ flow and the layout are not built yet. Everything not met or not built stands in
                                    └────────────────────┘
 ```
 
-One clock: CLK high tracks, CLK falling samples; the encoder's register takes the thermometer
-code on the next rising edge, the output register one clock later (latency 1.5 cycles). The T/H
-clock follows the register clock through a delay gate. trim_ctrl retimes Q1..Q15 on the falling
-edge of its own (gated) clock, so the read needs no delay on the q path (rtl/trim_ctrl.sdc).
-D[3:0] read 0 until TRIM_DONE.
+## Clock and reset
+
+| signal | requirement |
+|---|---|
+| CLK | 250 MHz (500 MHz in the stretch mode), high for 35 % of the period: the T/H tracks while CLK is high and samples on its falling edge |
+| CLK jitter | <= 10 ps rms |
+| RST_N | held low until VDDA and VDDD have settled; the start-up search runs from its release |
+| after a change of VDDA or temperature | a new search (RST_N low, then high): the thresholds follow VDDA at ~0.5 mV/mV |
+
+The encoder's register takes the thermometer code on CLK's rising edge, the output register one
+clock later (latency 1.5 cycles). The T/H clock's rising edge follows the register clock through
+an rppd-MIM delay (>= 100 ps at every corner), so the track-start kick on VH reaches no register
+that still holds. trim_ctrl retimes Q1..Q15 on the falling edge of its own (gated) clock
+(rtl/trim_ctrl.sdc). D[3:0] read 0 until TRIM_DONE.
 
 ## Results
 
-All figures are schematic (transistors and kit cells; trim_ctrl in Icarus through ngspice's
-d_cosim). Rows marked "stopped run" come from the first eight ramps of a CI run on commit
-d56966c, stopped once dnl was seen to miss (it was not listed); "90 runs before CI run 2" are
-`signoff sim ... trim --samples 6` at every corner and supply on the landed bank. Rows
-marked CI are of CI run 1 and not yet rerun: "CI" is `signoff run signoff/saltiq.toml` inside `.ci/run` on a clean clone of commit
-77abfdb with an empty HOME (CI run 1; the commit after it changes only documents and
-`signoff/pending`); `signoff sim signoff/saltiq.toml BENCH --corner C --samples 0` runs the same
-deck at one corner. Whole-circuit decks: gear, reltol 5e-3, 50 ps step limit. Search: the
-two-pass trim_ctrl. Samples 1-6 carry the kit's mismatch, sample 0 none.
+Figures are schematic (transistors and kit cells; trim_ctrl in Icarus through ngspice's d_cosim).
+Samples 1-6 carry the kit's mismatch; rows without samples run without it.
+
+"CI run 3" is `.ci/run` on a clean clone of commit 83f8cc1 with an empty HOME (`signoff run
+signoff/saltiq.toml` inside `make check`). It ended SIGNOFF FAIL on the pending list alone:
+function, missing_codes and trim_converges missed and were not listed (design notes, item 72).
+The commits after it list them and change documents, the Makefile's `top` target and the
+design notes only; CI was not run again on them.
 
 | row (specification) | limit | figure | corner | run |
 |---|---|---|---|---|
-| function_typical | 0 errors | 0: search done, not failed; codes 0..15 present; no step down | tt | `ramp`, stopped run |
-| function | 0 errors | 0 in the eight ramps that ended before the run was stopped (tt, ss, ff, sf sample 1); CI run 1: 1 at sf sample 1 | all | `ramp`, stopped run (below) |
-| missing_codes | 0 | 0 in the same eight ramps | all | `ramp`, stopped run |
-| dnl | <= 0.6 LSB | tt 0.0625 (samples 0.125, 0.25); ss 0.5625, **0.625**; ff 0.4375, 0.1875; sf **0.625** (sample 1) | all | `ramp`, stopped run |
-| threshold_error | <= 0.25 LSB | worst of 6 samples at 1.14 / 1.20 / 1.26 V (LSB): tt **0.51 / 0.32** / 0.19, ss **0.33 / 0.41** / 0.22, ff **0.35** / 0.250 / **0.251**, sf **0.250** / 0.18 / **0.26**, fs **0.30 / 0.41 / 0.41** | all, 3 supplies | `trim`, 90 runs before CI run 2 |
-| trim_converges | 0 | 0 range-end hits in all 90 runs (CI run 1: 6 at ss 1.26 V) | all, 3 supplies | `trim`, 90 runs before CI run 2 |
-| comparator_delay | <= 1.5 ns | 1.48 ns (unit 1 falling); kick in hold 9.94 mV | ss | `delay`, CI |
-| power | <= 3 mW | 1.95 mW; the controller not simulated (d_cosim draws nothing) | tt | `power`, CI |
-| code_errors_speed (project row) | 0 | 0 of 64 samples off by more than 1 code | tt | `power`, CI |
-| first_stage_overshoot (project row) | <= 25 % | ss **25.57** (unit 12), ff **49.57** (unit 12) | ss, ff | `stab`, CI |
-| dnl_500 (stretch) | <= 0.5 LSB | 0.125 | tt | `ramp500`, CI |
+| function_typical | 0 errors | 0 | tt | `ramp`, CI run 3 |
+| function | 0 errors | **3** at tt sample 1 (TRIM_FAIL, unit 3 on N FINE 0), **1** at sf sample 1 (one step down), 0 in the other eight | all, 2 samples | `ramp`, CI run 3 |
+| missing_codes | 0 | **2** at tt sample 1 (codes 1, 8), 0 in the other nine | all, 2 samples | `ramp`, CI run 3 |
+| dnl | <= 0.6 LSB | **1.00** at tt sample 1; the other nine <= 0.4375 (ss sample 1) | all, 2 samples | `ramp`, CI run 3 |
+| threshold_error | <= 0.25 LSB | worst of 6 samples at 1.14 / 1.20 / 1.26 V: tt **0.375 / 0.345 / 0.381**, ss **0.275 / 0.407 / 0.277**, ff **0.312 / 0.316 / 0.316**, sf **0.250** / 0.167 / **0.259**, fs **0.328 / 0.344 / 0.305**; worst 0.436 (fs 1.26 V sample 5) | all, 3 supplies | `trim`, CI run 3 (90 runs) |
+| trim_converges | 0 | **1** (ss 1.26 V sample 2, unit 1 on L63), 0 in the other 89 runs | all, 3 supplies | `trim`, CI run 3 |
+| untrimmed sigma of unit 8 (reported) | - | 2.89 to 4.65 mV over the 15 corner-supply points | all | `trim`, CI run 3 |
+| comparator_delay | <= 1.5 ns | 1.29 ns (unit 1 falling); the planted fault reads 4.91 ns and is caught | ss | `delay`, CI run 3 |
+| power | <= 3 mW | 2.097 mW; the controller not simulated (d_cosim draws nothing) | tt | `power`, CI run 3 |
+| code_errors_speed (project row) | 0 | tt 0, ss **2** of 64 | tt, ss | `power`, CI run 3 |
+| sndr_speed (project row) | >= 22.8 dB | tt **22.36**, ss **19.46** (the same samples on ideal codes ~25.5) | tt, ss | `power`, CI run 3 |
+| first_stage_overshoot (project row) | <= 25 % | ss 17.16, ff **49.57** (unit 12) | ss, ff | `stab`, CI run 3 |
+| dnl_500 (stretch) | <= 0.5 LSB | 0.1875 | tt | `ramp500`, CI run 3 |
 | sndr, model_agreement | >= 22.8 dB, <= 0.25 LSB | not built (model) | - | - |
 | logic_bench, logic_reset | 0 | not built (bench around the model, reset test) | - | - |
 | flow_routed, flow_setup, flow_hold, flow_derate | 0, >= 0, >= 0, >= 5 % | not built (flow script) | - | - |
 
 Bold figures miss their limit and stand in `signoff/pending`.
 
-Block figures (th_boot bench, re-sized cell, 0.8 pF standing for the bank, one run a corner on a
-copy of the tree, outside CI):
+Block figures (th_boot bench at the 35 % clock, sample 0, one run a corner; design notes, item 58):
 
 | figure | tt | ss | ff | sf | fs | limit |
 |---|---|---|---|---|---|---|
-| gate drive (x VDDA) | 0.928 | 0.921 | 0.923 | 0.927 | 0.927 | >= 0.9 |
-| pedestal (mV) | +0.23 | +3.32 | -5.13 | -2.36 | +2.53 | <= 7.5 |
-| pedestal variation over the input (mV) | 0.10 | 0.10 | 0.46 | 0.11 | 0.13 | <= 1.5 |
-| track bandwidth (GHz) | 1.243 | 1.064 | 1.396 | 1.366 | 1.122 | >= 1 |
-| HD3 of held samples (dBc) | -81.1 | -88.9 | -85.9 | -80.0 | -82.1 | <= -40 |
-| largest device voltage (V) | 1.261 | 1.286 | 1.312 | 1.306 | 1.244 | <= 1.32 |
+| gate drive (x VDDA) | 0.918 | 0.911 | 0.909 | 0.913 | 0.919 | >= 0.9 |
+| pedestal, worst (mV) | +1.55 | +5.24 | -6.02 | -1.28 | +3.36 | <= 7.5 |
+| pedestal variation over the input (mV) | 0.70 | 0.54 | 0.87 | 0.82 | 0.60 | <= 1.5 |
+| track bandwidth (GHz) | 1.237 | 1.072 | 1.386 | 1.356 | 1.121 | >= 1 |
+| boosted gate's rise (ps) | 250 | 328 | 200 | 235 | 270 | - |
+| HD3 of held samples (dBc) | -82.2 | -84.9 | -83.5 | -80.6 | -82.4 | <= -40 |
+| largest device voltage (V) | 1.262 | 1.292 | 1.315 | 1.305 | 1.247 | <= 1.32 |
 
-Tolerance (R7; tt ramp, sample 0, one run at reltol 1e-3 on a copy of commit 77abfdb against
-CI run 1's at 5e-3):
+Clock path (benches/clock_study, the top's clock tree with its loads, item 57):
 
-| figure | reltol 5e-3 (CI) | reltol 1e-3 |
-|---|---|---|
-| decisions differing, of 288 | - | 5, each one sample early at an edge (codes 1-2, 2-3, 3-4, 9-10, 11-12) |
-| dnl_max_lsb | 0.125 | 0.125 |
-| TRIM_DONE | 312.59 ns | 312.56 ns |
-| wall time (nine runs at once) | 31.6 min | 35.6 min |
+| corner | register edge's lead over the track (ps) | track at th_boot (ns) | decision window (ns) |
+|---|---|---|---|
+| ss | 213 | 1.165 | 2.47 |
+| tt | 161 | 1.225 | 2.51 |
+| ff | 121 | 1.267 | 2.53 |
 
-One sample of the ramp is 0.06 LSB.
+Delay of every unit at ss 1.14 V 0 C (study deck on the delay bench's circuit, item 60): units 1,
+3, 4 and 2 fall in 1.30, 1.22, 1.19 and 1.15 ns, the others within 1.1 ns (unit_delay_budget).
 
 ## Sign-off
 
 The project needs `signoff`, the workplace's sign-off tool (`signoff help`), installed on the
 machine image with ngspice 45 (d_cosim with Icarus), Icarus Verilog and the IHP SG13G2 kit under
 `$PDK_ROOT`. The project writes no check of its own for what `signoff` judges. Only a run whose
-last line is `SIGNOFF PASS` is signed off. Every item that fails stands in
-`signoff/pending`, so the expected verdict is SIGNOFF OPEN. CI run 1 (commit 77abfdb, a clean
-clone with ../shared beside it, empty HOME) ended SIGNOFF FAIL, on the pending list alone: comparator_delay, code_errors_speed and the planted fault (caught: the patched delay run misses comparator_delay) were met but still listed, and missing_codes (sf sample 1) was not listed. The commit after it changes `signoff/pending` and the documents only. A CI run on commit d56966c was stopped after its first
-eight ramps, since dnl missed (0.625 LSB) without being listed; CI run 2 is on commit 11b24fc,
-which lists it again (its result: design notes and the next stop's README).
+last line is `SIGNOFF PASS` is signed off. Every item that fails stands in `signoff/pending`, so
+the expected verdict is SIGNOFF OPEN.
 
 ## Running
 
 - `make check` (the test command; `.ci/run` runs it after installing what it uses): builds the
-  controller image and the generated top level, runs the measurement tests and the controller's
-  Icarus bench, then `signoff run` on each configuration in `signoff/`, and ends on
-  `check: N passed, N failed`.
+  controller's and the slow ramp's d_cosim images and the generated files, runs the measurement
+  tests and the two Icarus benches, then `signoff run` on each configuration in `signoff/`, and
+  ends on `check: N passed, N failed`.
 - `make sim`: the main job, the ramp bench at typical, with its figures.
 - `make corners`: the ramp bench at every corner, one run each (outside CI).
 - `make steps`: the trim bench's full step table at tt and ff 1.26 V (outside CI).
-- `make top`: regenerates `cells/saltiq.sp` from `scripts/gen_saltiq.tcl`.
-- `tclsh benches/unit_study/run.tcl ...`: the comparator's study decks (outside CI).
+- `make top`: regenerates `cells/saltiq.sp` and `cells/encoder_cosim.inc`.
+- `make rtl-test`, `make enc-test`: the controller's bench, and the encoder's logic view against
+  every thermometer code and lone bubble.
+- `tclsh benches/unit_study/run.tcl ...`: the comparator's study decks; `tclsh
+  benches/clock_study/run.tcl CORNER`: the clock tree's lead, track and window (outside CI).
 
-Run times (8-core machine, one thread a run, schematic; CI run 1 unless named):
+Run times (8-core machine, one thread a run, schematic; CI run 3; four diagnostic ramps ran
+beside it for ~20 minutes):
 
-| run | simulated | wall time | conditions |
+| run | simulated | wall time a run | core-minutes |
 |---|---|---|---|
-| ramp at each corner and sample | search to 297 (fs) .. 388 (ff) ns, then 307 clocks | 26.5 to 35.2 min | eight ramps and one other run at once |
-| ramp at tt, reltol 1e-3 (R7, outside CI) | as CI's | 35.6 min | alongside CI run 1 |
-| ramp500 at tt | search, then the 500-point ramp | 18.4 min | with the second ramps and trim runs |
-| power at tt | search, then the sine | 12.8 min | alone, at the end of CI |
-| trim, 90 runs | - | ~2.2 min a run, longest 8.2 min | eight at once |
-| trim, 90 runs on the landed bank (items 52, 54; before CI run 2) | - | ~1 to 2 min a run | six at once |
-| trim at sample 0 (design notes, item 52; outside CI) | - | ss 1.14 V 79 s (131 s before), tt 1.20 V 53 s (65 s), ff 1.26 V 72 s (75 s) | old and new bench side by side, two at once |
-| delay at ss | six 6.5 ns transients | 4.0 min | with trim runs |
-| stab at ss, ff | two DC sweeps, one 10 ns transient of 30 units | 1.3, 1.4 min | with trim runs |
+| ramp, 11 runs (encoder's gates in d_cosim) | search to ~310-380 ns, then 307 clocks | 25 to 34 min, eight at once | 319 |
+| ramp500 at tt | search, then the 500-point ramp | 26 min | 26 |
+| power at tt, ss | search, then the sine | 13 min | 26 |
+| trim, 90 runs | - | ~1.5 min, longest 2.4 min | 135 |
+| delay at ss (five units, twin runs) | 20 transients of 6.5 ns | 8.7 min | 9 |
+| stab at ss, ff | two DC sweeps, one 10 ns transient | 1.7 min | 3 |
+| planted fault (delay at ss) | as delay | 6.9 min | 7 |
 
-CI run 1 (8 cores, empty HOME): 4968 s wall. Core-minutes, from each run folder's first and last
-file: ramp 11 runs 343 (longest 35.2 min), power 13, ramp500 18, trim 90 runs 194, delay
-4, stab 3, fault 3: ~578 core-minutes, against the 200 of the plan and the 240 that 120
-minutes on 2 cores allow (signoff/pending, ci_time; design notes, items 18, 37, 39). CI on commit
-2b328c3 (the first cut's bank) took 3110 s and ~480 core-minutes.
+CI run 3: 4802 s wall on 8 cores, ~525 core-minutes (from each run folder's command file to its
+last file), against the 200 of the plan and the 240 that 120 minutes on 2 cores allow
+(signoff/pending, ci_time). CI run 1 took 4968 s and ~578 core-minutes.
 
 ## Files
 
 - `cells/` one block a file: th_boot, ladder, tiq_unit, tiq_bank, encoder, outdrv, the top
-  `saltiq.sp` (generated by `scripts/gen_saltiq.tcl`, committed with it) and
-  `trim_ctrl_cosim.inc` (the controller's d_cosim glue).
+  `saltiq.sp` (generated by `scripts/gen_saltiq.tcl`, committed with it; it also holds
+  `saltiq_logicsim`, the slow ramp's top), `trim_ctrl_cosim.inc` (the controller's d_cosim glue)
+  and `encoder_cosim.inc` (the slow ramp's encoder view, generated by
+  `scripts/gen_encoder_cosim.tcl`, committed with it).
 - `rtl/trim_ctrl.sv` the start-up search, `rtl/trim_ctrl.sdc` its constraints;
-  `tb/trim_ctrl_tb.sv` its self-checking Icarus bench.
-- `benches/` ngspice decks (ramp, ramp500, power, delay, th_boot, encoder), the trim bench
-  (`trim.tcl`), the first stage's step bench (`stab.tcl`), the measurements (`ramp_post.tcl`,
-  `power_post.tcl`, `scripts/adc_measure.tcl`, `scripts/step_measure.tcl`), the command
-  benches' deck writer (`scripts/ngspice_run.tcl`), and `unit_study/` (the comparator's study
-  decks).
+  `tb/trim_ctrl_tb.sv` its self-checking Icarus bench, `tb/encoder_logic_tb.sv` the encoder
+  view's.
+- `benches/` ngspice decks (ramp and ramp500 on `ramp_body.inc`, power, delay, th_boot,
+  encoder), the trim bench (`trim.tcl`), the first stage's step bench (`stab.tcl`), the
+  measurements (`ramp_post.tcl`, `power_post.tcl`, `scripts/adc_measure.tcl`,
+  `scripts/step_measure.tcl`), the command benches' deck writer (`scripts/ngspice_run.tcl`),
+  `unit_study/` (the comparator's study decks) and `clock_study/` (the clock tree).
 - `tests/` the measurements' tests (`test_measure.tcl`, inputs in `tests/cases/`, written by
   `tests/cases/make_cases.tcl` and `make_step_cases.tcl`), the planted fault (`tests/faults/`),
   and `tests/misses.txt` (listed misses, none today).

@@ -827,6 +827,23 @@ supply ends; the current and input capacitance; the whole circuit.
     whose rising decisions at ss take 0.96 ns against 0.88 ns, and ss is limited by the
     decision window (RC1) more than by the kick. Open (code_errors_speed, sndr_speed at ss).
 
+72. **CI run 3 missed function, missing_codes and trim_converges, met in CI run 2** (`.ci/run`
+    on a clean clone of commit 83f8cc1). Three runs of the 101:
+
+    | run | figure | cause |
+    |---|---|---|
+    | ramp, tt sample 1 | TRIM_FAIL, codes 1 and 8 missing, DNL 1.00 LSB | unit 3 froze on N FINE 0: its H range ends above its tap and N starts below it with this draw |
+    | ramp, sf sample 1 | one step down (a single sample reads 12 between readings of 13) | not analysed |
+    | trim, ss 1.26 V sample 2 | unit 1 on L63, 1.5 mV above its tap | unit 1's first stage of item 61 (shunt 80 -> 40 um, larger G2) lifts its L range; item 51 left 11 mV of margin at sample 0 only |
+
+    The 35 % clock's and2 and rppd-MIM stand ahead of the bank in the netlist, so with the same
+    seed every ramp sample is a new mismatch draw. Ramps cut to 16 samples after the search, tt
+    samples 1 and 2: the bank of commit 4b2428c with the new clock fails sample 1 the same way
+    (unit 3 on N FINE 0), and this stop's bank with the old clock passes it (unit 3 on N25).
+    The H-N overlap of units 1-4 was sized on sample 0 (item 51), so it is the bank's margin
+    that this draw finds, not the clock. None is mended in this stop; the three rows stand in
+    signoff/pending with these figures.
+
 ## Crossings (outside CI, once each)
 
 40. **Each block's shortest bench at the crossings** (landed design, sample 0, `signoff sim ...
