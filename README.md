@@ -16,7 +16,9 @@ first and second stages (comparator_delay 1.48 -> 1.29 ns at ss, items 60, 61). 
 run the encoder's gates as the kit's Verilog models in the controller's d_cosim (item 70).
 Open: the top units' threshold after a full-scale excursion (items 59, 62), which keeps the
 conversion at speed short of 22.8 dB; the fine legs' binary carries with mismatch
-(threshold_error, dnl; item 49); the kick on the hold node (item 65); CI's core-minutes. The
+(threshold_error, dnl; item 49); the kick on the hold node (item 65); CI's core-minutes. CI run
+3 found a mismatch draw on which unit 3's H and N ranges leave a gap (a failed search at tt
+sample 1) and unit 1 short of its tap at ss 1.26 V sample 2 (item 72). The
 model, the logic flow and the layout are not built yet. Everything not met or not built stands
 in `signoff/pending`, which CI prints.
 
