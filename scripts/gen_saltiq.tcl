@@ -120,12 +120,17 @@ w "* saltiq_logicsim - the top above with encoder_cosim and logic_cosim (cells/e
 w "* in place of the encoder and the controller's glue: registers, outdrv and everything analog on"
 w "* transistors, the bubble correction and thermometer-to-binary gates as the kit's Verilog cell"
 w "* models in the controller's d_cosim. Used by the slow ramp alone."
-append t [string map {
+set sim [string map {
     ".subckt saltiq " ".subckt saltiq_logicsim "
     " B0 B1 B2 B3 VDDD VSS encoder\n" " B0 B1 B2 B3 BL0 BL1 BL2 BL3 VDDD VSS encoder_cosim\n"
     " DONE FAIL trim_ctrl_cosim\n" " DONE FAIL BL0 BL1 BL2 BL3 logic_cosim\n"
     ".ends saltiq\n" ".ends saltiq_logicsim\n"
 } $top]
+# a line that no longer matches would leave the kit-cell encoder in the ramp's top unnoticed
+foreach piece {".subckt saltiq_logicsim " " encoder_cosim\n" " logic_cosim\n" ".ends saltiq_logicsim\n"} {
+    if {[string first $piece $sim] < 0} { error "gen_saltiq: saltiq_logicsim lacks '[string trim $piece]'" }
+}
+append t $sim
 
 set fh [open $out w]
 puts -nonewline $fh $t
