@@ -120,6 +120,94 @@ Items are numbered in the order they were found, under the block they belong to.
     ss function_errors 0, missing_codes 0, dnl_max_lsb 0.3125, CLK_REG to CLK_TH 212 ps; ff 0,
     0, 0.375, 120 ps.
 
+82. **th_boot's kick in hold is mostly VH settling onto the units' inputs through the muxes** (RC5,
+    kick_in_hold; delay bench at ss, sample 0, units 1, 8 and 15, the landed design: kick_mv
+    9.97, kick_switch_mv 6.08 on unit 8 falling, kick_bank_mv 5.73, as CI). The turn-off was
+    split with the hold study deck (`tclsh benches/hold_study/run.tcl CORNER`: th_boot with the
+    delay bench's clock lines on the th_boot bench's 0.8 pF MIM, a static input, the delay
+    bench's reference 50 ps after G falls below VH) and with the delay bench's twin runs saved
+    (copies of the deck, unit 8 falling at ss):
+
+    | run, ss | fixed pedestal at 0.48 / 0.60 / 0.72 V (mV) | VH after the reference (mV) |
+    |---|---|---|
+    | study deck, landed cell | 4.13 / 4.41 / 4.61 | 1.84 / 2.00 / 1.94 |
+    | study deck, XCC removed | -19.4 / - / -20.3 | 0.54 / - / 0.74 |
+    | delay bench twin, landed cell | +2.0 (VIN 0.584 V) | 6.08 |
+    | delay bench twin, XCC removed | - | 6.67 |
+
+    The pedestal is fixed to within 0.5 mV over the input. On the MIM load the part after the
+    reference is CLKB's slow tail (1.08 to 1.14 V in the 0.2 ns after it) through the 55 fF
+    XCC. On the bank it is three times larger, whatever the compensation, but most of it stays
+    on VH: only ~0.5 pF of the 1.31 pF (hold MIM and wire) sits on VH itself, and the bank's
+    0.8 pF lies behind the muxes' Ron (Ron x C_in 27-87 ps, item 53). XCC's charge reaches the
+    units' inputs while the switch is still closing, then the last of G's fall lands on VH
+    alone and VH settles back onto the inputs over ~0.3 ns. From the saved waveforms of the
+    twin of unit 8 falling, with the deck's reference and window (VH reads 5.98 mV here and
+    6.08 mV in the deck's own measure):
+
+    | node | moves after the reference (mV) |
+    |---|---|
+    | VH | 5.98 |
+    | unit 8's X | 0.69 |
+    | unit 15's X | 1.07 |
+
+    The comparators see about a sixth of the VH figure. The bench reads VH; whether the row
+    means VH or the units' inputs is the lead's to decide, and the bench is left as it is.
+    Not mended; the bank's part is unchanged (5.73 mV, unit 15 rising).
+
+83. **The pedestal compensation moved to a late-falling driver: the crossing resolves, but the
+    cell loses its bandwidth and gate drive at ss** (a candidate, not landed:
+    benches/hold_study/cmp_driver.patch on cells/th_boot.sp). XCC (4.35 um, ~28 fF) hangs on
+    CMP = NAND(CLK, GU) instead of CLKB, GU being G up (from N1 through a low-trip inverter NX).
+    CMP rises with CLK's fall, so the charge lands as the switch opens, and falls only once G
+    is up, so it goes back through the closed switch. Hold study deck (`patch -o
+    build/hold/th_boot_cmp.sp cells/th_boot.sp benches/hold_study/cmp_driver.patch`, then
+    `tclsh benches/hold_study/run.tcl CORNER build/hold/th_boot_cmp.sp`), 35 % track, worst
+    of the three levels:
+
+    | corner | dip at track start, landed / candidate (mV) | VH after the reference (mV) | pedestal, candidate (mV) |
+    |---|---|---|---|
+    | ss | -47.5 / -15.6 | 1.94 / 0.82 | +5.17 |
+    | tt | -54.3 / -24.7 | 2.30 / 0.83 | +1.48 |
+    | ff | -61.6 / -34.1 | 1.61 / 0.92 | -5.89 |
+    | sf | -51.8 / -19.4 | 1.56 / 0.75 | -0.46 |
+    | fs | -56.2 / -28.5 | 3.01 / 0.88 | +2.28 |
+    | fs 1.14 V 70 C | -50.8 / -24.2 | 2.69 / 0.93 | +2.89 |
+
+    What remains of the dip is XCBB charging from VIN (-15 to -28 mV with XCC removed). Bench
+    runs of the candidate (sample 0, schematic):
+
+    | run | figure | landed | candidate |
+    |---|---|---|---|
+    | delay, fs 1.14 V 70 C | tpd_max_ns; unit 15 falling | 4.90 (window's end) | 0.733; 0.494 |
+    | delay, fs 1.14 V 70 C | kick_mv, kick_switch_mv, kick_bank_mv | 7.05, 4.54, 2.80 | 3.76, 3.35, 2.94 |
+    | delay twin, ss, unit 8 falling | kick_switch_mv | 6.08 | 6.66 |
+    | th_boot, ss | bw_track_ghz; tau_track_ps | 1.072; 149 | **0.908; 175** |
+    | th_boot, ss | vgs_min_v (x VDDA) | 0.911 | **0.843** |
+    | th_boot, ss | pedestal_mv, pedestal_var_mv | 5.24, 0.54 | 5.67, 0.99 |
+    | th_boot, ss | vmax_dev_v | 1.292 | 1.303 (MOFFC) |
+
+    Without XCC's 55 fF on CLKB the turn-off edge is faster, and MOFFC at 18 um saw 1.34 V at
+    ss; at 26 um it adds enough on G to slow the gate's rise from 325 to 345 ps, which with
+    CLK's extra load (the 12 um pull-up's gate) puts the bench's gate-drive window on the
+    rising gate. CMP's return at ss falls 0.45-0.85 ns after G starts to rise, inside the
+    bench's bandwidth step. The ss kick of item 82 does not move, and the units' inputs move
+    more than with the landed cell (unit 8's X 1.62 mV, unit 15's X 2.01 mV, against 0.69 and
+    1.07), because CMP's charge now lands after the switch has opened. Three variants of the
+    driver's timing are in item 84.
+
+84. **Attempts on the track-start dip and the turn-off that failed** (hold study deck, 35 %
+    track unless said; the delay bench where named; schematic, sample 0):
+
+    | attempt | result | why |
+    |---|---|---|
+    | XCBB from BB to VIN instead of VSS (MIN then shorts it) | dip -8 mV at fs 1.14 V; crossing 0.523 ns and kick_switch_mv 2.54 at fs 1.14 V (delay bench); pedestal -16.8 mV at ff; th_boot bench at ss: vgs_min 1.006 V (0.883 VDDA), vmax_dev 1.337 V | at the sampling edge MOFF pulls G, and BT through MCONN (on until MPU lifts P), so BB falls with G while MIN still joins it to VIN; through XCBB that took VIN 0.15 V down with the switch closed |
+    | CMP = NOR(CLKB, NB) and an inverter | pedestal +17 to +20 mV at fs 1.14 V, -19.6 mV at ss; kick 10-20 mV on the MIM | NB sits ~1 V in track at ss (N1 reaches only VDDA - Vt against a 2 um PMOS), so CMP never fell; two gates after CLKB the charge landed after the reference |
+    | CMP's pull-up on an inverter of CLKB, CLKB loaded again with a 55 fF MIM (MOFFC 18 um) | VH after the reference 3.3 mV at ss, pedestal -10.7 mV at ff; with a slower inverter 22-26 mV | with CLKB's old edge G falls later than CMP rises, and half the charge goes out through the closed switch again |
+    | BB held at VSS by an NMOS on NX until G is up, XCBB 0 / 7 / 10 um | dip at ss -20 / -22 / -25 mV, pedestal at ff -12.6 / -9.9 / -8.0 mV | the hold device and MIN overlap while G rises |
+    | MOFF 8 or 7 um (MOFFC 18 um) | 1.34 V across MOFFC at ss either way | the overstress follows CLKB's edge, not MOFF's strength |
+    | CMP's return faster (NX 4 um, GU 4 um, pull-down 4 um) | dip at fs 1.14 V -35 mV | the return then lands together with XCBB's charging |
+
 ## tiq_unit and tiq_bank (TIQ comparators and their trim)
 
 4. **Parallel fine bank gave log-shaped steps** (single-unit sweeps, tt): 3.5 mV first step,
@@ -889,3 +977,28 @@ supply ends; the current and input capacitance; the whole circuit.
     in this stop; listed (signoff/pending, delay_crossing_fs). The encoder's crossings of
     item 40 stand (the cell is unchanged). The first track after the supply ramp still has
     0.76 V of gate drive at ss with bcs passives (the boost capacitor starts empty).
+
+81. **The fs 1.14 V 70 C delay miss is th_boot's dip at the start of track, which the new clock
+    lines moved toward the step** (item 71; delay bench on a copy of signoff/saltiq.toml with
+    an fs_low corner: fs, 1.14 V, 70 C, res bcs, cap wcs; `signoff sim ... delay --corner
+    fs_low --samples 0`, sample 0, schematic; unit 15 falling alone, copies of the deck saving
+    the clock lines, G, BB, VH and unit 15's X, Y, G1, G2 and T15). Unit 15 (trimmed threshold
+    702.3 mV, N FINE 9) starts 18 mV below the input at 0.72 V. At every track start VH falls
+    by ~48 mV: XCC's CLKB edge pulls VH to 0.679 V before G has risen (switch still open), and
+    then VIN dips to 0.56 V as BB and XCBB charge from it through the 50 ohm. The unit trips
+    in track and must come back before the step at 1.5 ns:
+
+    | clock lines | CLK_TH rises (ns) | VH lowest (V, at ns) | VH below 702.3 mV (ns) | T15 falls (ns) | T15 at the step | tpd |
+    |---|---|---|---|---|---|---|
+    | earlier (buffers only) | 0.556 | 0.6726 at 0.788 | 0.52-0.95 | 0.948 | rising, 0.09 V | 0.579 ns (from a unit still recovering) |
+    | landed (and2 with the rppd-MIM delay) | 0.796 | 0.6724 at 1.027 | 0.76-1.19 | 1.187 | low, 0 V | none in the window: 4.90 ns reported |
+
+    With the landed lines the track starts 0.24 ns later, the unit falls 0.31 ns before the
+    step and has not risen again when the step takes VH down, so T15 stays low from 1.19 ns
+    to the end and the bench, which times the crossing after the step, finds none. The held
+    decision is right; the figure is a lower bound from a crossing before the bench's window.
+    The cause is the design's track-start disturbance (47-62 mV over the corners, item 83),
+    which trips the top units in every track near full scale, so the mend belongs in th_boot,
+    not in the bench. A compensation driver that falls only once G is up resolves the crossing
+    (0.494 ns, tpd_max_ns 0.733) but costs th_boot's bandwidth and gate drive at ss (item 83);
+    not landed, delay_crossing_fs stays in signoff/pending.
