@@ -141,18 +141,19 @@ Items are numbered in the order they were found, under the block they belong to.
     on VH: only ~0.5 pF of the 1.31 pF (hold MIM and wire) sits on VH itself, and the bank's
     0.8 pF lies behind the muxes' Ron (Ron x C_in 27-87 ps, item 53). XCC's charge reaches the
     units' inputs while the switch is still closing, then the last of G's fall lands on VH
-    alone and VH settles back onto the inputs over ~0.3 ns. From the saved waveforms of the
-    twin of unit 8 falling, with the deck's reference and window (VH reads 5.98 mV here and
-    6.08 mV in the deck's own measure):
+    alone and VH settles back onto the inputs over ~0.3 ns. From the saved waveforms of two
+    twins and one step run at ss, with the deck's reference and window (VH reads 5.98 mV here
+    on unit 8's twin, 6.08 mV in the deck's own measure):
 
-    | node | moves after the reference (mV) |
-    |---|---|
-    | VH | 5.98 |
-    | unit 8's X | 0.69 |
-    | unit 15's X | 1.07 |
+    | run | VH (mV) | units' X (mV) |
+    |---|---|---|
+    | twin of unit 8 falling (VIN 0.584 V) | 5.98 | 0.69 (unit 8), 1.07 (unit 15) |
+    | twin of unit 15 rising (VIN 0.719 V) | 4.34 | 2.60 (unit 8), 3.02 (unit 14), 2.94 (unit 15) |
+    | unit 15 rising, step run less its twin (the bank's part) | 5.69 | 4.89-5.44 (units 8, 11-15) |
 
-    The comparators see about a sixth of the VH figure. The bench reads VH; whether the row
-    means VH or the units' inputs is the lead's to decide, and the bench is left as it is.
+    On unit 8's twin the comparators see a sixth of th_boot's figure, on unit 15's about two
+    thirds, and the bank's part reaches them almost whole. The bench reads VH; whether the row means VH or the
+    units' inputs is the lead's to decide, and the bench is left as it is.
     Not mended; the bank's part is unchanged (5.73 mV, unit 15 rising).
 
 83. **The pedestal compensation moved to a late-falling driver: the crossing resolves, but the
