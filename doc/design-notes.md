@@ -205,7 +205,8 @@ Items are numbered in the order they were found, under the block they belong to.
     | XCBB from BB to VIN instead of VSS (MIN then shorts it), with item 83's driver and MOFFC 18 um | dip -8 mV at fs 1.14 V; crossing 0.523 ns and kick_switch_mv 2.54 at fs 1.14 V (delay bench); pedestal -16.8 mV at ff; th_boot bench at ss: vgs_min 1.006 V (0.883 VDDA), vmax_dev 1.337 V | at the sampling edge MOFF pulls G, and BT through MCONN (on until MPU lifts P), so BB falls with G while MIN still joins it to VIN; through XCBB that took VIN 0.15 V down with the switch closed |
     | CMP = NOR(CLKB, NB) and an inverter | pedestal +17 to +20 mV at fs 1.14 V, -19.6 mV at ss; kick 10-20 mV on the MIM | NB sits ~1 V in track at ss (N1 reaches only VDDA - Vt against a 2 um PMOS), so CMP never fell; two gates after CLKB the charge landed after the reference |
     | CMP's pull-up on an inverter of CLKB, CLKB loaded again with a 55 fF MIM (MOFFC 18 um) | VH after the reference 3.3 mV at ss, pedestal -10.7 mV at ff; with a slower inverter 22-26 mV | with CLKB's old edge G falls later than CMP rises, and half the charge goes out through the closed switch again |
-    | BB held at VSS by an NMOS on NX until G is up, XCBB 0 / 7 / 10 um | dip at ss -20 / -22 / -25 mV, pedestal at ff -12.6 / -9.9 / -8.0 mV | the hold device and MIN overlap while G rises |
+    | item 83's driver with MOFFC 18 um and CLKB loaded by a 4.5 or 5.2 um MIM (~30 or ~40 fF) | 1.309 / 1.300 V across MOFFC at ss; pedestal at ff -12.9 / -15.2 mV against -0.2 / -2.8 mV at ss | the slower turn-off lets CMP's charge land before the switch opens at ff |
+| BB held at VSS by an NMOS on NX until G is up, XCBB 0 / 7 / 10 um | dip at ss -20 / -22 / -25 mV, pedestal at ff -12.6 / -9.9 / -8.0 mV | the hold device and MIN overlap while G rises |
     | MOFF 8 or 7 um (MOFFC 18 um) | 1.34 V across MOFFC at ss either way | the overstress follows CLKB's edge, not MOFF's strength |
     | CMP's return faster (NX 4 um, GU 4 um, pull-down 4 um) | dip at fs 1.14 V -35 mV | the return then lands together with XCBB's charging |
 
