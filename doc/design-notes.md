@@ -210,6 +210,50 @@ Items are numbered in the order they were found, under the block they belong to.
     | MOFF 8 or 7 um (MOFFC 18 um) | 1.34 V across MOFFC at ss either way | the overstress follows CLKB's edge, not MOFF's strength |
     | CMP's return faster (NX 4 um, GU 4 um, pull-down 4 um) | dip at fs 1.14 V -35 mV | the return then lands together with XCBB's charging |
 
+85. **XCC on a clock-tree nand2 cuts the track-start dip by 40-70 % in the hold study, but the th_boot
+    bench at ss loses gate drive and bandwidth** (an attempt, not landed:
+    benches/hold_study/clkc_driver.patch, `git apply` on this branch). XCC hangs on a new pin
+    CLKC, driven by a kit nand2_2 on VDDD of CKA and CKD, where CKD is CKI through a second
+    rppd-MIM delay (rppd 0.5 x L um, MIM W x W um). CLKC rises with CLKB at the sampling edge
+    and falls once the delay has passed, so th_boot's CLK gets no load. A 6.05 um dummy MIM
+    from CLKB to VSS keeps CLKB's edge, and MOFFC's stress stays at 1.286 V at ss. Hold study
+    deck with the patch's clock lines (copies of the deck with the delay, XCC and XCBB as
+    parameters, 0.72 V, schematic, sample 0; CLKC's fall is timed from CLK at the pin):
+
+    | delay L / W (um) | XCBB (um) | XCC (um) | CLKC falls, ss / ff (ps) | dip, ss / ff (mV) | pedestal, ss / ff (mV) |
+    |---|---|---|---|---|---|
+    | landed cell (item 83) | 14 | 6.05 | - | -47.5 / -61.6 | - |
+    | 14 / 5 | 14 | 6.05 | 300 / 166 | -30.4 / -47.0 | +8.90 / -2.38 |
+    | 17 / 5 | 14 | 6.05 | 401 / 219 | -25.5 / -41.7 | +8.75 / -2.06 |
+    | 20 / 5 | 14 | 6.05 | 503 / 275 | -21.7 / -37.4 | +7.79 / -1.93 |
+    | 17 / 5 | 14 | 5.8 | 380 / 208 | -25.4 / -41.6 | +5.56 / -5.83 |
+    | 17 / 5 | 10 | 5.8 | 383 / 211 | -14.1 / -24.3 | +4.78 / -8.08 |
+    | 17 / 5 | 7 | 5.5 | 360 / 199 | -10.4 / -16.5 | +0.30 / -14.2 |
+
+    The RC's slow edge into the nand2 makes CLKC fall over 300-400 ps, which spreads XCC's
+    return through the closed switch. What is left is XCBB charging from VIN through the
+    50 ohm (VIN 0.52 V at ff), which a smaller XCBB cuts. A smaller XCBB also widens the
+    pedestal's spread from ss to ff (11.4 mV at 14 um, 12.9 at 10 um, 14.5 at 7 um), because BB
+    follows G down at the sampling edge while MIN still joins it to VIN (item 20). At 10 um
+    BB's lowest is -0.089 V at ss and -0.070 V at ff. A nand2_1 in place of the nand2_2 delays
+    CLKC's rise past the kick reference (kick 10.4 mV at ss, 8.4 mV at ff) and is dropped.
+    th_boot bench (`signoff sim ... th_boot --corner C --samples 0`, sample 0, schematic):
+
+    | figure | 17 / 5, XCBB 10, XCC 5.95 (ss) | 12 / 4, XCBB 14, XCC 5.95 (ss) | 12 / 4, XCBB 14, XCC 5.95 (ff) | limit |
+    |---|---|---|---|---|
+    | gate drive, worst level (V; x VDDA) | **0.951; 0.834** | **0.875; 0.768** | 1.145; 0.909 | >= 0.9 VDDA |
+    | track bandwidth (GHz); tau (ps) | **0.912**; 175 | 1.003; 159 | 1.380; 115 | >= 1 GHz |
+    | pedestal, worst (mV); variation (mV) | 7.45; 0.44 | 5.83; 0.51 | -6.87; 1.00 | 7.5; 1.5 |
+    | gate rise (ps) | 288 | 324 | 200 | - |
+    | vmax_dev_v (V) | 1.286 | 1.290 | 1.316 | 1.32 at ff |
+    | HD3 (dBc) | -78.8 | -83.3 | -84.4 | <= -40 |
+
+    Gate drive is short at 0.72 V in both runs at ss, while the hold study deck on the same
+    cell reads G - VIN >= 1.058 V from 0.5 ns after CLK (0.72 V, ss). The difference between
+    the deck and the bench was not found in the time box. With the later CLKC (17 / 5) its
+    return falls inside the bench's bandwidth step at ss, as with item 83's driver. The delay
+    bench was not run on either variant. tt, sf and fs were not run on the bench.
+
 ## tiq_unit and tiq_bank (TIQ comparators and their trim)
 
 4. **Parallel fine bank gave log-shaped steps** (single-unit sweeps, tt): 3.5 mV first step,
