@@ -210,8 +210,8 @@ Items are numbered in the order they were found, under the block they belong to.
     | MOFF 8 or 7 um (MOFFC 18 um) | 1.34 V across MOFFC at ss either way | the overstress follows CLKB's edge, not MOFF's strength |
     | CMP's return faster (NX 4 um, GU 4 um, pull-down 4 um) | dip at fs 1.14 V -35 mV | the return then lands together with XCBB's charging |
 
-85. **XCC on a clock-tree nand2 cuts the track-start dip by 40-70 % in the hold study, but the th_boot
-    bench at ss loses gate drive and bandwidth** (an attempt, not landed:
+85. **XCC on a clock-tree nand2 cuts the track-start dip by 40-70 % in the hold study, but
+    the th_boot bench at ss loses gate drive and bandwidth** (an attempt, not landed:
     benches/hold_study/clkc_driver.patch, `git apply` on this branch). XCC hangs on a new pin
     CLKC, driven by a kit nand2_2 on VDDD of CKA and CKD, where CKD is CKI through a second
     rppd-MIM delay (rppd 0.5 x L um, MIM W x W um). CLKC rises with CLKB at the sampling edge
