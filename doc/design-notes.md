@@ -967,7 +967,7 @@ supply ends; the current and input capacitance; the whole circuit.
     | run | figure | cause |
     |---|---|---|
     | ramp, tt sample 1 | TRIM_FAIL, codes 1 and 8 missing, DNL 1.00 LSB | unit 3 froze on N FINE 0: its H range ends above its tap and N starts below it with this draw |
-    | ramp, sf sample 1 | one step down (a single sample reads 12 between readings of 13) | not analysed |
+    | ramp, sf sample 1 | one step down (a single sample reads 12 between readings of 13) | unit 13 decides from th_boot's track-start dip every cycle (item 89) |
     | trim, ss 1.26 V sample 2 | unit 1 on L63, 1.5 mV above its tap | unit 1's first stage of item 61 (shunt 80 -> 40 um, larger G2) lifts its L range; item 51 left 11 mV of margin at sample 0 only |
 
     The 35 % clock's and2 and rppd-MIM stand ahead of the bank in the netlist, so with the same
@@ -977,6 +977,26 @@ supply ends; the current and input capacitance; the whole circuit.
     The H-N overlap of units 1-4 was sized on sample 0 (item 51), so it is the bank's margin
     that this draw finds, not the clock. None is mended in this stop; the three rows stand in
     signoff/pending with these figures.
+
+89. **The step down of the sf ramp is unit 13 deciding from the track-start dip** (function, CI
+    run 3, sf sample 1, reproduced on commit cafb910: a copy of the run folder with VH, VSS and
+    unit 13's nodes saved, run to 1380 ns, schematic). Unit 13 is trimmed on N FINE 50:
+
+    | sampling edge (ns) | VH - VSS 0.3 ns into hold (mV) | T13 at the register edge (V) | register |
+    |---|---|---|---|
+    | 1325.66 to 1333.66 | 663.89, 664.85, 665.82 | 0.00 to 0.08 | 0 |
+    | 1337.66 | 666.77 | 1.01 | 1 |
+    | 1341.66 | 666.15 | 0.77, still rising | 0 |
+    | 1345.66 | 668.76 | 1.20 | 1 |
+    | 1349.66 to 1369.66 | 669.50 to 674.25 | 1.20 | 1 |
+
+    T13 falls to 0 V in every track: the dip of item 81 takes VH ~50 mV down at
+    each track start, so near its threshold the unit decides from far below it every cycle,
+    and under ~1 mV of overdrive it does not come back within the window. The sample after the
+    first 1 sits 1.6 mV below the ramp's trend (0.96 mV a sample), and it is missed. In that
+    track unit 13 falls from 1 for the first time and Q13 rises; which of the two moves the
+    sample was not separated. VSS moves by +-14 mV in each track and by 0.3-0.6 mV between
+    sampling instants (cause not analysed). Not mended: the track-start dip (items 81, 83-85).
 
 ## Crossings (outside CI, once each)
 
