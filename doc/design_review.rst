@@ -244,7 +244,10 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
        tt 0 samples off by more than one code, SNDR estimate 22.36 dB; ss 2 and 19.46 dB
        (before: tt 0 and 22.20 dB, ss 3 and 18.81 dB). The misses left read one code high near
        the sine's peaks: the top units' recovery after a full-scale excursion (RC4, items 59,
-       62). Open (signoff/pending, code_errors_speed, sndr_speed)
+       62). th_boot's track-start dip (VH 47-62 mV down at every track start) trips the top
+       units in track (items 81, 89); three compensation-driver attempts missed th_boot's
+       bandwidth or gate drive at ss (items 83-85). Open (signoff/pending, code_errors_speed,
+       sndr_speed, delay_crossing_fs)
    * - RC2 no-margin-for-extraction
      - delay bench at ss 1.48-1.49 ns against the extracted pair's 1.5 ns; units 3 and 4 took
        2.01 and 1.95 ns and the bench did not time them
@@ -282,7 +285,9 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
        and raised first_stage_overshoot at ff, so it was not kept (item 66)
      - delay.kick_switch_mv and delay.kick_bank_mv
      - delay bench at ss, sample 0: 9.97 mV in all, th_boot's turn-off 6.08 mV, the bank's part
-       5.73 mV (unit 15 rising). Open (signoff/pending, kick_in_hold)
+       5.73 mV (unit 15 rising). th_boot's part is mostly VH settling onto the units' inputs
+       through the muxes, which see 0.7-3 mV of the 4.3-6 mV on VH (item 82). Open
+       (signoff/pending, kick_in_hold)
    * - RC6 ci-needs-eight-cores
      - CI ~578 core-minutes; a 2-core machine would need ~5 hours
      - medium
