@@ -42,21 +42,21 @@
 + F15_0 F15_1 F15_2 F15_3 F15_4 F15_5
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + VDDA VSS
-* unit 1 (L(1) = 495 mV): TIQ 1.5u/0.13u n, 0.25u p (L reaches the tap at ss 1.26 V); coarse 0.468u, 0.72u; fine wf 0.15u, ld 1.2u, ldh 12u; mux n 8u, p 12u; shunt rppd l 40u; MIM 2u x 2u, TRIM mux 2u; G1 2u/2u; G2 2.4u/1.2u
+* unit 1 (L(1) = 495 mV): TIQ 1.5u/0.13u n, 0.25u p (L reaches the tap at ss 1.26 V); coarse 0.468u, 0.95u (H0 above the tap at fs 1.14 V, 3 sigma); fine wf 0.3u (wider N and L: reach and N-L overlap at ss 1.26 V), ld 1.2u, ldh 4u (H-N overlap past N's first codes at ff); mux n 8u, p 12u; shunt rppd l 40u; MIM 2u x 2u, TRIM mux 2u; G1 2u/2u; G2 2.4u/1.2u
 XU1 VH TAP1 TRIM TRIMB C1_1 C2_1 F1_0 F1_1 F1_2 F1_3 F1_4 F1_5 T1 VDDA VSS tiq_unit
-+ wn=1.5u lnm=0.13u wp=0.25u ngp=1 wc1=0.468u ngc1=1 wc2=0.72u ngc2=1 wf=0.15u ld=1.2u ldh=12u
++ wn=1.5u lnm=0.13u wp=0.25u ngp=1 wc1=0.468u ngc1=1 wc2=0.95u ngc2=1 wf=0.3u ld=1.2u ldh=4u
 + wma=8u nga=4 wmb=12u ngb=5 wg1p=2u wg1n=2u wk=1u wcn=2u wmt=2u lrf=40u wg2p=2.4u wg2n=1.2u
-* unit 2 (L(2) = 510 mV): TIQ 1.32u/0.13u n, 0.47u p (L reaches the tap at ss 1.26 V); coarse 0.53u, 1u; fine wf 0.15u, ld 2u, ldh 12u; mux n 8u, p 12u; shunt rppd l 40u; MIM 2u x 2u, TRIM mux 2u; G1 3.4u/1.7u; G2 2.4u/1.2u
+* unit 2 (L(2) = 510 mV): TIQ 1.32u/0.13u n, 0.47u p (L reaches the tap at ss 1.26 V); coarse 0.53u, 1.3u (as unit 1); fine wf 0.3u, ld 2u, ldh 4u (as unit 1); mux n 8u, p 12u; shunt rppd l 40u; MIM 2u x 2u, TRIM mux 2u; G1 3.4u/1.7u; G2 2.4u/1.2u
 XU2 VH TAP2 TRIM TRIMB C1_2 C2_2 F2_0 F2_1 F2_2 F2_3 F2_4 F2_5 T2 VDDA VSS tiq_unit
-+ wn=1.32u lnm=0.13u wp=0.47u ngp=1 wc1=0.53u ngc1=1 wc2=1u ngc2=1 wf=0.15u ld=2u ldh=12u
++ wn=1.32u lnm=0.13u wp=0.47u ngp=1 wc1=0.53u ngc1=1 wc2=1.3u ngc2=1 wf=0.3u ld=2u ldh=4u
 + wma=8u nga=4 wmb=12u ngb=5 wg1p=3.4u wg1n=1.7u wk=1u wcn=2u wmt=2u lrf=40u wg2p=2.4u wg2n=1.2u ngg1=2
-* unit 3 (L(3) = 525 mV): TIQ 1.15u/0.13u n, 0.58u p (L reaches the tap at ss 1.26 V); coarse 0.788u, 1.37u; fine wf 0.15u, ld 2u, ldh 12u; mux n 8u, p 12u; shunt rppd l 40u; MIM 1.14u x 1.14u; G1 3.4u/1.7u; G2 2.4u/1.2u
+* unit 3 (L(3) = 525 mV): TIQ 1.15u/0.13u n, 0.58u p (L reaches the tap at ss 1.26 V); coarse 0.788u, 1.37u; fine wf 0.15u, ld 2u, ldh 5u (H-N overlap past N's first codes at ff); mux n 8u, p 12u; shunt rppd l 40u; MIM 1.14u x 1.14u; G1 3.4u/1.7u; G2 2.4u/1.2u
 XU3 VH TAP3 TRIM TRIMB C1_3 C2_3 F3_0 F3_1 F3_2 F3_3 F3_4 F3_5 T3 VDDA VSS tiq_unit
-+ wn=1.15u lnm=0.13u wp=0.58u ngp=1 wc1=0.788u ngc1=1 wc2=1.37u ngc2=1 wf=0.15u ld=2u ldh=12u
++ wn=1.15u lnm=0.13u wp=0.58u ngp=1 wc1=0.788u ngc1=1 wc2=1.37u ngc2=1 wf=0.15u ld=2u ldh=5u
 + wma=8u nga=4 wmb=12u ngb=5 wg1p=3.4u wg1n=1.7u wk=1u wcn=1.14u lrf=40u ngg1=2 wg2p=2.4u wg2n=1.2u
-* unit 4 (L(4) = 540 mV): TIQ 1.01u/0.13u n, 0.8u p (L reaches the tap at ss 1.26 V); coarse 1.036u, 1.84u; fine wf 0.15u, ld 2u, ldh 12u; mux n 8u, p 12u; shunt rppd l 40u; MIM 1.14u x 1.14u; G1 3.4u/1.7u; G2 2.4u/1.2u
+* unit 4 (L(4) = 540 mV): TIQ 1.01u/0.13u n, 0.8u p (L reaches the tap at ss 1.26 V); coarse 1.036u, 1.84u; fine wf 0.15u, ld 2u, ldh 5u (as unit 3); mux n 8u, p 12u; shunt rppd l 40u; MIM 1.14u x 1.14u; G1 3.4u/1.7u; G2 2.4u/1.2u
 XU4 VH TAP4 TRIM TRIMB C1_4 C2_4 F4_0 F4_1 F4_2 F4_3 F4_4 F4_5 T4 VDDA VSS tiq_unit
-+ wn=1.01u lnm=0.13u wp=0.8u ngp=1 wc1=1.036u ngc1=1 wc2=1.84u ngc2=1 wf=0.15u ld=2u ldh=12u
++ wn=1.01u lnm=0.13u wp=0.8u ngp=1 wc1=1.036u ngc1=1 wc2=1.84u ngc2=1 wf=0.15u ld=2u ldh=5u
 + wma=8u nga=4 wmb=12u ngb=5 wg1p=3.4u wg1n=1.7u wk=1u wcn=1.14u lrf=40u ngg1=2 wg2p=2.4u wg2n=1.2u
 * unit 5 (L(5) = 555 mV): TIQ 0.622u/0.13u n, 0.854u p; coarse 1.72u, 0.854u; fine wf 0.15u, ld 2.86u, ldh 17.1u; mux n 8u, p 12u; shunt rppd l 28u; MIM 1.14u x 1.14u; clamps 0.15u/2u; G1 4u/2u; G2 2.4u/1.2u
 XU5 VH TAP5 TRIM TRIMB C1_5 C2_5 F5_0 F5_1 F5_2 F5_3 F5_4 F5_5 T5 VDDA VSS tiq_unit

@@ -2,6 +2,7 @@
 #
 #   tclsh run.tcl codes   CORNER NAME "PARAMS" "CODES" LO HI STEP   thresholds at trim codes
 #   tclsh run.tcl carry   CORNER NAME "PARAMS" N "CODES" LO HI STEP thresholds of N mismatch copies
+#   tclsh run.tcl margins CORNER NAME "PARAMS" N TAP "CODES"        the same, two-pass sweeps about TAP
 #   tclsh run.tcl trimosc CORNER NAME "PARAMS" CODE VTH             TRIM-mode settling, ringing
 #   tclsh run.tcl resolve CORNER NAME "PARAMS" CODE VTH             resolve time, C_in, kick
 #   tclsh run.tcl stab    CORNER NAME "PARAMS" CODE VTH             first-stage step response
@@ -9,8 +10,8 @@
 #   tclsh run.tcl dynth   CORNER NAME "PARAMS" CODE VTH             threshold after an excursion
 #   tclsh run.tcl sens    CORNER NAME                               plain-TIQ sensitivity
 #
-# CORNER is tt, ss, ss126, ss_mm, ff, sf or fs (corner_CORNER.inc: models, temperature, supply,
-# ss_mm with the kit's mismatch library); PARAMS are
+# CORNER is tt, ss, ss126, ss_mm, ff, sf or fs (corner_CORNER.inc: models, temperature, supply;
+# the _mm ones with the kit's mismatch library, _mm114 and _mm126 at those supplies); PARAMS are
 # tiq_unit instance parameters (a unit's lines of cells/tiq_bank.sp); CODE is the global trim
 # code g = 64 range + FINE. The run folder is build/us/NAME_CORNER; the deck's result lines are
 # printed. One ngspice process, one thread.
@@ -34,6 +35,11 @@ switch -- $kind {
         lassign [lrange $argv 3 end] params ncopy codes lo hi step
         exec tclsh [file join $here carry.tcl] [file join $dir carry.sp] $params $ncopy $codes $lo $hi $step
         set deck carry.sp; set pat {^thr }
+    }
+    margins {
+        lassign [lrange $argv 3 end] params ncopy tap codes
+        exec tclsh [file join $here margins.tcl] [file join $dir margins.sp] $params $ncopy $tap $codes
+        set deck margins.sp; set pat {^thr }
     }
     trimosc {
         lassign [lrange $argv 3 end] params code vth
