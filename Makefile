@@ -4,8 +4,7 @@
 #                and ends on 'check: N passed, N failed'
 #   make rtl     the controller for ngspice's d_cosim (Icarus)
 #   make rtl-test  the controller's self-checking Icarus bench
-#   make top     regenerates cells/saltiq.sp and cells/encoder_cosim.inc from their generators
-#   make enc-test  the slow ramp's encoder view against every code and lone bubble
+#   make top     regenerates cells/saltiq.sp from its generator
 #   make corners the ramp bench at every corner, one run each (a longer sweep, outside CI)
 #   make steps   the trim bench's full step table (every unit, every code) at tt and ff 1.26 V
 export PDK_ROOT ?= /opt/pdk
@@ -25,8 +24,6 @@ check:
 
 top:
 	$(TCLSH) scripts/gen_saltiq.tcl
-	@mkdir -p build/rtl
-	$(TCLSH) scripts/gen_encoder_cosim.tcl cells/encoder_cosim.inc build/rtl/encoder_logic_cosim.v
 
 corners: rtl
 	for c in tt ss ff sf fs; do signoff sim signoff/saltiq.toml ramp --corner $$c --samples 0 || exit 1; done

@@ -9,8 +9,9 @@
 * CLK's falling edges) and reads the codes from D0..D3 two clocks after each sampling edge
 * (1.5 cycles latency, then half a cycle): histogram DNL, missing codes, steps down, search
 * done/failed. The circuit and its control block are benches/ramp_body.inc, shared with ramp500.
-* The encoder's gates run as the kit's Verilog cell models (saltiq_logicsim): registers, outdrv
-* and the analog blocks stay on transistors (design notes, item 70).
+* The whole top runs on transistors, the encoder included; trim_ctrl is the only block in
+* d_cosim (design notes, item 75: with the encoder's gates in the same d_cosim, an input edge
+* was lost).
 .param tclk=4n
 .param trst=61n
 * Ramp and read-out parameters (plain numbers: the post script reads them back).
@@ -18,7 +19,6 @@
 .param ramp_nsamp=288
 .param ramp_spl=16
 .param ramp_lsb=15m
-.include $ROOT/cells/encoder_cosim.inc
 .include $ROOT/benches/ramp_body.inc
-XDUT VIN VREFP VREFN CLK RST_N D0 D1 D2 D3 TRIM_DONE TRIM_FAIL VDDA VDDD VSS saltiq_logicsim
+XDUT VIN VREFP VREFN CLK RST_N D0 D1 D2 D3 TRIM_DONE TRIM_FAIL VDDA VDDD VSS saltiq
 .end

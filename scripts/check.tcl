@@ -75,8 +75,6 @@ proc same_text {generated committed} {
     return $same
 }
 result build.saltiq_generated_matches [expr {$st == 0 && [same_text build/gen/saltiq.sp cells/saltiq.sp]}]
-# make rtl wrote the encoder's logic-simulation view beside its Verilog
-result build.encoder_cosim_generated_matches [same_text build/gen/encoder_cosim.inc cells/encoder_cosim.inc]
 
 # 2. the project's own tests
 lassign [run tclsh tests/test_measure.tcl] st out
@@ -96,7 +94,6 @@ proc bench_count {target name} {
     }
 }
 bench_count rtl-test trim_ctrl_tb
-bench_count enc-test encoder_logic_tb
 
 # 3. sign-off, whole, on each configuration in signoff/ (limits files are included, not run)
 foreach cfg [lsort [glob -nocomplain signoff/*.toml]] {

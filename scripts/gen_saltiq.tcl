@@ -113,25 +113,6 @@ w "XRDD VDDD DMPD VSS rppd w=10e-6 l=0.7e-6 b=0"
 foreach i {1 2} { w "XCXD$i DMPD VSS cap_cmim w=41u l=41u  $ VDDD damper: 5 pF behind 25 ohm" }
 w ".ends saltiq"
 
-# the slow 250 MS/s ramps' top: the same netlist with the encoder's gates in d_cosim
-set top [string range $t [string first ".subckt saltiq " $t] end]
-w ""
-w "* saltiq_logicsim - the top above with encoder_cosim and logic_cosim (cells/encoder_cosim.inc)"
-w "* in place of the encoder and the controller's glue: registers, outdrv and everything analog on"
-w "* transistors, the bubble correction and thermometer-to-binary gates as the kit's Verilog cell"
-w "* models in the controller's d_cosim. Used by the slow ramp alone."
-set sim [string map {
-    ".subckt saltiq " ".subckt saltiq_logicsim "
-    " B0 B1 B2 B3 VDDD VSS encoder\n" " B0 B1 B2 B3 BL0 BL1 BL2 BL3 VDDD VSS encoder_cosim\n"
-    " DONE FAIL trim_ctrl_cosim\n" " DONE FAIL BL0 BL1 BL2 BL3 logic_cosim\n"
-    ".ends saltiq\n" ".ends saltiq_logicsim\n"
-} $top]
-# a line that no longer matches would leave the kit-cell encoder in the ramp's top unnoticed
-foreach piece {".subckt saltiq_logicsim " " encoder_cosim\n" " logic_cosim\n" ".ends saltiq_logicsim\n"} {
-    if {[string first $piece $sim] < 0} { error "gen_saltiq: saltiq_logicsim lacks '[string trim $piece]'" }
-}
-append t $sim
-
 set fh [open $out w]
 puts -nonewline $fh $t
 close $fh
