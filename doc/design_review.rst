@@ -49,7 +49,9 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
      - trim bench at every corner and supply; trim_converges
      - CI run 1: 0 range-end hits except ss 1.26 V (6: units 1-2 on L63, untrimmed +33 to +41
        mV; ss 1.26 V was not a crossing, item 48). Units 1-4 move part of wp into wc1 (item 51):
-       trim runs at every corner and supply, six samples, before CI run 2: 0 hits
+       trim runs at every corner and supply, six samples, before CI run 2: 0 hits. CI run 3:
+       unit 1 on L63 at ss 1.26 V sample 2 (a new draw); units 1-4's ranges placed again on 30
+       mismatch copies at the corners (item 73): ss 1.26 V samples 1-3, 0 hits. CI: README
    * - DR4 untrimmed-at-range-top
      - bare inverter sized onto L(k): ~80 % of units end in H, ~3 mW
      - medium
@@ -286,11 +288,13 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
    * - RC6 ci-needs-eight-cores
      - CI ~578 core-minutes; a 2-core machine would need ~5 hours
      - medium
-     - the slow ramps run the encoder's gates as the kit's Verilog models in the controller's
-       d_cosim, registers and outdrv on transistors (item 70)
+     - the slow ramps ran the encoder's gates as the kit's Verilog models in the controller's
+       d_cosim (item 70); withdrawn, as the shared d_cosim lost an input edge to trim_ctrl
+       (item 75): every ramp is on transistors again
      - CI's wall time and core-minutes (README)
-     - ramp at tt: 1524 s against 1835 s, the same codes (item 70). CI's figures: README.
-       Open (signoff/pending, ci_time)
+     - ramp at tt: 1524 s against 1835 s with the gates in d_cosim (item 70), then a failed
+       search at tt sample 1 from a lost input (item 75). CI's figures: README. Open
+       (signoff/pending, ci_time)
    * - RC7 copies-and-histories
      - ramp500.sp was ramp.sp with three lines changed; delay.sp set the codes in two copies of
        one loop; long histories at the heads of tiq_bank.sp and trim_ctrl.sv
@@ -337,4 +341,6 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
        250 MS/s ramps alone; both register ranks, outdrv and the gates' output buffers stay on
        transistors, and ramp500, the sine run and the encoder bench keep every cell
      - the ramp at tt with both views
-     - the same codes at all 8,801 record points, the same trim codes (item 70)
+     - the same codes at all 8,801 record points, the same trim codes at sample 0 (item 70);
+       at tt sample 1 an input edge to trim_ctrl was lost in the shared d_cosim (item 75), so
+       no bench runs any cell in d_cosim now: only trim_ctrl is there

@@ -522,6 +522,40 @@ supply ends; the current and input capacitance; the whole circuit.
       N08-N11 there. ADC mux 8/12 um in units 1-5, 8/16 in 6-10, 12/24 in 11-15 (X of units
       11-15 lagged VH by up to 35 mV at 0.48 V at ss behind 4/12 um).
 
+73. **Units 1-4's ranges were placed on sample 0 only** (trim_converges; CI run 3, ss 1.26 V
+    sample 2: unit 1 on L63, 1.5 mV above its tap; item 72). Study: each unit alone, 30 copies
+    with the kit's mismatch at each corner (`TAG=new tclsh benches/unit_study/ranges.tcl CORNER
+    30 1 2 3 4`, schematic, outside CI). Margins in mV, mean - 3 sigma, before -> after:
+
+    | corner | margin | unit 1 | unit 2 | unit 3 | unit 4 |
+    |---|---|---|---|---|---|
+    | tt 1.20 V | N0 - H63 | 5.4 -> 21.3 | - | 4.0 -> 26.8 | 5.2 -> 29.8 |
+    | tt 1.20 V | N4 - H63 | -6.7 -> 10.1 | - | -8.1 -> 14.6 | -8.0 -> 16.4 |
+    | ff 1.26 V | N0 - H63 | -3.9 -> 21.0 | -7.8 -> 19.7 | -8.7 -> 27.0 | -8.9 -> 28.0 |
+    | ff 1.26 V | N4 - H63 | -22.6 -> 4.1 | -23.1 -> 4.3 | -25.1 -> 9.7 | -26.1 -> 9.7 |
+    | ss 1.26 V | tap - L63 | -4.5 -> 7.7 | -3.8 -> 8.6 | 2.8 -> 3.4 | 5.4 -> 6.4 |
+    | ss 1.26 V | L4 - N63 | -0.3 -> 8.2 | - | - | - |
+    | ss 1.26 V | N4 - H63 | -6.3 -> 5.1 | -7.7 -> 5.2 | -6.4 -> 7.1 | -5.0 -> 10.2 |
+    | fs 1.14 V | H0 - tap | -2.0 -> 6.4 | 0.1 -> 8.3 | 12.2 (same) | 22.3 (same) |
+    | fs 1.14 V | N4 - H63 | -5.2 -> 12.4 | -7.2 -> 11.1 | -7.7 -> 16.8 | -7.9 -> 18.0 |
+    | ss 1.14 V | N0 - H63 | 0.4 -> 8.9 | -3.6 -> 5.5 | -0.1 -> 6.6 | 2.9 -> 11.1 |
+    | ss 1.14 V | L4 - N63 | -1.8 -> 5.9 | -0.3 -> 7.7 | 0.3 -> 0.6 | 6.2 -> 6.6 |
+    | sf 1.26 V | N4 - H63 | -10.0 -> 7.4 | -10.7 -> 8.0 | -10.8 -> 11.3 | - |
+
+    A dash is a figure not printed in the study's summary. Fix (cells/tiq_bank.sp): units 1-2
+    H legs 0.72 -> 0.95 um and 1 -> 1.3 um, fine devices 0.15 -> 0.3 um; the H long devices
+    12 -> 4 um (units 1-2) and 5 um (units 3-4). sf 1.26 V tap - L63 after: 16.2, 12.8, 10.2,
+    10.1 mV. Trim bench at ss 1.26 V, samples 1-3 (`signoff sim signoff/saltiq.toml trim
+    --corner ss --samples 3 --at vdd=1.26`): no range-end hit; sample 2's unit 1 ends on L41,
+    494.79 mV against its tap 495.01 mV (L63, 496.51 mV before); err_max_lsb 0.098-0.148.
+    Trim bench at every corner and supply, six samples (`signoff sim signoff/saltiq.toml trim
+    --samples 6`, 90 runs, commit b4f6b43): no range-end hit. threshold_error's worst moved
+    from 0.436 to 0.581 LSB: tt 1.26 V sample 5, unit 3 on N32 under an 8.6 mV gap at the
+    N31->N32 carry (<= 0.381 LSB in that case before). Unit 3's always-on long devices are
+    now 5 um, so they weigh more in each fine leg; that this raises the carry's mismatch is
+    the likely reading, not separated by a run. ff got better (worst 0.316 -> 0.288 LSB).
+    The carries stay open (item 49; the redundant bank, RC3).
+
 ## encoder, outdrv, trim_ctrl and its d_cosim glue
 
 9. **The controller stepped twice a clock in d_cosim.** Cause: the adc_bridge had an unknown band
@@ -628,6 +662,40 @@ supply ends; the current and input capacitance; the whole circuit.
     The Icarus bench tb/encoder_logic_tb.sv drives the generated view with all 16 thermometer
     codes and every lone bubble (256 cases, each within 1 LSB); a swapped mux input in the
     view fails 24 of them.
+    Withdrawn in item 75: the shared d_cosim lost an input edge to trim_ctrl.
+
+75. **tt sample 1's failed search was a lost d_cosim input, not the bank** (function,
+    missing_codes, dnl; CI run 3 and the ranges branch, ramp at tt sample 1). The run, copied
+    and cut at 420 ns with unit 3's nodes, Q1-Q4 and CLK_CTL saved, and trim_ctrl's state
+    written to a file by a debug copy of the Icarus image (schematic):
+
+    | time (ns) | unit 3's code | T3, Q3 | q[2] inside trim_ctrl |
+    |---|---|---|---|
+    | 157-193 | walk N23, N27, N31; armed at N27 | 1, 1 | 1 |
+    | 196.4 | first probe N13 | T3 falls to 0 | - |
+    | 200.56 | N13 | Q3 falls to 0 on CLK_REG | stays 1 |
+    | 204-313 | probes N6, N3, N1, N0 | 0, 0 | 1 at every read |
+
+    Q1-Q15 all fall at that edge; in trim_ctrl only q[2] stays 1, so every probe reads 1 and
+    unit 3 ends on N FINE 0 (TRIM_FAIL). Cause: the encoder's gates shared trim_ctrl's d_cosim
+    (item 70), so the first Q edge of a clock changes that instance's outputs; d_cosim then
+    shortens SPICE's step and drops the input events queued behind it as "an alternate future"
+    (ngspice's d_cosim code model), and this one did not come back. The same folder with the
+    all-transistor top (trim_ctrl alone in d_cosim) ends unit 3 on N20 and every other unit on
+    the same code, at the same time (316.69 ns). item 72's reading (an H-N gap in this draw) was
+    wrong: unit 3 read 0 through H and 1 from N23. Fix: the ramp bench runs the saltiq top
+    (encoder on transistors, trim_ctrl alone in d_cosim, whose outputs change only on its clock,
+    >= 150 ps from any Q edge); saltiq_logicsim, its generator and Icarus bench are removed. The
+    ramp pays the 20 % of item 70 back (ci_time). Ramps on commit b4f6b43 (bank of item 73,
+    `signoff sim signoff/saltiq.toml ramp --corner C --samples 2`, schematic, six runs at once):
+
+    | corner | function_errors | missing_codes | dnl_max_lsb | wall time a run |
+    |---|---|---|---|---|
+    | tt, samples 0 / 1 / 2 | 0 / 0 / 0 | 0 / 0 / 0 | 0.125 / 0.125 / 0.25 | 1843-1847 s |
+    | sf, samples 0 / 1 / 2 | 0 / 0 / 0 | 0 / 0 / 0 | 0.125 / 0.1875 / 0.1875 | 1945-1953 s |
+
+    sf sample 1's step down (item 89) did not come back on this design; the encoder on
+    transistors and units 1-4 changed together, so which one moved it was not separated.
 
 ## The whole circuit
 
@@ -832,7 +900,7 @@ supply ends; the current and input capacitance; the whole circuit.
 
     | run | figure | cause |
     |---|---|---|
-    | ramp, tt sample 1 | TRIM_FAIL, codes 1 and 8 missing, DNL 1.00 LSB | unit 3 froze on N FINE 0: its H range ends above its tap and N starts below it with this draw |
+    | ramp, tt sample 1 | TRIM_FAIL, codes 1 and 8 missing, DNL 1.00 LSB | unit 3 froze on N FINE 0 (the cause is item 75: a lost d_cosim input, not an H-N gap) |
     | ramp, sf sample 1 | one step down (a single sample reads 12 between readings of 13) | not analysed |
     | trim, ss 1.26 V sample 2 | unit 1 on L63, 1.5 mV above its tap | unit 1's first stage of item 61 (shunt 80 -> 40 um, larger G2) lifts its L range; item 51 left 11 mV of margin at sample 0 only |
 
@@ -842,7 +910,8 @@ supply ends; the current and input capacitance; the whole circuit.
     (unit 3 on N FINE 0), and this stop's bank with the old clock passes it (unit 3 on N25).
     The H-N overlap of units 1-4 was sized on sample 0 (item 51), so it is the bank's margin
     that this draw finds, not the clock. None is mended in this stop; the three rows stand in
-    signoff/pending with these figures.
+    signoff/pending with these figures. Later runs: tt sample 1 is a lost d_cosim input (item
+    75), which the clock's timing exposes; trim_converges is item 73.
 
 ## Crossings (outside CI, once each)
 
