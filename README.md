@@ -68,11 +68,11 @@ design notes only; CI was not run again on them.
 | row (specification) | limit | figure | corner | run |
 |---|---|---|---|---|
 | function_typical | 0 errors | 0 | tt | `ramp`, CI run 3 |
-| function | 0 errors | **3** at tt sample 1 (TRIM_FAIL, unit 3 on N FINE 0), **1** at sf sample 1 (one step down), 0 in the other eight | all, 2 samples | `ramp`, CI run 3 |
-| missing_codes | 0 | **2** at tt sample 1 (codes 1, 8), 0 in the other nine | all, 2 samples | `ramp`, CI run 3 |
-| dnl | <= 0.6 LSB | **1.00** at tt sample 1; the other nine <= 0.4375 (ss sample 1) | all, 2 samples | `ramp`, CI run 3 |
-| threshold_error | <= 0.25 LSB | worst of 6 samples at 1.14 / 1.20 / 1.26 V: tt **0.375 / 0.345 / 0.381**, ss **0.275 / 0.407 / 0.277**, ff **0.312 / 0.316 / 0.316**, sf **0.250** / 0.167 / **0.259**, fs **0.328 / 0.344 / 0.305**; worst 0.436 (fs 1.26 V sample 5) | all, 3 supplies | `trim`, CI run 3 (90 runs) |
-| trim_converges | 0 | **1** (ss 1.26 V sample 2, unit 1 on L63), 0 in the other 89 runs | all, 3 supplies | `trim`, CI run 3 |
+| function | 0 errors | 0 at tt and sf, samples 1-2 (CI run 3: 3 at tt sample 1, the lost d_cosim input of item 75; 1 at sf sample 1) | all, 2 samples | `ramp` at tt and sf on commit b4f6b43 (item 75) |
+| missing_codes | 0 | 0 at tt and sf, samples 1-2 | all, 2 samples | `ramp` at tt and sf on commit b4f6b43 |
+| dnl | <= 0.6 LSB | 0.25 (tt sample 2); sf 0.1875 | all, 2 samples | `ramp` at tt and sf on commit b4f6b43 |
+| threshold_error | <= 0.25 LSB | worst of 6 samples at 1.14 / 1.20 / 1.26 V: tt **0.375 / 0.344 / 0.581**, ss **0.328 / 0.407 / 0.277**, ff 0.249 / **0.288** / 0.250, sf 0.250 / 0.162 / **0.259**, fs **0.328** / 0.210 / **0.436** | all, 3 supplies | `trim`, 90 runs on commit b4f6b43 |
+| trim_converges | 0 | 0 in 90 runs | all, 3 supplies | `trim`, 90 runs on commit b4f6b43 |
 | untrimmed sigma of unit 8 (reported) | - | 2.89 to 4.65 mV over the 15 corner-supply points | all | `trim`, CI run 3 |
 | comparator_delay | <= 1.5 ns | 1.29 ns (unit 1 falling); the planted fault reads 4.91 ns and is caught | ss | `delay`, CI run 3 |
 | power | <= 3 mW | 2.097 mW; the controller not simulated (d_cosim draws nothing) | tt | `power`, CI run 3 |
