@@ -6,24 +6,11 @@
 # Prints "thr G COPY VOLTS" per code and copy (-1 when no crossing).
 lassign $argv deck params ncopy tap codes
 source [file join [file dirname [info script]] common.tcl]
-set d [deck_head "margins - $ncopy mismatch copies of one tiq_unit at codes $codes (study deck, written by margins.tcl)" "VH VH 0 0.6"]
-set lines {C1 C2 F0 F1 F2 F3 F4 F5}
-foreach n $lines v [code_nodes [lindex $codes 0]] {
-    lappend d "V$n $n 0 [expr {$v eq "HI" ? "{vdd}" : 0}]"
-}
-for {set c 1} {$c <= $ncopy} {incr c} {
-    lappend d "XU$c VH TAP 0 HI [join $lines] T$c VDDA 0 tiq_unit $params"
-}
-lappend d ".option rshunt=1e12"
-lappend d ".csparam vddv={vdd}"
-lappend d ".control"
-lappend d "set num_threads=1"
+set d [copies_head "margins - $ncopy mismatch copies of one tiq_unit at codes $codes (study deck, written by margins.tcl)" $params $ncopy $codes]
 set lo [format %.4f [expr {$tap - 0.2}]]
 set hi [format %.4f [expr {$tap + 0.24}]]
 foreach g $codes {
-    foreach n $lines v [code_nodes $g] {
-        lappend d "alter V$n dc = [expr {$v eq "HI" ? "\$&vddv" : 0}]"
-    }
+    lappend d {*}[copies_code $g]
 
     # coarse pass
     lappend d "dc vh $lo $hi 0.004"
@@ -39,9 +26,7 @@ foreach g $codes {
 
     # fine pass over the copies found
     lappend d "dc vh \$flo \$fhi 0.0005"
-    for {set c 1} {$c <= $ncopy} {incr c} {
-        lappend d "let th$c = -1" "meas dc th$c when v(T$c)=\$&vhalf cross=1" "echo thr $g $c \$&th$c"
-    }
+    lappend d {*}[copies_read $g $ncopy]
     lappend d "destroy all"
 }
 lappend d "quit" ".endc" ".end"
