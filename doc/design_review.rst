@@ -51,7 +51,8 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
        mV; ss 1.26 V was not a crossing, item 48). Units 1-4 move part of wp into wc1 (item 51):
        trim runs at every corner and supply, six samples, before CI run 2: 0 hits. CI run 3:
        unit 1 on L63 at ss 1.26 V sample 2 (a new draw); units 1-4's ranges placed again on 30
-       mismatch copies at the corners (item 73): ss 1.26 V samples 1-3, 0 hits. CI: README
+       mismatch copies at the corners (item 73): ss 1.26 V samples 1-3, 0 hits; CI run 4, 90 runs:
+       0 hits
    * - DR4 untrimmed-at-range-top
      - bare inverter sized onto L(k): ~80 % of units end in H, ~3 mW
      - medium
@@ -244,7 +245,8 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
      - code_errors_speed and sndr_speed (project rows) at tt and ss, power bench
      - window 2.47 ns at ss (clock study, item 57). Power bench, sample 0, after the change:
        tt 0 samples off by more than one code, SNDR estimate 22.36 dB; ss 2 and 19.46 dB
-       (before: tt 0 and 22.20 dB, ss 3 and 18.81 dB). The misses left read one code high near
+       (before: tt 0 and 22.20 dB, ss 3 and 18.81 dB); CI run 4, the bank of item 73: tt 0 and
+       22.18 dB, ss 2 and 19.35 dB. The misses left read one code high near
        the sine's peaks: the top units' recovery after a full-scale excursion (RC4, items 59,
        62). th_boot's track-start dip (VH 47-62 mV down at every track start) trips the top
        units in track (items 81, 89); three compensation-driver attempts missed th_boot's
@@ -258,8 +260,9 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
        (items 60, 61); the delay bench times units 1, 3, 4, 8 and 15
      - delay of all 15 units at ss once, outside CI (study deck, item 60); comparator_delay
      - study: worst 1.30 ns (unit 1 falling), units 3, 4 and 2 at 1.22, 1.19 and 1.15 ns, the
-       other units <= 1.1 ns. Delay bench at ss, sample 0: tpd_max_ns 1.29 (1.48 before). Open: units 1-4 over the 1.1 ns budget (signoff/pending,
-       unit_delay_budget)
+       other units <= 1.1 ns. Delay bench at ss, sample 0: tpd_max_ns 1.29 (1.48 before); CI
+       run 4, after item 73's ranges: 1.499 ns (unit 1 falling; units 3 and 4 1.333 and 1.307,
+       item 74). Open: units 1-4 over the 1.1 ns budget (signoff/pending, unit_delay_budget)
    * - RC3 fine-carries-break-with-mismatch
      - trim bench at sf 1.26 V, twelve seeds: a 5.4 mV carry step, 0.26 LSB; the project's runs
        reach 0.51 LSB
@@ -286,8 +289,8 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
        neutralising MIM behind a gate cut the bank's part at ss to 1.74 mV but slowed unit 1
        and raised first_stage_overshoot at ff, so it was not kept (item 66)
      - delay.kick_switch_mv and delay.kick_bank_mv
-     - delay bench at ss, sample 0: 9.97 mV in all, th_boot's turn-off 6.08 mV, the bank's part
-       5.73 mV (unit 15 rising). th_boot's part is mostly VH settling onto the units' inputs
+     - delay bench at ss, sample 0, CI run 4: 9.71 mV in all, th_boot's turn-off 6.06 mV, the
+       bank's part 5.45 mV (unit 15 rising). th_boot's part is mostly VH settling onto the units' inputs
        through the muxes, which see 0.7-3 mV of the 4.3-6 mV on VH (item 82). Open
        (signoff/pending, kick_in_hold)
    * - RC6 ci-needs-eight-cores
@@ -298,7 +301,8 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
        (item 75): every ramp is on transistors again
      - CI's wall time and core-minutes (README)
      - ramp at tt: 1524 s against 1835 s with the gates in d_cosim (item 70), then a failed
-       search at tt sample 1 from a lost input (item 75). CI's figures: README. Open
+       search at tt sample 1 from a lost input (item 75). CI run 4, all on transistors: 4389
+       s on 8 cores, ~483 core-minutes, ramps 26-31 minutes with eight at once (README). Open
        (signoff/pending, ci_time)
    * - RC7 copies-and-histories
      - ramp500.sp was ramp.sp with three lines changed; delay.sp set the codes in two copies of

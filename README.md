@@ -13,7 +13,8 @@ decision window at ss: CLK's high time (35 % of the period) is the track, and th
 CLK AND CLK through an rppd-MIM delay, so the register edge leads the track by 121-213 ps and
 the sampling edge waits for nothing (doc/design-notes.md, items 56-58). Units 1-6 have larger
 first and second stages (comparator_delay 1.48 -> 1.29 ns at ss, items 60, 61). Units 1-4's
-coarse ranges are placed on 30 mismatch copies at the corners (item 73). Every bench runs the
+coarse ranges are placed on 30 mismatch copies at the corners (item 73), which took unit 1's
+fall at ss back to 1.499 ns, at the 1.5 ns limit (item 74). Every bench runs the
 whole circuit on transistors with trim_ctrl alone in d_cosim: with the encoder's gates in the
 same d_cosim an input edge to trim_ctrl was lost, which failed CI run 3's search at tt sample 1
 (item 75). Open: the top units' threshold after a full-scale excursion (items 59, 62), which
@@ -59,27 +60,26 @@ that still holds. trim_ctrl retimes Q1..Q15 on the falling edge of its own (gate
 Figures are schematic (transistors and kit cells; trim_ctrl in Icarus through ngspice's d_cosim).
 Samples 1-6 carry the kit's mismatch; rows without samples run without it.
 
-"CI run 3" is `.ci/run` on a clean clone of commit 83f8cc1 with an empty HOME (`signoff run
-signoff/saltiq.toml` inside `make check`). It ended SIGNOFF FAIL on the pending list alone:
-function, missing_codes and trim_converges missed and were not listed (design notes, item 72).
-The commits after it list them and change documents, the Makefile's `top` target and the
-design notes only; CI was not run again on them.
+"CI run 4" is `.ci/run` on a clean clone of commit b9c9375 with an empty HOME (`signoff run
+signoff/saltiq.toml` inside `make check`): SIGNOFF OPEN, every miss on `signoff/pending`,
+`check: 807 passed, 0 failed`. The commit after it changes documents and `signoff/pending`'s
+reasons only.
 
 | row (specification) | limit | figure | corner | run |
 |---|---|---|---|---|
-| function_typical | 0 errors | 0 | tt | `ramp`, CI run 3 |
-| function | 0 errors | 0 at tt and sf, samples 1-2 (CI run 3: 3 at tt sample 1, the lost d_cosim input of item 75; 1 at sf sample 1) | all, 2 samples | `ramp` at tt and sf on commit b4f6b43 (item 75) |
-| missing_codes | 0 | 0 at tt and sf, samples 1-2 | all, 2 samples | `ramp` at tt and sf on commit b4f6b43 |
-| dnl | <= 0.6 LSB | 0.25 (tt sample 2); sf 0.1875 | all, 2 samples | `ramp` at tt and sf on commit b4f6b43 |
-| threshold_error | <= 0.25 LSB | worst of 6 samples at 1.14 / 1.20 / 1.26 V: tt **0.375 / 0.344 / 0.581**, ss **0.328 / 0.407 / 0.277**, ff 0.249 / **0.288** / 0.250, sf 0.250 / 0.162 / **0.259**, fs **0.328** / 0.210 / **0.436** | all, 3 supplies | `trim`, 90 runs on commit b4f6b43 |
-| trim_converges | 0 | 0 in 90 runs | all, 3 supplies | `trim`, 90 runs on commit b4f6b43 |
-| untrimmed sigma of unit 8 (reported) | - | 2.89 to 4.65 mV over the 15 corner-supply points | all | `trim`, CI run 3 |
-| comparator_delay | <= 1.5 ns | 1.29 ns (unit 1 falling); the planted fault reads 4.91 ns and is caught | ss | `delay`, CI run 3 |
-| power | <= 3 mW | 2.097 mW; the controller not simulated (d_cosim draws nothing) | tt | `power`, CI run 3 |
-| code_errors_speed (project row) | 0 | tt 0, ss **2** of 64 | tt, ss | `power`, CI run 3 |
-| sndr_speed (project row) | >= 22.8 dB | tt **22.36**, ss **19.46** (the same samples on ideal codes ~25.5) | tt, ss | `power`, CI run 3 |
-| first_stage_overshoot (project row) | <= 25 % | ss 17.16, ff **49.57** (unit 12) | ss, ff | `stab`, CI run 3 |
-| dnl_500 (stretch) | <= 0.5 LSB | 0.1875 | tt | `ramp500`, CI run 3 |
+| function_typical | 0 errors | 0 | tt | `ramp`, CI run 4 |
+| function | 0 errors | 0 in all 11 runs | all, 2 samples | `ramp`, CI run 4 |
+| missing_codes | 0 | 0 in all 11 runs | all, 2 samples | `ramp`, CI run 4 |
+| dnl | <= 0.6 LSB | 0.4375 (ss sample 1, code 13); tt 0.125-0.25, ff 0.3125-0.375, sf and fs 0.1875-0.25 | all, 2 samples | `ramp`, CI run 4 |
+| threshold_error | <= 0.25 LSB | worst of 6 samples at 1.14 / 1.20 / 1.26 V: tt **0.375 / 0.344 / 0.581**, ss **0.328 / 0.407 / 0.277**, ff 0.249 / **0.288** / 0.250, sf 0.250 / 0.162 / **0.259**, fs **0.328** / 0.210 / **0.436** | all, 3 supplies | `trim`, 90 runs, CI run 4 |
+| trim_converges | 0 | 0 in 90 runs | all, 3 supplies | `trim`, CI run 4 |
+| untrimmed sigma of unit 8 (reported) | - | 2.89 to 4.65 mV over the 15 corner-supply points | all | `trim`, CI run 4 |
+| comparator_delay | <= 1.5 ns | 1.499 ns (unit 1 falling; 1.29 in CI run 3, item 74); the planted fault reads 4.91 ns and is caught | ss | `delay`, CI run 4 |
+| power | <= 3 mW | 2.098 mW; the controller not simulated (d_cosim draws nothing) | tt | `power`, CI run 4 |
+| code_errors_speed (project row) | 0 | tt 0, ss **2** of 64 | tt, ss | `power`, CI run 4 |
+| sndr_speed (project row) | >= 22.8 dB | tt **22.18**, ss **19.35** (the same samples on ideal codes 24.5 and 25.6) | tt, ss | `power`, CI run 4 |
+| first_stage_overshoot (project row) | <= 25 % | ss 17.16, ff **49.57** (unit 12) | ss, ff | `stab`, CI run 4 |
+| dnl_500 (stretch) | <= 0.5 LSB | 0.1875 | tt | `ramp500`, CI run 4 |
 | sndr, model_agreement | >= 22.8 dB, <= 0.25 LSB | not built (model) | - | - |
 | logic_bench, logic_reset | 0 | not built (bench around the model, reset test) | - | - |
 | flow_routed, flow_setup, flow_hold, flow_derate | 0, >= 0, >= 0, >= 5 % | not built (flow script) | - | - |
@@ -106,8 +106,10 @@ Clock path (benches/clock_study, the top's clock tree with its loads, item 57):
 | tt | 161 | 1.225 | 2.51 |
 | ff | 121 | 1.267 | 2.53 |
 
-Delay of every unit at ss 1.14 V 0 C (study deck on the delay bench's circuit, item 60): units 1,
-3, 4 and 2 fall in 1.30, 1.22, 1.19 and 1.15 ns, the others within 1.1 ns (unit_delay_budget).
+Delay of every unit at ss 1.14 V 0 C (study deck on the delay bench's circuit, item 60, on the
+bank before item 73): units 1, 3, 4 and 2 fall in 1.30, 1.22, 1.19 and 1.15 ns, the others within
+1.1 ns. On this bank the delay bench reads units 1, 3 and 4 at 1.499, 1.333 and 1.307 ns (CI run
+4, item 74; unit_delay_budget).
 
 ## Sign-off
 
@@ -131,22 +133,22 @@ the expected verdict is SIGNOFF OPEN.
 - `tclsh benches/unit_study/run.tcl ...`: the comparator's study decks; `tclsh
   benches/clock_study/run.tcl CORNER`: the clock tree's lead, track and window (outside CI).
 
-Run times (8-core machine, one thread a run, schematic; CI run 3; four diagnostic ramps ran
-beside it for ~20 minutes):
+Run times (8-core machine, one thread a run, schematic; CI run 4, nothing else running):
 
 | run | simulated | wall time a run | core-minutes |
 |---|---|---|---|
-| ramp, 11 runs (encoder's gates in d_cosim) | search to ~310-380 ns, then 307 clocks | 25 to 34 min, eight at once | 319 |
-| ramp500 at tt | search, then the 500-point ramp | 26 min | 26 |
-| power at tt, ss | search, then the sine | 13 min | 26 |
-| trim, 90 runs | - | ~1.5 min, longest 2.4 min | 135 |
-| delay at ss (five units, twin runs) | 20 transients of 6.5 ns | 8.7 min | 9 |
-| stab at ss, ff | two DC sweeps, one 10 ns transient | 1.7 min | 3 |
+| ramp, 11 runs (whole top on transistors) | search to ~300-380 ns, then 307 clocks | 26 to 31 min, eight at once (tt 28) | 319 |
+| ramp500 at tt | search, then the 500-point ramp | 20 min | 20 |
+| power at tt, ss | search, then the sine | 11-12 min | 23 |
+| trim, 90 runs | - | 0.8 to 1.9 min | 104 |
+| delay at ss (five units, twin runs) | 20 transients of 6.5 ns | 7.4 min | 7 |
+| stab at ss, ff | two DC sweeps, one 10 ns transient | 1.3-1.4 min | 3 |
 | planted fault (delay at ss) | as delay | 6.9 min | 7 |
 
-CI run 3: 4802 s wall on 8 cores, ~525 core-minutes (from each run folder's command file to its
+CI run 4: 4389 s wall on 8 cores, ~483 core-minutes (from each run folder's command file to its
 last file), against the 200 of the plan and the 240 that 120 minutes on 2 cores allow
-(signoff/pending, ci_time). CI run 1 took 4968 s and ~578 core-minutes.
+(signoff/pending, ci_time). CI run 3 took 4802 s and ~525 core-minutes with four other ramps
+beside it, CI run 1 4968 s and ~578.
 
 ## Files
 

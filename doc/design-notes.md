@@ -690,6 +690,27 @@ supply ends; the current and input capacitance; the whole circuit.
     the likely reading, not separated by a run. ff got better (worst 0.316 -> 0.288 LSB).
     The carries stay open (item 49; the redundant bank, RC3).
 
+74. **Item 73's ranges slowed units 1, 3 and 4 at ss** (comparator_delay; CI run 4, `.ci/run`
+    on a clean clone of commit b9c9375: 1.499 ns against 1.5, unit 1 falling; 1.29 ns in CI run
+    3). The delay bench at ss 1.14 V 0 C, sample 0, on copies of this bank with one of item
+    73's changes undone (`signoff sim signoff/saltiq.toml delay --corner ss`, schematic,
+    outside CI); tpd in ns, falling:
+
+    | bank | unit 1 (its code) | unit 3 | unit 4 |
+    |---|---|---|---|
+    | before item 73 | 1.291 (N48) | 1.226 | 1.194 |
+    | units 1-2's wider H legs and fine devices only (ldh 12 um) | 1.458 (N31) | 1.238 | 1.204 |
+    | shorter H long devices only (units 1-2 wc2, wf as before) | 1.325 (N48) | 1.319 | 1.295 |
+    | item 73 (this bank) | 1.499 (N31) | 1.333 | 1.307 |
+
+    Causes: unit 1's 0.3 um fine devices (+0.17 ns; they double the fine input devices' width
+    on X and Y, the TIQ's input and output, and move its code N48 -> N31; which weighs more was
+    not separated); the 4-5 um H long devices (+0.04 ns in unit 1, +0.09-0.11 ns in units 3-4).
+    The rising edges and units 8 and 15 moved by <= 0.12 ns and stay <= 0.99 ns. Not mended
+    here: the two changes bought the ranges' reach and overlap that trim_converges needs (item
+    73). The speed with margin is RC2's (unit_delay_budget); a narrower fine device with
+    a coarse leg of its own for unit 1's reach is the next attempt.
+
 ## encoder, outdrv, trim_ctrl and its d_cosim glue
 
 9. **The controller stepped twice a clock in d_cosim.** Cause: the adc_bridge had an unknown band
