@@ -161,7 +161,8 @@ beside it, CI run 1 4968 s and ~578.
   encoder), the trim bench (`trim.tcl`), the first stage's step bench (`stab.tcl`), the
   measurements (`ramp_post.tcl`, `power_post.tcl`, `scripts/adc_measure.tcl`,
   `scripts/step_measure.tcl`), the command benches' deck writer (`scripts/ngspice_run.tcl`),
-  `unit_study/` (the comparator's study decks) and `clock_study/` (the clock tree).
+  `unit_study/` (the comparator's study decks), `clock_study/` (the clock tree) and
+  `hold_study/` (th_boot's dip and kick on a MIM load), the last two on `study_corner.tcl`.
 - `tests/` the measurements' tests (`test_measure.tcl`, inputs in `tests/cases/`, written by
   `tests/cases/make_cases.tcl` and `make_step_cases.tcl`), the planted fault (`tests/faults/`),
   and `tests/misses.txt` (listed misses, none today).
