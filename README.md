@@ -62,8 +62,9 @@ Samples 1-6 carry the kit's mismatch; rows without samples run without it.
 
 "CI run 4" is `.ci/run` on a clean clone of commit b9c9375 with an empty HOME (`signoff run
 signoff/saltiq.toml` inside `make check`): SIGNOFF OPEN, every miss on `signoff/pending`,
-`check: 807 passed, 0 failed`. The commit after it changes documents and `signoff/pending`'s
-reasons only.
+`check: 807 passed, 0 failed`. The commits after it change documents, `signoff/pending`'s
+reasons and the clock and hold study scripts (outside CI); CI run 5, on commit ac2241b, gave
+the same verdict and figures in 4433 s.
 
 | row (specification) | limit | figure | corner | run |
 |---|---|---|---|---|
