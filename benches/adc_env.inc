@@ -1,26 +1,26 @@
 * adc_env.inc - the board around Saltiq, shared by the ramp, ramp500 and power decks.
 * The deck sets .param tclk (clock period) and trst (reset release) before including this.
 *
-* Supplies: bench sources ramped from 0 to {vdd} / {vddd} over 20 ns (the boost capacitor and
+* Supplies: bench sources ramped from 0 to {vdd} / {vddd} over 10 ns (the boost capacitor and
 * every latch start empty), each reaching its pin through 0.5 ohm and 1 nH (board trace and
 * bond wire); VSS returns through the same. References from the board through 10 ohm and 1 nH.
-VSA  va_src 0 PWL(0 0 20n {vdd})
+VSA  va_src 0 PWL(0 0 10n {vdd})
 RSA  va_src va_l 0.5
 LSA  va_l VDDA 1n
-VSD  vd_src 0 PWL(0 0 20n {vddd})
+VSD  vd_src 0 PWL(0 0 10n {vddd})
 RSD  vd_src vd_l 0.5
 LSD  vd_l VDDD 1n
 RSS  VSS vs_l 0.5
 LSS  vs_l 0 1n
-VRP  vrp_src 0 PWL(0 0 20n 0.72)
+VRP  vrp_src 0 PWL(0 0 10n 0.72)
 RRP  vrp_src vrp_l 10
 LRP  vrp_l VREFP 1n
-VRN  vrn_src 0 PWL(0 0 20n 0.48)
+VRN  vrn_src 0 PWL(0 0 10n 0.48)
 RRN  vrn_src vrn_l 10
 LRN  vrn_l VREFN 1n
-* Clock: a 50 ohm generator with 50 ps edges; rising edges at n * tclk (n >= 1), high for 35 %
+* Clock: a 50 ohm generator with 100 ps edges; rising edges at n * tclk (n >= 1), high for 35 %
 * of the period (the track).
-VCK  ck_src 0 PULSE(0 {vddd} {tclk} 50p 50p {0.35*tclk-50p} {tclk})
+VCK  ck_src 0 PULSE(0 {vddd} {tclk} 100p 100p {0.35*tclk-100p} {tclk})
 RCK  ck_src CLK 50
 * Reset: held low while the supplies ramp and settle, released mid-cycle at trst
 * (the datasheet's rule: RST_N rises only once the supplies have settled).

@@ -10,7 +10,7 @@
 * settling clocks, the held input read on the hold node xdut.vh. The run stops 70 clocks after
 * TRIM_DONE (ngspice's stop when), so its length follows the search's.
 .param tclk=4n
-.param trst=61n
+.param trst=30n
 * Read-out parameters (plain numbers: the post script reads them back): samples, settling
 * clocks after TRIM_DONE, the ideal code's lower edge and LSB (the bench's references).
 .param pw_nsamp=64

@@ -3,7 +3,7 @@
 * The ramp bench (benches/ramp.sp) with a 2 ns clock: same circuit, search, ramp and read-out
 * from benches/ramp_body.inc.
 .param tclk=2n
-.param trst=61n
+.param trst=31n
 .param ramp_lead=16
 .param ramp_nsamp=288
 .param ramp_spl=16

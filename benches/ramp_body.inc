@@ -3,13 +3,15 @@
 .include $ROOT/cells/trim_ctrl_cosim.inc
 .include $ROOT/benches/adc_env.inc
 .include $ROOT/benches/whole_tran.inc
-* Input: the board's 50 ohm source. A bench timer, tau, counts microseconds from TRIM_DONE's
-* rise (1 mA into 1 nF, gated at VDDD/2; it holds 0 before), and the source is a straight ramp
-* of LSB/16 a clock in tau from 0.450 V: ramp_lead samples under 0.465 V, then the 288 counted.
-* vin_end crosses 0 three clocks after the last counted sample: the run stops there.
+* Input: the board's 50 ohm source, held at mid-scale (0.6 V) through the search. A bench timer,
+* tau, counts microseconds from TRIM_DONE's rise (1 mA into 1 nF, gated at VDDD/2; it holds 0
+* before); from that rise the source is a straight ramp of LSB/16 a clock in tau from 0.450 V:
+* ramp_lead samples under 0.465 V, then the 288 counted. vin_end crosses 0 three clocks after
+* the last counted sample: the run stops there.
 BTAU 0 tau I = 1m * 0.5 * (1 + tanh((v(TRIM_DONE) - 0.5 * vddd) / 20m))
 CTAU tau 0 1n
-BVIN vin_src 0 V = {0.465 - ramp_lead * ramp_lsb / ramp_spl} + {ramp_lsb / ramp_spl / tclk * 1e-6} * v(tau)
+BVIN vin_src 0 V = 0.6 + {0.465 - ramp_lead * ramp_lsb / ramp_spl - 0.6} * 0.5 * (1 + tanh((v(TRIM_DONE) - 0.5 * vddd) / 20m))
++ + {ramp_lsb / ramp_spl / tclk * 1e-6} * v(tau)
 BEND vin_end 0 V = v(tau) - {(ramp_lead + ramp_nsamp + 3) * tclk * 1e6}
 RIN  vin_src VIN 50
 .save v(d0) v(d1) v(d2) v(d3) v(trim_done) v(trim_fail) v(clk) v(vin_src) v(vin_end) v(xdut.clk_reg) v(xdut.clk_th)

@@ -211,25 +211,50 @@ XIF15_3 F15_3 F15N_3 VDDA VSS sg13g2_inv_1
 XIF15_4 F15_4 F15N_4 VDDA VSS sg13g2_inv_1
 XIF15_5 F15_5 F15N_5 VDDA VSS sg13g2_inv_1
 
-* --- decoupling: >= 10 pF MIM on VDDA (4 x 41 um x 41 um, 2.5 pF each), 5 pF on VDDD so the
-* clock tree's edges don't ring on the bench's supply inductance
+* --- decoupling: 40 pF MIM on VDDA (16 x 41 um x 41 um, 2.5 pF each), 5 pF on VDDD so the
+* clock tree's edges don't ring on the bench's supply inductance. VDDA's is sized for ripple: the
+* TIQ thresholds follow VDDA - VSS, and with 10 pF the clock's 2nd and 3rd harmonics held
+* +/-13 mV on it, which moved the start-up search's reads by up to 10 mV (design notes, item 90)
 XCDA1 VDDA VSS cap_cmim w=41u l=41u
 XCDA2 VDDA VSS cap_cmim w=41u l=41u
 XCDA3 VDDA VSS cap_cmim w=41u l=41u
 XCDA4 VDDA VSS cap_cmim w=41u l=41u
+XCDA5 VDDA VSS cap_cmim w=41u l=41u
+XCDA6 VDDA VSS cap_cmim w=41u l=41u
+XCDA7 VDDA VSS cap_cmim w=41u l=41u
+XCDA8 VDDA VSS cap_cmim w=41u l=41u
+XCDA9 VDDA VSS cap_cmim w=41u l=41u
+XCDA10 VDDA VSS cap_cmim w=41u l=41u
+XCDA11 VDDA VSS cap_cmim w=41u l=41u
+XCDA12 VDDA VSS cap_cmim w=41u l=41u
+XCDA13 VDDA VSS cap_cmim w=41u l=41u
+XCDA14 VDDA VSS cap_cmim w=41u l=41u
+XCDA15 VDDA VSS cap_cmim w=41u l=41u
+XCDA16 VDDA VSS cap_cmim w=41u l=41u
 XCDD1 VDDD VSS cap_cmim w=41u l=41u
 XCDD2 VDDD VSS cap_cmim w=41u l=41u
 * --- damping: the decaps and the bond wires (1 nH on each of VDDA, VDDD and VSS, 0.5 ohm) form
-* a tank at ~1.0 GHz (VDDA) and ~2.0 GHz (VDDD) that the 250 MHz clock's 4th and 8th harmonics
-* excite; undamped its impedance peaks at ~160 ohm and ~310 ohm (Q ~ 14), and the ring never
-* dies between edges. A series R-C branch of the same capacitance per supply, R ~ sqrt(L/C),
-* brings both peaks to ~25 ohm (design notes, item 18). rppd w = 10 um, l = 0.7 um: 25 ohm at
-* tt (234..286 ohm/sq over corners: 23 to 28 ohm, still near the optimum).
-XRDA VDDA DMPA VSS rppd w=10e-6 l=0.7e-6 b=0
-XCXA1 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 10 pF behind 25 ohm
-XCXA2 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 10 pF behind 25 ohm
-XCXA3 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 10 pF behind 25 ohm
-XCXA4 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 10 pF behind 25 ohm
+* tanks that the 250 MHz clock's harmonics excite; undamped they ring from edge to edge (Q ~ 14).
+* A series R-C branch of the decap's capacitance per supply, R ~ sqrt(L/C) with L the supply's
+* and VSS's wires: 40 pF behind ~6 ohm on VDDA (rppd w = 40 um, l = 0.7 um), 5 pF behind 25 ohm
+* on VDDD (w = 10 um; design notes, item 18).
+XRDA VDDA DMPA VSS rppd w=40e-6 l=0.7e-6 b=0
+XCXA1 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 40 pF behind 6 ohm
+XCXA2 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 40 pF behind 6 ohm
+XCXA3 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 40 pF behind 6 ohm
+XCXA4 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 40 pF behind 6 ohm
+XCXA5 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 40 pF behind 6 ohm
+XCXA6 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 40 pF behind 6 ohm
+XCXA7 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 40 pF behind 6 ohm
+XCXA8 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 40 pF behind 6 ohm
+XCXA9 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 40 pF behind 6 ohm
+XCXA10 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 40 pF behind 6 ohm
+XCXA11 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 40 pF behind 6 ohm
+XCXA12 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 40 pF behind 6 ohm
+XCXA13 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 40 pF behind 6 ohm
+XCXA14 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 40 pF behind 6 ohm
+XCXA15 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 40 pF behind 6 ohm
+XCXA16 DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 40 pF behind 6 ohm
 XRDD VDDD DMPD VSS rppd w=10e-6 l=0.7e-6 b=0
 XCXD1 DMPD VSS cap_cmim w=41u l=41u  $ VDDD damper: 5 pF behind 25 ohm
 XCXD2 DMPD VSS cap_cmim w=41u l=41u  $ VDDD damper: 5 pF behind 25 ohm

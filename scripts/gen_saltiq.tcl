@@ -97,18 +97,19 @@ foreach k $U {
     }
 }
 w ""
-w "* --- decoupling: >= 10 pF MIM on VDDA (4 x 41 um x 41 um, 2.5 pF each), 5 pF on VDDD so the"
-w "* clock tree's edges don't ring on the bench's supply inductance"
-foreach i {1 2 3 4} { w "XCDA$i VDDA VSS cap_cmim w=41u l=41u" }
+w "* --- decoupling: 40 pF MIM on VDDA (16 x 41 um x 41 um, 2.5 pF each), 5 pF on VDDD so the"
+w "* clock tree's edges don't ring on the bench's supply inductance. VDDA's is sized for ripple: the"
+w "* TIQ thresholds follow VDDA - VSS, and with 10 pF the clock's 2nd and 3rd harmonics held"
+w "* +/-13 mV on it, which moved the start-up search's reads by up to 10 mV (design notes, item 90)"
+foreach i {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} { w "XCDA$i VDDA VSS cap_cmim w=41u l=41u" }
 foreach i {1 2} { w "XCDD$i VDDD VSS cap_cmim w=41u l=41u" }
 w "* --- damping: the decaps and the bond wires (1 nH on each of VDDA, VDDD and VSS, 0.5 ohm) form"
-w "* a tank at ~1.0 GHz (VDDA) and ~2.0 GHz (VDDD) that the 250 MHz clock's 4th and 8th harmonics"
-w "* excite; undamped its impedance peaks at ~160 ohm and ~310 ohm (Q ~ 14), and the ring never"
-w "* dies between edges. A series R-C branch of the same capacitance per supply, R ~ sqrt(L/C),"
-w "* brings both peaks to ~25 ohm (design notes, item 18). rppd w = 10 um, l = 0.7 um: 25 ohm at"
-w "* tt (234..286 ohm/sq over corners: 23 to 28 ohm, still near the optimum)."
-w "XRDA VDDA DMPA VSS rppd w=10e-6 l=0.7e-6 b=0"
-foreach i {1 2 3 4} { w "XCXA$i DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 10 pF behind 25 ohm" }
+w "* tanks that the 250 MHz clock's harmonics excite; undamped they ring from edge to edge (Q ~ 14)."
+w "* A series R-C branch of the decap's capacitance per supply, R ~ sqrt(L/C) with L the supply's"
+w "* and VSS's wires: 40 pF behind ~6 ohm on VDDA (rppd w = 40 um, l = 0.7 um), 5 pF behind 25 ohm"
+w "* on VDDD (w = 10 um; design notes, item 18)."
+w "XRDA VDDA DMPA VSS rppd w=40e-6 l=0.7e-6 b=0"
+foreach i {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} { w "XCXA$i DMPA VSS cap_cmim w=41u l=41u  $ VDDA damper: 40 pF behind 6 ohm" }
 w "XRDD VDDD DMPD VSS rppd w=10e-6 l=0.7e-6 b=0"
 foreach i {1 2} { w "XCXD$i DMPD VSS cap_cmim w=41u l=41u  $ VDDD damper: 5 pF behind 25 ohm" }
 w ".ends saltiq"
