@@ -2,9 +2,9 @@
 * R1 and RV4)
 *
 * Circuit: th_boot drives VH (50 ohm source, 50 ps edges), loaded by the whole bank (15 units,
-* muxes in ADC connection) and a 60 fF wire estimate; the ladder feeds the taps; the encoder
-* loads T1..T15 with its 15 DFFs' D pins (clock and reset held low). Every code line of every unit has its own
-* source (benches/delay_codes.inc), set with alter.
+* muxes in ADC connection) and a 60 fF wire estimate; the ladder feeds the taps; T1..T15 carry
+* the top's 5 fF wire estimate and the encoder's 15 DFF D pins (clock and reset held low).
+* Every code line of every unit has its own source (benches/delay_codes.inc), set with alter.
 * 1. Trim: the search of rtl/trim_ctrl.sv in TRIM connection, read at DC operating points:
 *    global code g = 0..191 = 64 x range + FINE, range H (C1 = C2 = 1), N (C1 = 1, C2 = 0),
 *    L (C1 = C2 = 0); the controller's walk and bisection (rtl/trim_ctrl.sv) give each unit's
@@ -111,6 +111,22 @@ XBANK VH TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TA
 * load: the encoder itself (its 15 DFFs' D pins), clock and reset held low
 XENC T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VSS VSS Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9
 + Q10 Q11 Q12 Q13 Q14 Q15 B0 B1 B2 B3 VDDD VSS encoder
+* wire load estimate from unit to register, as in the top (CWQ1..CWQ15 in cells/saltiq.sp)
+CWQ1 T1 VSS 5f
+CWQ2 T2 VSS 5f
+CWQ3 T3 VSS 5f
+CWQ4 T4 VSS 5f
+CWQ5 T5 VSS 5f
+CWQ6 T6 VSS 5f
+CWQ7 T7 VSS 5f
+CWQ8 T8 VSS 5f
+CWQ9 T9 VSS 5f
+CWQ10 T10 VSS 5f
+CWQ11 T11 VSS 5f
+CWQ12 T12 VSS 5f
+CWQ13 T13 VSS 5f
+CWQ14 T14 VSS 5f
+CWQ15 T15 VSS 5f
 .save v(vh) v(vin) v(xth.g) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11)
 + v(t12) v(t13) v(t14) v(t15) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
 + v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15)
