@@ -89,7 +89,9 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
        after the supplies settle
      - ramp rows at every corner; .noise estimate
      - ramp rows over the mismatch set: CI run on commit 874a167 (README). TRIM-mode .noise estimate not run (signoff/pending,
-       trim_noise_estimate)
+       trim_noise_estimate). The supply's ring moved the search's reads up to 14 mV at ff; 40 pF
+       on VDDA with a 6 ohm damper: whole-circuit thresholds within 0.34 LSB, ramp DNL 0.19 at
+       ff (item 90; row dnl_ff_mid_search)
    * - DR9 ladder-too-narrow
      - rppd at w = 1 um: 3 sigma tap error 0.8 to 1.2 mV
      - medium

@@ -1090,6 +1090,44 @@ supply ends; the current and input capacitance; the whole circuit.
     On the design of item 75 (bank of item 73, the encoder on transistors) the sf ramps,
     samples 0-2, read no step down; the dip is unchanged, so the margin is not known.
 
+90. **After the search at ff the thresholds stood up to 14 mV above their taps: every TRIM-mode
+    read was taken on a rippling VDDA** (dnl; ff, input held at 0.6 V through the search, one
+    draw read DNL -0.63 LSB with unit 7 11.7 mV above its tap). Copies of the ramp deck at ff
+    on the board of benches/adc_env.inc, called directly in `build/exp` (not committed): the
+    search, then CLK held high and VIN ramped at 0.4 mV/ns, each unit's DC threshold where T_k
+    crosses mid-rail, and the DNL those thresholds give (schematic):
+
+    | case | seeds (reltol) | threshold - L(k), units 1-15 (mV) | largest (LSB) | DNL (LSB) |
+    |---|---|---|---|---|
+    | 10 pF on VDDA, input 0.6 V in the search | 1-6 (1e-3), 7-12 (5e-3) | -2.1 to +14.2; unit 7 +7.2 to +12.1 in every draw | 0.69-0.95 | 0.22-0.61 |
+    | the old board (20 ns supply ramp, reset at 61 ns, 50 ps edges), input 0.45 V | 1 (5e-3) | the same codes | 0.89 | 0.47 |
+    | the same, supplies without the 1 nH and 0.5 ohm | 1 (1e-3) | -2.8 to -0.6 | 0.19 | 0.10 |
+    | 40 pF on VDDA, 40 pF behind 6 ohm | 1, 12 (1e-3) | -5.1 to +0.8 | 0.34, 0.32 | 0.29, 0.19 |
+
+    Cause: VDDA - VSS carried ~30 mV peak to peak all through the clocked search, mostly the
+    clock's 2nd and 3rd harmonics (4.7 and 5.6 mV at 500 and 750 MHz; 0.6 and 1.4 mV with VSS's
+    wire removed; 2.1 and 3.3 mV with th_boot's clock stopped, so the T/H and the return of its
+    charge through VSS drive about half). In TRIM connection each unit sits at its trip point
+    with X behind the 0.3 um TRIM mux, and its threshold follows VDDA - VSS: near the freeze T7
+    toggled twice a clock and X swung by up to 10 mV, so the register read the ripple's phase.
+    With the clock stopped, TRIM and ADC connection give the same thresholds within 0.5 mV; with
+    the clock running in ADC connection the spread stays, under an offset of 7 to 12 mV, so the
+    search's error went into DNL. The input's level in the search changed no code. The reported
+    draw is not this netlist's seed 1 (the mismatch draws follow the instance order); the ramp's
+    own samples 1 and 2 read 0.3125-0.375 LSB at ff in CI run 4, and seed 12 reproduces the case
+    (0.61 LSB at code 7 at reltol 5e-3, unit 7 +10.5 mV, unit 8 +1.6 mV; 0.49 LSB at 1e-3).
+    Fix: 40 pF of MIM on VDDA and a 40 pF damper behind ~6 ohm (R ~ sqrt(2 nH / 40 pF)),
+    cells/saltiq.sp: 2.1 and 1.7 mV at 500 and 750 MHz, still over the architecture's 1.5 mV at
+    500 MHz. Not kept: a 2 or 4 um TRIM mux in units 3-15 (X held harder in TRIM connection)
+    moved units 5-10 3.5 to 9 mV nearer their taps, unit 11 3.9 mV further and units 12-15 not
+    at all (DNL 0.25, largest error 0.84 LSB, seed 1), and the delay bench read 1.516 ns at ss
+    (2 um). The ramp bench now runs on this board with the input at 0.6 V through the search,
+    and the project row dnl_ff_mid_search holds its ff runs to 0.6 LSB. Runs on this design
+    (`signoff sim signoff/saltiq.toml ramp --corner ff --samples 2`, `power --corner tt,ss`,
+    `make sim`; schematic): ramp DNL at ff 0.125, 0.1875 and 0.125 LSB on samples 0-2 (CI run 4,
+    old board: 0.3125 to 0.375), tt 0.125; power at tt 2.09 mW with sndr_est 22.83 dB and no
+    code error, at ss sndr_est 18.94 dB (19.35 in CI run 4) and 2 code errors.
+
 ## Crossings (outside CI, once each)
 
 40. **Each block's shortest bench at the crossings** (landed design, sample 0, `signoff sim ...
