@@ -10,18 +10,21 @@ brackets each unit's code, then a bisection whose probes settle for 4 and 5 cloc
 
 Status: the whole circuit on transistors (schematic, no layout). The comparators get a 2.47 ns
 decision window at ss: CLK's high time (35 % of the period) is the track, and the T/H clock is
-CLK AND CLK through an rppd-MIM delay, so the register edge leads the track by 121-213 ps and
-the sampling edge waits for nothing (doc/design-notes.md, items 56-58). Units 1-6 have larger
-first and second stages (comparator_delay 1.48 -> 1.29 ns at ss, items 60, 61). Units 1-4's
-coarse ranges are placed on 30 mismatch copies at the corners (item 73), which took unit 1's
-fall at ss back to 1.499 ns, at the 1.5 ns limit (item 74). Every bench runs the
-whole circuit on transistors with trim_ctrl alone in d_cosim: with the encoder's gates in the
-same d_cosim an input edge to trim_ctrl was lost, which failed CI run 3's search at tt sample 1
-(item 75). Open: the top units' threshold after a full-scale excursion (items 59, 62), which
-keeps the conversion at speed short of 22.8 dB; the fine legs' binary carries with mismatch
-(threshold_error; item 49); the kick on the hold node (item 65); CI's core-minutes. The
-model, the logic flow and the layout are not built yet. Everything not met or not built stands
-in `signoff/pending`, which CI prints.
+CLK AND CLK through an rppd-MIM delay, so the register edge leads the track by 121-213 ps and the
+sampling edge waits for nothing (doc/design-notes.md, items 56-58). Units 1-6 have larger first
+and second stages (comparator_delay 1.48 -> 1.29 ns at ss, items 60, 61). Units 1-4's coarse
+ranges are placed on 30 mismatch copies at the corners (item 73), which slowed unit 1's fall at
+ss (item 74). comparator_delay fails at ss on the schematic: with the top's load on T1, unit 1
+falls in 1.551 ns (item 91); the extracted pairs are not drawn. VDDA carries 40 pF of MIM and a
+damper, so that the start-up search does not read the units on the supply's ring (item 90). Every
+bench runs the whole circuit on transistors with trim_ctrl alone in d_cosim: with the encoder's
+gates in the same d_cosim an input edge to trim_ctrl was lost, which failed CI run 3's search at
+tt sample 1 (item 75). Open: the top units' threshold after a full-scale excursion (items 59,
+62), which keeps the conversion at speed at ss short of 22.8 dB; the fine legs' binary carries
+with mismatch (threshold_error; item 49); the kick on the hold node (item 65); the fine sweep's
+first steps, which exceed 0.2 LSB (item 92); comparator_delay; CI's core-minutes. The model, the
+logic flow and the layout are not built yet. Everything not met or not built stands in
+`signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -47,7 +50,8 @@ in `signoff/pending`, which CI prints.
 | CLK | 250 MHz (500 MHz in the stretch mode), high for 35 % of the period: the T/H tracks while CLK is high and samples on its falling edge |
 | CLK jitter | <= 10 ps rms |
 | RST_N | held low until VDDA and VDDD have settled; the start-up search runs from its release |
-| after a change of VDDA or temperature | a new search (RST_N low, then high): the thresholds follow VDDA at ~0.5 mV/mV |
+| VIN during the search | held steady from RST_N's release until TRIM_DONE rises: an input that moves during the search shifts the trimmed thresholds |
+| after a change of VDDA or temperature | a new search (RST_N low, then high): the thresholds follow VDDA, by different amounts across the bank (the top units most) |
 
 The encoder's register takes the thermometer code on CLK's rising edge, the output register one
 clock later (latency 1.5 cycles). The T/H clock's rising edge follows the register clock through
@@ -109,8 +113,9 @@ Clock path (benches/clock_study, the top's clock tree with its loads, item 57):
 
 Delay of every unit at ss 1.14 V 0 C (study deck on the delay bench's circuit, item 60, on the
 bank before item 73): units 1, 3, 4 and 2 fall in 1.30, 1.22, 1.19 and 1.15 ns, the others within
-1.1 ns. On this bank the delay bench reads units 1, 3 and 4 at 1.499, 1.333 and 1.307 ns (CI run
-4, item 74; unit_delay_budget).
+1.1 ns. On this bank, with the top's load on T_k, the delay bench reads units 1, 3 and 4 at
+1.551, 1.385 and 1.354 ns (`signoff sim signoff/saltiq.toml delay --corner ss`, items 74 and
+91; unit_delay_budget).
 
 ## Sign-off
 

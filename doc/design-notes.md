@@ -711,6 +711,15 @@ supply ends; the current and input capacitance; the whole circuit.
     73). The speed with margin is RC2's (unit_delay_budget); a narrower fine device with
     a coarse leg of its own for unit 1's reach is the next attempt.
 
+91. **comparator_delay misses at ss with the top's load on T_k** (delay bench at ss 1.14 V 0 C,
+    sample 0, schematic). The bench loaded T1..T15 with the encoder's D pins alone; the top
+    also puts its 5 fF wire estimate (CWQ1..CWQ15) on each. With it unit 1 falls in 1.551 ns
+    (1.499 ns without), units 3 and 4 in 1.385 and 1.354 ns, the others within 0.95 ns. The
+    extracted pairs that the row names are not drawn, and the schematic already misses. Fix in
+    the bench only: it loads T_k as the top does. The row stands in signoff/pending, and so does
+    the planted fault mux_pmos_gate, which can catch nothing while the row fails without it.
+    The delay itself is not mended (unit_delay_budget, RC2).
+
 ## encoder, outdrv, trim_ctrl and its d_cosim glue
 
 9. **The controller stepped twice a clock in d_cosim.** Cause: the adc_bridge had an unknown band
