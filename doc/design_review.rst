@@ -35,13 +35,15 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
        comparator_delay, the kick or the search's lag. Open (signoff/pending, threshold_error,
        trim_step_table)
    * - DR2 first-step-too-large
-     - FINE 0->1 steps 3.3 to 5 mV at ff: threshold_error fails there
+     - FINE 0->1 steps over 0.2 LSB: at tt the first codes of N and L step 4.4 to 8.6 mV in
+       units 1-11 and 34 to 41 mV in units 12-15 (``make steps``, item 92)
      - high
      - weak H legs, fine weight decoded by range (item 27); units 12-15 freeze near L40 at ff
        (item 36)
      - threshold_error at ff, 1.14 and 1.26 V
      - CI: ff 0.31 / 0.25 / 0.22 LSB at 1.14 / 1.20 / 1.26 V over six samples; sample 0 at ff
-       1.26 V 0.19 LSB. Open at ff 1.14 V (mismatch at the carries, item 48)
+       1.26 V 0.19 LSB. Open at ff 1.14 V (mismatch at the carries, item 48). The 0.2 LSB step
+       fails (signoff/pending, trim_step_table)
    * - DR3 L-range-narrow
      - an NMOS coarse leg halves L's span; reach ~140 mV against ~195 mV
      - high

@@ -79,7 +79,8 @@ the same verdict and figures in 4433 s.
 | threshold_error | <= 0.25 LSB | worst of 6 samples at 1.14 / 1.20 / 1.26 V: tt **0.375 / 0.344 / 0.581**, ss **0.328 / 0.407 / 0.277**, ff 0.249 / **0.288** / 0.250, sf 0.250 / 0.162 / **0.259**, fs **0.328** / 0.210 / **0.436** | all, 3 supplies | `trim`, 90 runs, CI run 4 |
 | trim_converges | 0 | 0 in 90 runs | all, 3 supplies | `trim`, CI run 4 |
 | untrimmed sigma of unit 8 (reported) | - | 2.89 to 4.65 mV over the 15 corner-supply points | all | `trim`, CI run 4 |
-| comparator_delay | <= 1.5 ns | 1.499 ns (unit 1 falling; 1.29 in CI run 3, item 74); the planted fault reads 4.91 ns and is caught | ss | `delay`, CI run 4 |
+| comparator_delay | <= 1.5 ns | **1.551 ns** (unit 1 falling, with the top's load on T1, item 91); the extracted pairs are not drawn; the planted fault is pending, since the row fails without it | ss | `signoff sim signoff/saltiq.toml delay --corner ss`, this stop |
+| fine step of the search (specification, trim) | <= 0.2 LSB (3 mV) | **first codes of N and L: 4.4-8.6 mV in units 1-11, 34.1-40.6 mV in units 12-15; H of units 12-15: 8.1-9.3 mV** (item 92) | tt 1.20 V, sample 0 | `make steps` (trim bench's full table) |
 | power | <= 3 mW | 2.098 mW; the controller not simulated (d_cosim draws nothing) | tt | `power`, CI run 4 |
 | code_errors_speed (project row) | 0 | tt 0, ss **2** of 64 | tt, ss | `power`, CI run 4 |
 | sndr_speed (project row) | >= 22.8 dB | tt **22.18**, ss **19.35** (the same samples on ideal codes 24.5 and 25.6) | tt, ss | `power`, CI run 4 |

@@ -720,6 +720,23 @@ supply ends; the current and input capacitance; the whole circuit.
     the planted fault mux_pmos_gate, which can catch nothing while the row fails without it.
     The delay itself is not mended (unit_delay_budget, RC2).
 
+92. **The fine sweep's first steps exceed the specification's 0.2 LSB (3 mV)** (trim bench's full
+    step table, `make steps` at tt 1.20 V, sample 0, DC in TRIM connection, schematic; the ff
+    1.26 V table was not run to its end). Thresholds step most at the first codes of a range:
+
+    | units | H, FINE 0->1 (mV) | N, FINE 0->1 (mV) | L, FINE 0->1 (mV) | codes a range over 3 mV (N, L) |
+    |---|---|---|---|---|
+    | 1-11 | 1.0 to 2.2 | 4.4 to 6.8 | 4.5 to 8.6 | 6 to 17 |
+    | 12-15 | 8.1 to 9.3 | 34.1 to 38.0 | 37.2 to 40.6 | 17 to 21 |
+
+    Largest 40.6 mV (unit 15, L FINE 0->1). Cause: a unit's threshold moves with the log of the
+    strength that the fine legs add beside MN, so the first codes of a range step most
+    (cells/tiq_unit.sp, head); units 12-15 step several LSB. The search
+    freezes well inside a range (the trim bench's local steps are at most 2.2 mV at tt),
+    so threshold_error does not see these steps. Not mended: the ranges' overlap and reach
+    (items 27, 36, 73) rest on these legs, and no attempt is recorded yet. Open
+    (signoff/pending, trim_step_table).
+
 ## encoder, outdrv, trim_ctrl and its d_cosim glue
 
 9. **The controller stepped twice a clock in d_cosim.** Cause: the adc_bridge had an unknown band
