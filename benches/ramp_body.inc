@@ -5,9 +5,9 @@
 .include $ROOT/benches/whole_tran.inc
 * Input: the board's 50 ohm source, held at mid-scale (0.6 V) through the search. A bench timer,
 * tau, counts microseconds from TRIM_DONE's rise (1 mA into 1 nF, gated at VDDD/2; it holds 0
-* before); from that rise the source is a straight ramp of LSB/16 a clock in tau from 0.450 V:
-* ramp_lead samples under 0.465 V, then the 288 counted. vin_end crosses 0 three clocks after
-* the last counted sample: the run stops there.
+* before); from that rise the source is a straight ramp of LSB/ramp_spl a clock in tau from
+* 0.465 V less ramp_lead steps: ramp_lead samples under 0.465 V, then the ramp_nsamp counted.
+* vin_end crosses 0 three clocks after the last counted sample: the run stops there.
 BTAU 0 tau I = 1m * 0.5 * (1 + tanh((v(TRIM_DONE) - 0.5 * vddd) / 20m))
 CTAU tau 0 1n
 BVIN vin_src 0 V = 0.6 + {0.465 - ramp_lead * ramp_lsb / ramp_spl - 0.6} * 0.5 * (1 + tanh((v(TRIM_DONE) - 0.5 * vddd) / 20m))

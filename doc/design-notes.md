@@ -1154,6 +1154,26 @@ supply ends; the current and input capacitance; the whole circuit.
     old board: 0.3125 to 0.375), tt 0.125; power at tt 2.09 mW with sndr_est 22.83 dB and no
     code error, at ss sndr_est 18.94 dB (19.35 in CI run 4) and 2 code errors.
 
+93. **CI did not finish within its 120 minutes** (`.ci/run` on commit ff5dd71, on the CI machine).
+    Cause: the machine, not the change. Cuts of the tt ramp run to 600 ns, four at once, `rusage`
+    (schematic):
+
+    | deck | accepted steps | Newton iterations | time |
+    |---|---|---|---|
+    | before issue 20's board (commit 2a193e7) | 14,239 | 51,726 | 1131 s |
+    | issue 20's board and decoupling | 14,286 | 50,566 | 1160 s |
+    | the same, 10 pF decoupling as before | 14,266 | 52,104 | 1177 s |
+    | the same, 50 ps clock edges | 14,292 | 50,363 | 1156 s |
+
+    A whole tt ramp run took 47 to 50 minutes on either commit (CI run 4: 28 minutes), 22 ms a
+    Newton iteration with one run alone or seven at once; PSP's evaluation is ~75 % of the time
+    (`perf`). Not kept: a 100 or 200 ps step limit (the run stops on 'timestep too small' at 261 and
+    130 ns), and 200 ps after TRIM_DONE with a lone 4.5 GHz source holding the search's steps near
+    50 ps (stops at 450 ns at tt, 513 ns at ss sample 1). Fix: the ramp bench takes 8 samples per
+    LSB in place of 16 (144 counted samples, 8 lead), which reads each code's width to 1/8 LSB in
+    place of 1/16: the tt run in 1607 s (three runs at once), DNL 0.125 LSB (0.125 at 16 samples per
+    LSB), the same trim codes. ramp500 keeps 16 samples per LSB (one run; dnl_500's limit is 0.5).
+
 ## Crossings (outside CI, once each)
 
 40. **Each block's shortest bench at the crossings** (landed design, sample 0, `signoff sim ...
