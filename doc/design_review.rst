@@ -74,9 +74,10 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
      - two-sided ADC mux 8/12 to 12/24 um per unit; input 40-130 fF (architecture allows 100 fF
        for an outer unit)
      - comparator_delay at ss; the model's mux pole
-     - CI: comparator_delay 1.48 ns at ss: met. Ron x C_in at the threshold, ss, resolve study:
-       27-44 ps in units 1-3 and 11-15, 56-87 ps in units 4-10 against 50 ps; C_in 17-128 fF
-       (item 53). Open (signoff/pending, input_capacitance); the model is not built
+     - CI: comparator_delay 1.48 ns at ss; 1.551 ns now, with the top's load (RC2). Ron x C_in at
+       the threshold, ss, resolve study: 27-44 ps in units 1-3 and 11-15, 56-87 ps in units 4-10
+       against 50 ps; C_in 17-128 fF (item 53). Open (signoff/pending, input_capacitance); the model
+       is not built
    * - DR7 delay-bench-too-kind
      - a source holding the overdrive refills the hold node's kickback
      - medium
@@ -90,10 +91,10 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
      - two-read freeze; supplies through R and L in every whole-circuit deck; RST_N released
        after the supplies settle
      - ramp rows at every corner; .noise estimate
-     - ramp rows over the mismatch set: CI run on commit 874a167 (README). TRIM-mode .noise estimate not run (signoff/pending,
-       trim_noise_estimate). The supply's ring moved the search's reads up to 14 mV at ff; 40 pF
-       on VDDA with a 6 ohm damper: whole-circuit thresholds within 0.34 LSB, ramp DNL 0.19 at
-       ff (item 90; row dnl_ff_mid_search)
+     - ramp rows over the mismatch set: CI run 6 (README). TRIM-mode .noise estimate not run
+       (signoff/pending, trim_noise_estimate). The supply's ring moved the search's reads up to 14
+       mV at ff; 40 pF on VDDA with a 6 ohm damper: whole-circuit thresholds within 0.34 LSB, ramp
+       DNL at most 0.25 at ff (item 90; row dnl_ff_mid_search)
    * - DR9 ladder-too-narrow
      - rppd at w = 1 um: 3 sigma tap error 0.8 to 1.2 mV
      - medium
@@ -145,8 +146,8 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
      - reworked comparator: TIQ at L = 0.13 um, switched parallel fine legs, clamped and shunted
        first stage (design notes, items 23-29, 36, 43-46)
      - comparator_delay at ss, units at their trimmed codes
-     - CI: 1.48 ns (unit 1 falling; 0.72 to 0.91 ns in the other five cases): met. First cut:
-       4.91 ns, a lower bound
+     - CI: 1.48 ns (unit 1 falling; 0.72 to 0.91 ns in the other five cases); 1.551 ns now, with
+       the top's load (RC2). First cut: 4.91 ns, a lower bound
    * - R2 top-units-out-of-reach-at-ss
      - units 12-15 freeze on H FINE 0 at ss 1.14 V 0 C
      - high
@@ -265,8 +266,9 @@ mismatch (``signoff sim ... --samples 0``) on the same cells.
      - delay of all 15 units at ss once, outside CI (study deck, item 60); comparator_delay
      - study: worst 1.30 ns (unit 1 falling), units 3, 4 and 2 at 1.22, 1.19 and 1.15 ns, the
        other units <= 1.1 ns. Delay bench at ss, sample 0: tpd_max_ns 1.29 (1.48 before); CI
-       run 4, after item 73's ranges: 1.499 ns (unit 1 falling; units 3 and 4 1.333 and 1.307,
-       item 74). Open: units 1-4 over the 1.1 ns budget (signoff/pending, unit_delay_budget)
+       run 4, after item 73's ranges: 1.499 ns (unit 1 falling, item 74); with the top's 5 fF on
+       T_k 1.551 ns, units 3 and 4 1.385 and 1.354 (item 91). Open: comparator_delay and units
+       1-4 over the 1.1 ns budget (signoff/pending)
    * - RC3 fine-carries-break-with-mismatch
      - trim bench at sf 1.26 V, twelve seeds: a 5.4 mV carry step, 0.26 LSB; the project's runs
        reach 0.51 LSB

@@ -64,28 +64,29 @@ that still holds. trim_ctrl retimes Q1..Q15 on the falling edge of its own (gate
 Figures are schematic (transistors and kit cells; trim_ctrl in Icarus through ngspice's d_cosim).
 Samples 1-6 carry the kit's mismatch; rows without samples run without it.
 
-"CI run 4" is `.ci/run` on a clean clone of commit b9c9375 with an empty HOME (`signoff run
+"CI run 6" is `.ci/run` on a clean clone of commit ee7c4db with an empty HOME (`signoff run
 signoff/saltiq.toml` inside `make check`): SIGNOFF OPEN, every miss on `signoff/pending`,
-`check: 807 passed, 0 failed`. The commits after it change documents, `signoff/pending`'s
-reasons and the clock and hold study scripts (outside CI); CI run 5, on commit ac2241b, gave
-the same verdict and figures in 4433 s.
+`check: 807 passed, 0 failed`, 6802 s. "CI run 4" is the same on commit b9c9375, before the
+VDDA decoupling of item 90 and the 8-sample ramp of item 93; the trim bench has not changed
+since, and gave the same figures in both. The commits after CI run 6 change documents.
 
 | row (specification) | limit | figure | corner | run |
 |---|---|---|---|---|
-| function_typical | 0 errors | 0 | tt | `ramp`, CI run 4 |
-| function | 0 errors | 0 in all 11 runs | all, 2 samples | `ramp`, CI run 4 |
-| missing_codes | 0 | 0 in all 11 runs | all, 2 samples | `ramp`, CI run 4 |
-| dnl | <= 0.6 LSB | 0.4375 (ss sample 1, code 13); tt 0.125-0.25, ff 0.3125-0.375, sf and fs 0.1875-0.25 | all, 2 samples | `ramp`, CI run 4 |
-| threshold_error | <= 0.25 LSB | worst of 6 samples at 1.14 / 1.20 / 1.26 V: tt **0.375 / 0.344 / 0.581**, ss **0.328 / 0.407 / 0.277**, ff 0.249 / **0.288** / 0.250, sf 0.250 / 0.162 / **0.259**, fs **0.328** / 0.210 / **0.436** | all, 3 supplies | `trim`, 90 runs, CI run 4 |
-| trim_converges | 0 | 0 in 90 runs | all, 3 supplies | `trim`, CI run 4 |
-| untrimmed sigma of unit 8 (reported) | - | 2.89 to 4.65 mV over the 15 corner-supply points | all | `trim`, CI run 4 |
-| comparator_delay | <= 1.5 ns | **1.551 ns** (unit 1 falling, with the top's load on T1, item 91); the extracted pairs are not drawn; the planted fault is pending, since the row fails without it | ss | `signoff sim signoff/saltiq.toml delay --corner ss`, this stop |
+| function_typical | 0 errors | 0 | tt | `ramp`, CI run 6 |
+| function | 0 errors | 0 in all 11 runs | all, 2 samples | `ramp`, CI run 6 |
+| missing_codes | 0 | 0 in all 11 runs | all, 2 samples | `ramp`, CI run 6 |
+| dnl | <= 0.6 LSB | 0.375 (ss sample 1, code 9); tt 0.125-0.25, ss 0.25-0.375, ff 0.125-0.25, sf and fs 0.125; read to 1/8 LSB (8 samples per LSB, item 93) | all, 2 samples | `ramp`, CI run 6 |
+| dnl_ff_mid_search (project row) | <= 0.6 LSB | 0.25, 0.125 (input at 0.6 V through the search; item 90) | ff, 2 samples | `ramp`, CI run 6 |
+| threshold_error | <= 0.25 LSB | worst of 6 samples at 1.14 / 1.20 / 1.26 V: tt **0.375 / 0.344 / 0.581**, ss **0.328 / 0.407 / 0.277**, ff 0.249 / **0.288** / 0.250, sf 0.250 / 0.162 / **0.259**, fs **0.328** / 0.210 / **0.436** | all, 3 supplies | `trim`, 90 runs, CI runs 4 and 6 |
+| trim_converges | 0 | 0 in 90 runs | all, 3 supplies | `trim`, CI run 6 |
+| untrimmed sigma of unit 8 (reported) | - | 2.89 to 4.65 mV over the 15 corner-supply points | all | `trim`, CI run 6 |
+| comparator_delay | <= 1.5 ns | **1.551 ns** (unit 1 falling, with the top's load on T1, item 91); the extracted pairs are not drawn; the planted fault is pending, since the row fails without it | ss | `delay`, CI run 6 |
 | fine step of the search (specification, trim) | <= 0.2 LSB (3 mV) | **first codes of N and L: 4.4-8.6 mV in units 1-11, 34.1-40.6 mV in units 12-15; H of units 12-15: 8.1-9.3 mV** (item 92) | tt 1.20 V, sample 0 | `make steps` (trim bench's full table) |
-| power | <= 3 mW | 2.098 mW; the controller not simulated (d_cosim draws nothing) | tt | `power`, CI run 4 |
-| code_errors_speed (project row) | 0 | tt 0, ss **2** of 64 | tt, ss | `power`, CI run 4 |
-| sndr_speed (project row) | >= 22.8 dB | tt **22.18**, ss **19.35** (the same samples on ideal codes 24.5 and 25.6) | tt, ss | `power`, CI run 4 |
-| first_stage_overshoot (project row) | <= 25 % | ss 17.16, ff **49.57** (unit 12) | ss, ff | `stab`, CI run 4 |
-| dnl_500 (stretch) | <= 0.5 LSB | 0.1875 | tt | `ramp500`, CI run 4 |
+| power | <= 3 mW | 2.091 mW; the controller not simulated (d_cosim draws nothing) | tt | `power`, CI run 6 |
+| code_errors_speed (project row) | 0 | tt 0, ss **2** of 64 | tt, ss | `power`, CI run 6 |
+| sndr_speed (project row) | >= 22.8 dB | tt 22.83, ss **18.94** (the same samples on ideal codes 25.61 and 25.98) | tt, ss | `power`, CI run 6 |
+| first_stage_overshoot (project row) | <= 25 % | ss 17.16, ff **49.57** (unit 12) | ss, ff | `stab`, CI run 6 |
+| dnl_500 (stretch) | <= 0.5 LSB | 0.1875 (16 samples per LSB) | tt | `ramp500`, CI run 6 |
 | sndr, model_agreement | >= 22.8 dB, <= 0.25 LSB | not built (model) | - | - |
 | logic_bench, logic_reset | 0 | not built (bench around the model, reset test) | - | - |
 | flow_routed, flow_setup, flow_hold, flow_derate | 0, >= 0, >= 0, >= 5 % | not built (flow script) | - | - |
@@ -140,22 +141,23 @@ the expected verdict is SIGNOFF OPEN.
 - `tclsh benches/unit_study/run.tcl ...`: the comparator's study decks; `tclsh
   benches/clock_study/run.tcl CORNER`: the clock tree's lead, track and window (outside CI).
 
-Run times (8-core machine, one thread a run, schematic; CI run 4, nothing else running):
+Run times (8-core machine, one thread a run, schematic; CI run 6, nothing else running):
 
 | run | simulated | wall time a run | core-minutes |
 |---|---|---|---|
-| ramp, 11 runs (whole top on transistors) | search to ~300-380 ns, then 307 clocks | 26 to 31 min, eight at once (tt 28) | 319 |
-| ramp500 at tt | search, then the 500-point ramp | 20 min | 20 |
-| power at tt, ss | search, then the sine | 11-12 min | 23 |
-| trim, 90 runs | - | 0.8 to 1.9 min | 104 |
-| delay at ss (five units, twin runs) | 20 transients of 6.5 ns | 7.4 min | 7 |
-| stab at ss, ff | two DC sweeps, one 10 ns transient | 1.3-1.4 min | 3 |
-| planted fault (delay at ss) | as delay | 6.9 min | 7 |
+| ramp, 11 runs (whole top on transistors) | search to ~270-380 ns, then 155 clocks | 30 to 36 min, eight at once | 356 |
+| ramp500 at tt | search, then the 16-sample ramp at 500 MS/s | 39 min | 39 |
+| power at tt, ss | search, then the sine | 21 min | 42 |
+| trim, 90 runs | - | 1.2 to 3.8 min | 229 |
+| delay at ss (five units, twin runs) | 20 transients of 6.5 ns | 13.5 min | 14 |
+| stab at ss, ff | two DC sweeps, one 10 ns transient | 2.2-2.4 min | 5 |
+| planted fault (delay at ss), after every row | as delay | 14 min | 14 |
 
-CI run 4: 4389 s wall on 8 cores, ~483 core-minutes (from each run folder's command file to its
+CI run 6: 6802 s wall on 8 cores, ~699 core-minutes (from each run folder's command file to its
 last file), against the 200 of the plan and the 240 that 120 minutes on 2 cores allow
-(signoff/pending, ci_time). CI run 3 took 4802 s and ~525 core-minutes with four other ramps
-beside it, CI run 1 4968 s and ~578.
+(signoff/pending, ci_time). The machine ran a Newton iteration ~1.7 times slower than for CI
+run 4 (4389 s, ~483 core-minutes with the 16-sample ramp); on commit ff5dd71, still at 16 samples
+per LSB, CI did not end within its 120 minutes (item 93).
 
 ## Files
 

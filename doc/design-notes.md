@@ -1147,11 +1147,13 @@ supply ends; the current and input capacitance; the whole circuit.
     500 MHz. Not kept: a 2 or 4 um TRIM mux in units 3-15 (X held harder in TRIM connection)
     moved units 5-10 3.5 to 9 mV nearer their taps, unit 11 3.9 mV further and units 12-15 not
     at all (DNL 0.25, largest error 0.84 LSB, seed 1), and the delay bench read 1.516 ns at ss
-    (2 um). The ramp bench now runs on this board with the input at 0.6 V through the search,
-    and the project row dnl_ff_mid_search holds its ff runs to 0.6 LSB. Runs on this design
-    (`signoff sim signoff/saltiq.toml ramp --corner ff --samples 2`, `power --corner tt,ss`,
-    `make sim`; schematic): ramp DNL at ff 0.125, 0.1875 and 0.125 LSB on samples 0-2 (CI run 4,
-    old board: 0.3125 to 0.375), tt 0.125; power at tt 2.09 mW with sndr_est 22.83 dB and no
+    (2 um). The ramp bench now runs on this board with the input at 0.6 V through the search, and
+    the project row dnl_ff_mid_search holds its ff runs to 0.6 LSB; its samples 1 and 2 are not the
+    draw that reproduced the case (seed 12) and were not run on this board before the fix, so the
+    row guards the fix and has not shown the fault. Runs on this design (`signoff sim
+    signoff/saltiq.toml ramp --corner ff --samples 2`, `power --corner tt,ss`, `make sim`;
+    schematic, 16 samples per LSB): ramp DNL at ff 0.125, 0.1875 and 0.125 LSB on samples 0-2 (CI
+    run 4, old board: 0.3125 to 0.375), tt 0.125; power at tt 2.09 mW with sndr_est 22.83 dB and no
     code error, at ss sndr_est 18.94 dB (19.35 in CI run 4) and 2 code errors.
 
 93. **CI did not finish within its 120 minutes** (`.ci/run` on commit ff5dd71, on the CI machine).
@@ -1173,6 +1175,8 @@ supply ends; the current and input capacitance; the whole circuit.
     LSB in place of 16 (144 counted samples, 8 lead), which reads each code's width to 1/8 LSB in
     place of 1/16: the tt run in 1607 s (three runs at once), DNL 0.125 LSB (0.125 at 16 samples per
     LSB), the same trim codes. ramp500 keeps 16 samples per LSB (one run; dnl_500's limit is 0.5).
+    CI run 6 (commit ee7c4db): 6802 s, ~699 core-minutes, every ramp row met (DNL at most 0.375 LSB,
+    ss sample 1); the planted fault's delay run (14 minutes) starts only after every row's run.
 
 ## Crossings (outside CI, once each)
 
